@@ -1,0 +1,37 @@
+# agdomi: every view, the characterisation and the block
+PYTHON ?= .venv/bin/python
+HDL21_PYTHON ?= .venv-hdl21/bin/python
+CELLS := agdomi__hsinv_4 agdomi__pchbuf_8
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95
+SIGNOFF_CONFIG := signoff/agdomi.toml
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all spice extract views views-spice test unit signoff clean
+all: spice layout extract lib verilog check-lib block
+
+# schematics
+spice: $(CELLS:%=build/spice/%.spice)
+build/spice/%.spice: netlists/cells.py cells/%.toml
+	$(HDL21_PYTHON) netlists/cells.py --out build/spice $*
+
+# extraction of the committed layouts, for characterisation and the block
+extract: $(CELLS:%=build/extracted/%.spice)
+build/extracted/%.spice: mag/%.mag spice/%.spice
+	signoff extract $(SIGNOFF_CONFIG) $*
+
+include mk/layout.mk mk/timing.mk mk/block.mk
+
+# committed views from the last build
+views: views-spice views-layout views-timing
+views-spice: spice
+	cp build/spice/*.spice spice/
+
+# tests and sign-off
+test: unit signoff
+unit:
+	$(PYTHON) -m pytest -q
+signoff:
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""agdomi: SKY130 cells for a diode-partitioned domino tag comparator."""

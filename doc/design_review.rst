@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before any cell was drawn. Each finding below gives the case that failed, the fix that the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the issue that will build it, and the item stands on ``signoff/pending`` until then.
+
+Rows 1 to 11 come from the first review of the plan, which worked each case at schematic level with the kit's models. Rows 12 and 13 come from a second review (issue 9), which found its cases by reading the plan and simulated nothing. Neither of those two has been simulated here yet, because the leaf and the isolation bench are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The iv bench in DC cannot hold VP. With the precharge off, VP settles where leakages balance (0.90 V at tt), and the enhanced over plain ratio came out between 0.51 and 2.89, so a correct design fails diode_forward.
+     - high
+     - Transient bench: ideal anode and cathode sources, VP precharged by the merge and released by CLK, current read 1 ns after release, VP printed at the same instant.
+     - iv bench and fault extra_diode_removed, issue 4 (pending: build:bench:iv)
+   * - 2
+     - The flow's Yosys step rejects the nine drivers of E, the floorplan's dead-logic removal keeps only one of them, and timing-driven placement can remove a clock buffer.
+     - high
+     - tagcmp16 is read with ``SYNTH_NETLIST_FILES``. Our instances and the CLK, PCLK and E nets are ``dont_touch`` from the floorplan on, released only around the power grid. The block script compares the final instance list with the netlist before routing.
+     - ``make block`` and signoff's routed check, for hsinv_4 and pchbuf_8 now; the DP group in issue 3
+   * - 3
+     - With VP biased at VDD the leaf's diode couples E to the precharged partition node, so E pulled low by signoff stays at 0.30 V, and a three-state model fails logic.
+     - high
+     - The leaf is simulated with a real merge on E, VP and CLK in its fixture, E is modelled as a precharged node and VP is left open.
+     - signoff logic and arcs on dpleaf4_1, issue 3 (pending: build:cell:agdomi__dpleaf4_1)
+   * - 4
+     - The characteriser and signoff would simulate the leaf in different circuits, 2 to 3 fF and a keeper apart.
+     - high
+     - The characteriser reads the same fixture as signoff.
+     - signoff arcs on dpleaf4_1 and dpmerge_1, issue 3
+   * - 5
+     - Reversing the diode reverses all eight leaves, nothing pulls E down, and isolation passes.
+     - high
+     - The isolation bench also prints E at the end (isolation_drive), which diode_reversed must fail.
+     - fault diode_reversed, issue 4 (pending: build:fault:diode_reversed)
+   * - 6
+     - Isolation collapses when several partitions fire or when VP carries wire or a capacitor (16% of VDD with seven firing at ff -40 C, 49% at tt with a 5 fF VP capacitor).
+     - high
+     - The extra diode is sized against the whole VP capacitance, VP has no capacitor, and the bench fires 1, 2, 4 and 7 partitions with the routed wire.
+     - isolation bench, issue 4 (pending: build:bench:isolation)
+   * - 7
+     - With hvt PMOS, junction areas and wire, dp16 was 10 to 22% slower than hd16 in the same simulator.
+     - high
+     - hsinv_4 takes a low-Vt PMOS, 6.0/0.35 um in six fingers, and the DP floorplan keeps E and VP short. hd16 is simulated in the same bench from extracted kit cells.
+     - hsinv_4 netlist and layout here; delay bench, issue 6 (pending: build:bench:delay)
+   * - 8
+     - One ngspice process per grid point and per delay vector does not fit CI's hour on two cores.
+     - high
+     - One deck per cell and corner loops its whole grid, delay vectors share one deck, and CI prints each step's wall time against the core-minute budget.
+     - ``.ci/run`` step times; the characteriser's deck per cell and corner
+   * - 9
+     - A keeper chosen by the noise bench alone leaves the inactive node at 41% once E and VP are wired.
+     - medium
+     - The keeper stays set by noise, isolation is closed by the extra diode and a short VP, and a raised keeper is written down with its reason.
+     - noise and isolation benches at ff_100C_1v95, issues 4 and 5
+   * - 10
+     - A 0.42 um hvt PMOS of 6.9 um or longer stops ngspice at ss 100 C ("Pclm is not positive").
+     - medium
+     - Long keepers are split into pieces of at most 4 um.
+     - ``tests/test_devices.py`` runs an operating point of every geometry in ``spice/`` at the four corners
+   * - 11
+     - 0.84 um legs do not fit a 2.72 um row as one finger.
+     - medium
+     - One NMOS finger is at most 0.65 um, and wider devices are fingered.
+     - signoff drc and lef on every cell; the leaf in issue 3
+   * - 12
+     - The leaf's fixture carries one diode gate on VP where the block has eight and about 3 fF of wire, so the D to E table could be tens of picoseconds short, and signoff agrees with it because it simulates the same fixture.
+     - high
+     - The leaf's fixture loads VP with seven idle leaves and the budgeted wire, counting their E load once, and STA's D to MISS delay is compared with the delay bench at one point.
+     - not built yet: issue 3 (pending: build:cell:agdomi__dpleaf4_1)
+   * - 13
+     - The isolation bench fixes only how many partitions fire. Matching bits of an inactive partition share charge with internal nodes that an earlier A discharged, and a firing partition with two mismatched bits pulls E faster, so the worst inactive node can be missed.
+     - high
+     - The bench drives complete 16-bit words. Inactive bits match, with their internal nodes discharged beforehand by the opposite A, and firing partitions run with one and with two mismatched bits.
+     - not built yet: issue 4 (pending: build:bench:isolation)

@@ -1,0 +1,49 @@
+# agdomi
+
+agdomi is a small SKY130 standard-cell library for one job: a 16-bit cache tag comparator in diode-partitioned (DP) domino whose data-to-miss path beats what synthesis gets from sky130_fd_sc_hd. The circuit follows "Fast Tag Comparator Using Diode Partitioned Domino for 64b Microprocessors" (Suzuki, Kim and Roy). Every cell is drawn by us in 2.72 um rows on the hd site (unithd), so our cells abut the kit's hd cells and are placed and routed beside them.
+
+## Cells
+
+| Cell | Function | Status |
+|---|---|---|
+| agdomi__hsinv_4 | high-skew output inverter (low-Vt PMOS), Y = !A | every view |
+| agdomi__pchbuf_8 | precharge driver, X = A | every view |
+| agdomi__dpleaf4_1, agdomi__dpmerge_1 | DP partition leaf and shared-diode merge | not drawn yet |
+| agdomi__cdcmp4_1, agdomi__th22_1, agdomi__th12_1, agdomi__cd4_1 | reference comparator and completion detection | not drawn yet |
+
+`signoff/pending` lists everything that is not met or not built yet, with its reason.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off (required): `signoff run signoff/agdomi.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on `signoff/pending` |
+| Python 3.11 | `.venv` (gdstk, liberty-parser, numpy, pytest) and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0), pinned in `requirements/` |
+| Magic, Netgen, ngspice, OpenSTA, Yosys, OpenROAD | GDS and LEF, extraction, characterisation, Liberty read-back, the block |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) | tagcmp16 on sky130hd |
+| sky130A in `$PDK_ROOT` | models, rules and the hd cells |
+
+## Build and test
+
+`.ci/run` makes both venvs and installs the Debian packages it needs. Then, from the project root:
+
+```
+make
+make test
+```
+
+`make` writes every view into `build/` (schematics from `netlists/`, layouts from `sticks/`, GDS and LEF from Magic, the extraction from `signoff extract`, Liberty and Verilog from the characteriser, and the routed tagcmp16). `make test` runs the unit tests and then `signoff run signoff/agdomi.toml` whole. The committed views in `spice/`, `mag/`, `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, and signoff's rebuilt check compares them with each new build.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| cells/ | one record per cell: pins, directions, uses, functions |
+| netlists/ | Hdl21 schematics |
+| sticks/ | stick diagrams |
+| agdomi/ | stick compiler, characteriser, Liberty and Verilog writers |
+| magic/ | Magic batch scripts for GDS and LEF |
+| block/ | tagcmp16 netlist, flow configuration and hooks |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review |
+| tests/ | unit tests; cases/ holds inputs we wrote |
