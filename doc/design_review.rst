@@ -47,7 +47,7 @@ Rows 1 to 11 come from the first review of the plan, which worked each case at s
    * - 7
      - With hvt PMOS, junction areas and wire, dp16 was 10 to 22% slower than hd16 in the same simulator.
      - high
-     - hsinv_4 takes a low-Vt PMOS, 6.0/0.35 um in six fingers, and the DP floorplan keeps E and VP short. hd16 is simulated in the same bench from extracted kit cells.
+     - hsinv_4 takes a low-Vt PMOS of 6.03/0.35 um in nine fingers of 0.67 um (wider low-Vt fingers break lvtn.9 against the row above), and the DP floorplan keeps E and VP short. hd16 is simulated in the same bench from extracted kit cells.
      - hsinv_4 netlist and layout here; delay bench, issue 6 (pending: build:bench:delay)
    * - 8
      - One ngspice process per grid point and per delay vector does not fit CI's hour on two cores.

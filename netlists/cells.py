@@ -30,14 +30,15 @@ def inverter(module, name, inp, out, pmos, nmos):
     setattr(module, f"{name}_n", nmos(d=out, g=inp, s=module.VGND, b=module.VNB))
 
 
-# hsinv_4: low-Vt PMOS for a high trip point
+# hsinv_4: low-Vt PMOS for a high trip point, in fingers short
+# enough that lvtn stays clear of the row above
 def hsinv_4():
     m = h.Module(name="agdomi__hsinv_4")
     m.A = h.Input()
     supplies(m)
     m.Y = h.Output()
     inverter(m, "out", m.A, m.Y,
-             mos(PMOS_1p8V_LOW, 1.0, 0.35, 6),
+             mos(PMOS_1p8V_LOW, 0.67, 0.35, 9),
              mos(NMOS_1p8V_STD, 0.42, 0.15))
     return m
 

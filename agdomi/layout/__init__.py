@@ -1,0 +1,1 @@
+"""Stick compiler for agdomi row cells."""

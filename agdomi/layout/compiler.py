@@ -1,0 +1,481 @@
+"""Turns a stick diagram into the layout of a row cell."""
+import math
+
+from agdomi.layout.geometry import Label, Layout
+from agdomi.layout.layers import DEVICES, STANDARD_CELL_TYPES, LayerError, layer
+from agdomi.layout.rules import ROW, RULES, nm
+from agdomi.layout.stick import TRACKS, Break, Diffusion, Gate, PolyContact
+
+R = RULES
+CONTACT = R.nm("licon.1")
+HALF = CONTACT // 2
+PAD_POLY = HALF + R.nm("licon.8")
+PAD_LI = HALF + R.nm("li.5")
+DIFF_END = HALF + R.nm("licon.5a")
+
+
+class StickError(ValueError):
+    pass
+
+
+def _rows(gate):
+    for device in (gate.n, gate.p):
+        if device is None:
+            continue
+        if device.model not in DEVICES:
+            raise StickError(f"unknown device {device.model!r}")
+        yield device
+
+
+class Compiler:
+    def __init__(self, stick):
+        self.stick = stick
+        self.cell = stick.cell
+        self.name = stick.cell.name
+        self.slots = list(stick.slots)
+        self._check_nets()
+        self._check_width()
+        self.crossing = self._crossing()
+
+    # checks
+    def _check_nets(self):
+        ports = set(self.cell.ports)
+        known = ports | set(self.stick.nets)
+        for rail in ("VGND", "VPWR", "VNB", "VPB"):
+            if rail not in ports:
+                raise StickError(f"{self.name}: the cell record has no {rail}")
+
+        def need(net, where, allowed=known):
+            if net is not None and net not in allowed:
+                raise StickError(f"{self.name}: unknown net {net!r} in {where}")
+
+        for index, slot in enumerate(self.slots):
+            if isinstance(slot, Diffusion):
+                need(slot.n, f"slot {index}")
+                need(slot.p, f"slot {index}")
+            elif isinstance(slot, (Gate, PolyContact)):
+                need(slot.net, f"slot {index}")
+            elif not isinstance(slot, Break):
+                raise StickError(f"{self.name}: slot {index} is a {type(slot).__name__}")
+        for wire in self.stick.wires:
+            if wire.layer not in ("li1", "met1"):
+                layer(wire.layer)
+                raise LayerError(f"wires are drawn on li1 or met1, not {wire.layer}")
+            need(wire.net, f"a {wire.layer} wire")
+            for index, track in (wire.start, wire.end):
+                self._point(index, track)
+        for pin in self.stick.pins:
+            layer(pin.layer)
+            need(pin.net, "a pin", ports)
+            self._point(*pin.at)
+
+    def _point(self, index, track):
+        if not 0 <= index < len(self.slots) or track not in TRACKS:
+            raise StickError(f"{self.name}: no grid point ({index}, {track!r})")
+
+    def _check_width(self):
+        sites = self.stick.sites
+        if sites is not None and (float(sites) != math.floor(float(sites)) or sites <= 0):
+            raise StickError(f"{self.name}: a width of {sites} sites is not a whole number of sites")
+
+    def _crossing(self):
+        nets = {}
+        for wire in self.stick.wires:
+            (a, ta), (b, tb) = wire.start, wire.end
+            if wire.layer == "li1" and a == b and ta != tb:
+                nets[a] = wire.net
+        return nets
+
+    # x placement
+    def _length(self, gate):
+        return max(nm(device.length) for device in _rows(gate))
+
+    def _to_contact(self, gate):
+        standard = all(DEVICES[d.model][1] in STANDARD_CELL_TYPES for d in _rows(gate))
+        return HALF + R.nm("licon.11a" if standard else "licon.11") + self._length(gate) // 2
+
+    def _distance(self, i, j):
+        a, b = self.slots[i], self.slots[j]
+        if isinstance(a, Break) or isinstance(b, Break):
+            return 0
+        if isinstance(b, Diffusion) and not isinstance(a, Diffusion):
+            a, b = b, a
+            i, j = j, i
+        if isinstance(a, Diffusion):
+            if isinstance(b, Diffusion):
+                lo, hi = sorted((i, j))
+                if any(isinstance(s, Break) for s in self.slots[lo:hi]):
+                    return 2 * DIFF_END + R.nm("difftap.3")
+                if i in self.crossing and j in self.crossing and self.crossing[i] != self.crossing[j]:
+                    return 2 * HALF + R.nm("li.3")
+                return 0
+            if isinstance(b, Gate):
+                return self._to_contact(b)
+            if i in self.crossing and self.crossing[i] != b.net:
+                return PAD_LI + R.nm("li.3") + HALF
+            return 0
+        if a.net == b.net:
+            return 0 if not (isinstance(a, Gate) and isinstance(b, Gate)) else \
+                (self._length(a) + self._length(b)) // 2 + R.nm("poly.2")
+        if isinstance(a, Gate) and isinstance(b, Gate):
+            return (self._length(a) + self._length(b)) // 2 + R.nm("poly.2")
+        if isinstance(a, PolyContact) and isinstance(b, PolyContact):
+            return max(2 * PAD_POLY + R.nm("poly.2"), 2 * PAD_LI + R.nm("li.3"))
+        gate = a if isinstance(a, Gate) else b
+        return self._length(gate) // 2 + PAD_POLY + R.nm("poly.2")
+
+    def place(self):
+        count = len(self.slots)
+        x = [0] * count
+        for j in range(1, count):
+            x[j] = max([x[j - 1]] + [x[i] + self._distance(i, j) for i in range(j)])
+
+        # pull each gate towards the contact after it, so the drain side stays small
+        for j in range(count - 2, -1, -1):
+            if isinstance(self.slots[j], Gate) and isinstance(self.slots[j + 1], Diffusion):
+                moved = x[j + 1] - self._distance(j, j + 1)
+                if moved > x[j] and all(
+                        abs(moved - x[k]) >= self._distance(min(j, k), max(j, k))
+                        for k in range(count) if k != j and not isinstance(self.slots[k], Break)
+                        and self._distance(min(j, k), max(j, k)) > 0):
+                    x[j] = moved
+        return x
+
+    # rows
+    def _runs(self, row):
+        runs, current = [], []
+        for index, slot in enumerate(self.slots):
+            if isinstance(slot, Break):
+                current = []
+                continue
+            if isinstance(slot, Diffusion):
+                if getattr(slot, row) is None:
+                    current = []
+                    continue
+                if not current:
+                    current = []
+                    runs.append(current)
+                current.append(index)
+            elif isinstance(slot, Gate) and getattr(slot, row) is not None:
+                if not current:
+                    raise StickError(f"{self.name}: the gate in slot {index} has no diffusion before it")
+                current.append(index)
+        for run in runs:
+            if isinstance(self.slots[run[-1]], Gate):
+                raise StickError(f"{self.name}: the gate in slot {run[-1]} has no diffusion after it")
+        return runs
+
+    def compile(self):
+        x = self.place()
+        height = nm(ROW.height)
+        layout = Layout(self.name, 0, height)
+        shapes = []
+
+        def add(name, x0, y0, x1, y1):
+            shapes.append([name, x0, y0, x1, y1])
+
+        n_bottom = R.nm("poly.2") // 2 + R.nm("poly.8")
+        p_top = height - n_bottom
+        pc_y0 = n_bottom + nm(ROW.nmos_finger) + R.nm("licon.14")
+        pc_y1 = pc_y0 + CONTACT
+        self.pc = (pc_y0, pc_y1)
+        bar_y0, bar_y1 = pc_y0 - R.nm("licon.8a"), pc_y1 + R.nm("licon.8a")
+        strips = {}
+        kinds = set()
+
+        for row in ("n", "p"):
+            for run in self._runs(row):
+                self._draw_run(row, run, x, n_bottom, p_top, add, strips, kinds)
+
+        n_tops = [y1 for (row, index), (_, _, y1) in strips.items()
+                  if row == "n" and index not in self.crossing]
+        p_bottoms = [y0 for (row, index), (_, y0, _) in strips.items()
+                     if row == "p" and index not in self.crossing]
+        channel_y0 = max([pc_y0 - R.nm("li.5")] + [top + R.nm("li.3") for top in n_tops])
+        channel_y1 = min([pc_y1 + R.nm("li.5")] + [bottom - R.nm("li.3") for bottom in p_bottoms])
+        if channel_y0 > pc_y0 or channel_y1 < pc_y1:
+            raise StickError(f"{self.name}: the li1 strips leave no room for the poly contacts")
+        p_diffusion = [shape[2] for shape in shapes if shape[0] in ("pdiff", "pfet_hvt", "pfet_lvt")]
+        if pc_y1 + R.nm("licon.9") + R.nm("psdm.5a") > min(p_diffusion, default=p_top):
+            raise StickError(f"{self.name}: the poly contact is too close to the p diffusion")
+
+        # gates and poly bars
+        groups = {}
+        for index, slot in enumerate(self.slots):
+            if isinstance(slot, Gate):
+                half = {row: nm(getattr(slot, row).length) // 2 if getattr(slot, row) else None
+                        for row in ("n", "p")}
+                n_half = half["n"] or half["p"]
+                p_half = half["p"] or half["n"]
+                middle = (bar_y0 + bar_y1) // 2
+                add("poly", x[index] - n_half, n_bottom - R.nm("poly.8") if half["n"] else bar_y0,
+                    x[index] + n_half, middle)
+                p_end = bar_y1
+                if half["p"]:
+                    p_end = max(s[4] for s in shapes if s[0] in ("pfet_hvt", "pfet_lvt")
+                                and s[1] == x[index] - p_half) + R.nm("poly.8")
+                add("poly", x[index] - p_half, middle, x[index] + p_half, p_end)
+                groups.setdefault(slot.net, []).append((x[index] - max(n_half, p_half),
+                                                        x[index] + max(n_half, p_half)))
+            elif isinstance(slot, PolyContact):
+                add("polyc", x[index] - HALF, pc_y0, x[index] + HALF, pc_y1)
+                add("li1", x[index] - PAD_LI, channel_y0, x[index] + PAD_LI, channel_y1)
+                groups.setdefault(slot.net, []).append((x[index] - PAD_POLY, x[index] + PAD_POLY))
+        spans = {net: (min(a for a, _ in parts), max(b for _, b in parts)) for net, parts in groups.items()}
+        for net, (left, right) in spans.items():
+            for other, (o_left, o_right) in spans.items():
+                if other != net and o_left < right and o_right > left:
+                    raise StickError(f"{self.name}: the poly of {net} and {other} interleave")
+            if right - left > 0:
+                add("poly", left, bar_y0, right, bar_y1)
+
+        # channel items for the li1 checks
+        channel = [(x[i] - HALF, x[i] + HALF, net) for i, net in self.crossing.items()]
+        channel += [(x[i] - PAD_LI, x[i] + PAD_LI, s.net) for i, s in enumerate(self.slots)
+                    if isinstance(s, PolyContact)]
+
+        def track_y(index, track):
+            if track == "channel":
+                return channel_y0, channel_y1
+            y0, y1 = strips.get((track, index), (None, None, None))[1:]
+            if y0 is None:
+                raise StickError(f"{self.name}: no {track} contact at slot {index}")
+            return y0, y1
+
+        for wire in self.stick.wires:
+            (a, ta), (b, tb) = sorted([wire.start, wire.end])
+            for index, track in ((a, ta), (b, tb)):
+                slot = self.slots[index]
+                net = getattr(slot, track, None) if isinstance(slot, Diffusion) and track != "channel" \
+                    else getattr(slot, "net", None) if isinstance(slot, PolyContact) else wire.net
+                if net != wire.net:
+                    raise StickError(f"{self.name}: a {wire.net} wire ends on {net} at slot {index}")
+            ya, yb = track_y(a, ta), track_y(b, tb)
+            if a == b:
+                y0, y1 = min(ya[0], yb[0]), max(ya[1], yb[1])
+                box = (x[a] - HALF, y0, x[a] + HALF, y1)
+            elif ta == tb:
+                box = (x[a] - HALF, ya[0], x[b] + HALF, ya[1])
+                if ta == "channel":
+                    for left, right, net in channel:
+                        if net != wire.net and left < box[2] and right > box[0]:
+                            raise StickError(f"{self.name}: the {wire.net} wire crosses {net}")
+            else:
+                raise StickError(f"{self.name}: a wire must be straight")
+            if wire.layer == "li1":
+                add("li1", *box)
+            else:
+                self._met1_wire(add, box, x, a, b)
+
+        # wells, implants, rails and marks come after the cell width is known
+        self._finish(layout, shapes, kinds, x, n_bottom, p_top, strips)
+        return layout
+
+    def _met1_wire(self, add, box, x, a, b):
+        x0, y0, x1, y1 = box
+        ym = (y0 + y1) // 2
+        enclosure = R.nm("m1.5")
+        for index in {a, b}:
+            add("mcon", x[index] - HALF, ym - HALF, x[index] + HALF, ym + HALF)
+        if a == b:
+            add("met1", x0 - R.nm("m1.4"), y0 - enclosure, x1 + R.nm("m1.4"), y1 + enclosure)
+        else:
+            add("met1", x0 - enclosure, ym - HALF - R.nm("m1.4"), x1 + enclosure, ym + HALF + R.nm("m1.4"))
+
+    def _draw_run(self, row, run, x, n_bottom, p_top, add, strips, kinds):
+        slots = self.slots
+
+        low_vt = row == "p" and any(
+            isinstance(slots[i], Gate) and DEVICES[slots[i].p.model][1] == "pfet_lvt" for i in run)
+        p_bottom = nm(ROW.nwell_y) + R.nm("difftap.8")
+
+        def span(width):
+            if row == "n":
+                return n_bottom, n_bottom + width
+            # Low-Vt fingers sit on the nwell edge, so that their lvtn keeps lvtn.9 from the
+            # hvtp of the flipped row above.
+            if low_vt:
+                return p_bottom, p_bottom + width
+            return p_top - width, p_top
+
+        widths = {}
+        for position, index in enumerate(run):
+            slot = slots[index]
+            if isinstance(slot, Gate):
+                device = getattr(slot, row)
+                width = nm(device.width)
+                if row == "n" and width > nm(ROW.nmos_finger):
+                    raise StickError(f"{self.name}: an NMOS finger of {device.width} um is wider "
+                                     f"than {ROW.nmos_finger} um")
+                if row == "p" and p_top - width < p_bottom:
+                    raise StickError(f"{self.name}: a PMOS finger of {device.width} um leaves the nwell")
+                lvt_top = nm(ROW.height) - R.nm("lvtn.9") - R.nm("lvtn.4b")
+                if DEVICES[device.model][1] == "pfet_lvt" and p_bottom + width > lvt_top:
+                    raise StickError(f"{self.name}: a low-Vt PMOS finger of {device.width} um reaches "
+                                     f"above y = {lvt_top / 1000} um, closer than lvtn.9 to the row above")
+                if DEVICES[device.model][0] != row:
+                    raise StickError(f"{self.name}: {device.model} in the {row} row")
+                if DEVICES[device.model][1] == "pfet_lvt" and nm(device.length) < R.nm("poly.1b"):
+                    raise StickError(f"{self.name}: {device.model} needs l >= {R['poly.1b']}")
+                widths[index] = width
+                kind = DEVICES[device.model]
+                kinds.add(kind[1])
+                half = nm(device.length) // 2
+                y0, y1 = span(width)
+                add(kind[1], x[index] - half, y0, x[index] + half, y1)
+                left, right = run[position - 1], run[position + 1]
+                add(kind[2], x[left], y0, x[right], y1)
+        diffusion, contact = ("ndiff", "ndiffc") if row == "n" else ("pdiff", "pdiffc")
+        for position, index in enumerate(run):
+            slot = slots[index]
+            if not isinstance(slot, Diffusion):
+                continue
+            near = [widths[i] for i in (run[position - 1] if position else None,
+                                        run[position + 1] if position + 1 < len(run) else None)
+                    if i is not None]
+            if not near:
+                raise StickError(f"{self.name}: the diffusion in slot {index} has no gate")
+            width = max(near)
+            y0, y1 = span(width)
+            left, right = x[index] - DIFF_END, x[index] + DIFF_END
+            if position == 0:
+                gate = slots[run[1]]
+                left = min(left, x[run[1]] - nm(getattr(gate, row).length) // 2 - R.nm("poly.7"))
+            if position == len(run) - 1:
+                gate = slots[run[-2]]
+                right = max(right, x[run[-2]] + nm(getattr(gate, row).length) // 2 + R.nm("poly.7"))
+            add(diffusion, left, y0, right, y1)
+            net = getattr(slot, row)
+            rail = net == ("VGND" if row == "n" else "VPWR")
+            end = position in (0, len(run) - 1)
+            low, high = y0 + R.nm("licon.5c"), y1 - R.nm("licon.5c")
+            if not rail:
+                # keep the strip clear of the li1 rail, pushing the contacts towards the channel
+                keep = HALF + R.nm("li.3") + R.nm("li.5")
+                edge = R.nm("licon.5c" if end else "licon.5a")
+                if row == "n":
+                    low, high = max(y0 + edge, keep), y1 - edge
+                else:
+                    low, high = y0 + edge, min(y1 - edge, nm(ROW.height) - keep)
+            pitch = CONTACT + R.nm("licon.2")
+            count = (high - low + R.nm("licon.2")) // pitch
+            if count < 1:
+                raise StickError(f"{self.name}: no room for a contact in slot {index}")
+            first = low + (high - low - (count * pitch - R.nm("licon.2"))) // 2
+            first -= first % 5
+            for k in range(count):
+                add(contact, x[index] - HALF, first + k * pitch, x[index] + HALF, first + k * pitch + CONTACT)
+            top = first + count * pitch - R.nm("licon.2") + R.nm("li.5")
+            bottom = first - R.nm("li.5")
+            if row == "n" and net == "VGND":
+                bottom = -HALF
+            if row == "p" and net == "VPWR":
+                top = nm(ROW.height) + HALF
+            add("li1", x[index] - HALF, bottom, x[index] + HALF, top)
+            strips[(row, index)] = (net, first - R.nm("li.5"),
+                                    first + count * pitch - R.nm("licon.2") + R.nm("li.5"))
+
+    def _finish(self, layout, shapes, kinds, x, n_bottom, p_top, strips):
+        height = layout.height
+        site = nm(ROW.site)
+        clearance = {
+            "ndiff": R.nm("difftap.3") // 2, "pdiff": R.nm("difftap.3") // 2,
+            "nfet": R.nm("poly.2") // 2, "pfet_hvt": R.nm("poly.2") // 2, "pfet_lvt": R.nm("poly.2") // 2,
+            "poly": R.nm("poly.2") // 2, "polyc": R.nm("poly.2") // 2,
+            "li1": R.nm("li.3") // 2, "met1": R.nm("m1.2") // 2,
+        }
+        lvt = [s for s in shapes if s[0] == "pfet_lvt"]
+        if lvt and "pfet_hvt" in kinds:
+            raise StickError(f"{self.name}: hvt and lvt PMOS in one cell are not supported")
+        if lvt:
+            grow = R.nm("lvtn.4b")
+            lvtn = [min(s[1] for s in lvt) - grow, min(s[2] for s in lvt) - grow,
+                    max(s[3] for s in lvt) + grow, max(s[4] for s in lvt) + grow]
+            # A low-Vt cell draws no hvtp: narrow hvtp bands at its edges made hvtp.2 notches
+            # against cells offset in the row above, so lvtn keeps lvtn.9 from the neighbours' hvtp.
+            clearance["lvtn"] = R.nm("lvtn.9")
+            shapes.append(["lvtn", *lvtn])
+        placed = [s for s in shapes if s[0] in clearance]
+        offset = max(clearance[s[0]] - s[1] for s in placed)
+        need = max(s[3] + clearance[s[0]] for s in placed) + offset
+        sites = math.ceil(need / site)
+        if self.stick.sites is not None:
+            if int(self.stick.sites) < sites:
+                raise StickError(f"{self.name}: {self.stick.sites} sites is narrower than the "
+                                 f"{sites} sites the stick needs")
+            sites = int(self.stick.sites)
+        width = sites * site
+        offset += (width - need) // 2
+        offset -= offset % 5
+        for shape in shapes:
+            shape[1] += offset
+            shape[3] += offset
+        layout.width = width
+        self.x = [value + offset for value in x]
+
+        def add(name, x0, y0, x1, y1):
+            shapes.append([name, x0, y0, x1, y1])
+
+        # rails
+        rail = nm(ROW.rail) // 2
+        for y in (0, height):
+            add("met1", 0, y - rail, width, y + rail)
+            add("li1", 0, y - HALF, width, y + HALF)
+            for k in range(sites):
+                centre = k * site + site // 2
+                add("mcon", centre - HALF, y - HALF, centre + HALF, y + HALF)
+
+        # wells and implant bands
+        overhang = nm(ROW.nwell_overhang)
+        add("nwell", -overhang, nm(ROW.nwell_y), width + overhang, nm(ROW.nwell_top))
+        n_shapes = [s for s in shapes if s[0] in ("ndiff", "nfet", "ndiffc")]
+        label_box = (site // 2 - HALF, -HALF, site // 2 + HALF, HALF)
+        add("pwell", min([label_box[0]] + [s[1] for s in n_shapes]), label_box[1],
+            max([label_box[2]] + [s[3] for s in n_shapes]), max(s[4] for s in n_shapes))
+        add("nsdm", 0, nm(ROW.nsdm[0]), width, nm(ROW.nsdm[1]))
+        add("psdm", 0, nm(ROW.psdm[0]), width, nm(ROW.psdm[1]))
+        add("npc", 0, nm(ROW.npc[0]), width, nm(ROW.npc[1]))
+        hvtp_y0, hvtp_y1 = nm(ROW.hvtp[0]), nm(ROW.hvtp[1])
+        if not lvt:
+            add("hvtp", 0, hvtp_y0, width, hvtp_y1)
+        if kinds & STANDARD_CELL_TYPES:
+            add("areaid_sc", 0, 0, width, height)
+        for name, *box in shapes:
+            layout.add(name, *box)
+
+        # ports
+        order = {name: number for number, name in enumerate(self.cell.ports, start=1)}
+        for pin in self.stick.pins:
+            index, track = pin.at
+            centre = self.x[index]
+            if track == "channel":
+                y0, y1 = self.pc
+            else:
+                _, bottom, top = strips[(track, index)]
+                middle = (bottom + top) // 2
+                middle -= middle % 5
+                y0, y1 = middle - HALF, middle + HALF
+            record = self.cell.pin(pin.net)
+            direction = {"input": "input", "output": "output"}.get(record.direction, "bidirectional")
+            layout.labels.append(Label(pin.layer, pin.net, (centre - HALF, y0, centre + HALF, y1),
+                                       order[pin.net], record.use, direction))
+        for net, name, y in (("VGND", "met1", 0), ("VPWR", "met1", height),
+                             ("VNB", "pwell", 0), ("VPB", "nwell", height)):
+            record = self.cell.pin(net)
+            box = (site // 2 - HALF, y - HALF, site // 2 + HALF, y + HALF)
+            layout.labels.append(Label(name, net, box, order[net], record.use, "bidirectional",
+                                       abutment=name == "met1"))
+        for net, y in (("VGND", 0), ("VPWR", height)):
+            record = self.cell.pin(net)
+            layout.labels.append(Label("met1", net, (0, y - rail, width, y + rail), order[net],
+                                       record.use, "bidirectional", abutment=True))
+        layout.properties = {
+            "FIXED_BBOX": (0, 0, width, height),
+            "LEFclass": "CORE",
+            "LEFsite": "unithd",
+            "LEFsymmetry": "X Y R90",
+        }
+
+
+def compile_stick(stick):
+    return Compiler(stick).compile()

@@ -1,0 +1,1 @@
+CELL = "agdomi__hsinv_4"
