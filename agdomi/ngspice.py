@@ -1,11 +1,18 @@
-"""One ngspice batch run with strict reading of its printed figures."""
+"""ngspice batch runs, with strict reading of the log and the printed figures."""
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
 
-VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-FATAL = re.compile(r"\berror\b|fatal|not positive|singular|aborted|timestep too small", re.I)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+FAILURES = ("error", "fatal", "failed", "aborted", "not available", "not positive",
+            "timestep too small", "singular matrix", "could not find", "unknown")
+
+# The kit's models expect HSPICE-compatible parsing, which only .spiceinit can select;
+# without it the leakage at ff 100 C came out up to 27% off.
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 
 
 class SimulationError(RuntimeError):
@@ -26,40 +33,58 @@ def header(corner):
     return [f".lib {models()} {corner.process}", f".temp {corner.temp}"]
 
 
-def figures(output, names):
-    """The figures in names from ngspice's output; any error line or gap raises."""
-    values = {}
-    for line in output.splitlines():
-        if FATAL.search(line):
-            raise SimulationError(f"ngspice: {line.strip()}")
-        match = VALUE.match(line)
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SimulationError(f"ngspice printed {line.strip()!r}") from None
-    missing = [name for name in names if name not in values]
+def check_log(text, source="ngspice"):
+    for number, line in enumerate(text.splitlines(), 1):
+        lower = line.lower()
+        if any(word in lower for word in FAILURES):
+            raise SimulationError(f"{source}: line {number}: {line.strip()}")
+
+
+def read_printed(text, names, source="ngspice"):
+    """Values of `name = value` lines; every name must appear exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise SimulationError(f"{source}: {name} printed twice")
+        if not re.fullmatch(NUMBER, match.group(2)):
+            raise SimulationError(f"{source}: {name} is {match.group(2)!r}, not a number")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise SimulationError(f"{source}: {name} is {value}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
     if missing:
-        raise SimulationError(f"ngspice printed no {', '.join(missing)}")
-    return values
+        raise SimulationError(f"{source}: no value for {', '.join(missing)}")
+    return found
 
 
-def run(deck, folder, names, timeout=600):
-    """Write deck into folder, run ngspice on one thread, return the named figures."""
+def execute(deck, folder, timeout=600):
+    """Write deck.sp into folder, run ngspice on one thread, return its checked log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {timeout} s in {folder}") from None
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exit {result.returncode} in {folder}:\n{output[-1500:]}")
-    return figures(output, names)
+        raise SimulationError(f"{folder}: ngspice ran past {timeout} s") from None
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{folder}: ngspice exited with {done.returncode}, see ngspice.log")
+    check_log(log, source=str(folder / "ngspice.log"))
+    return log
+
+
+def run(deck, folder, names, timeout=600):
+    """Run a deck and return the figures it prints under names."""
+    log = execute(deck, folder, timeout)
+    return read_printed(log, names, source=f"{folder}/ngspice.log")

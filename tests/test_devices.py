@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from agdomi.devices import geometries, on_currents
-from agdomi.ngspice import SimulationError, figures
+from agdomi.ngspice import SimulationError, check_log, read_printed
 from agdomi.records import Corner, load_corners
 
 
@@ -25,11 +25,11 @@ def test_model_bin_gap_fails():
         on_currents(tt, [("sky130_fd_pr__nfet_01v8_lvt", 0.36, 0.15)])
 
 
-def test_figures_refuse_gaps_errors_and_garble():
-    assert figures("i0 = 1e-4\n", ["i0"]) == {"i0": 1e-4}
-    with pytest.raises(SimulationError, match="i1"):
-        figures("i0 = 1e-4\n", ["i0", "i1"])
+def test_printed_figures_refuse_gaps_errors_and_garble():
+    assert read_printed("i0 = 1e-4\n", ["i0"]) == {"i0": 1e-4}
+    with pytest.raises(SimulationError, match="no value for i1"):
+        read_printed("i0 = 1e-4\n", ["i0", "i1"])
     with pytest.raises(SimulationError):
-        figures("i0 = 1e-4\nError: Pclm = -1 is not positive\n", ["i0"])
+        check_log("i0 = 1e-4\nError: Pclm = -1 is not positive\n")
     with pytest.raises(SimulationError):
-        figures("i0 = garbled\n", ["i0"])
+        read_printed("i0 = garbled\n", ["i0"])

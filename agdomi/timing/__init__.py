@@ -1,0 +1,1 @@
+"""Characterisation of agdomi cells and their Liberty and Verilog views."""

@@ -1,0 +1,73 @@
+"""Command line: characterise, write Liberty and Verilog, read Liberty back."""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from agdomi.records import load_cell, load_corners
+from agdomi.timing import characterise, liberty_writer, readback, verilog_writer
+
+
+def liberty_command(options):
+    cells = [load_cell(name) for name in options.cells]
+    corners = load_corners()
+    started = time.monotonic()
+    results = characterise.characterise_all(cells, corners, options.netlists, options.runs)
+    wall = time.monotonic() - started
+    cpu = sum(result["seconds"] for result in results.values())
+    areas = {cell.name: liberty_writer.lef_area(Path(options.lef) / f"{cell.name}.lef", cell.name)
+             for cell in cells}
+    for corner in corners:
+        chosen = [results[(cell.name, corner.name)] for cell in cells]
+        path = liberty_writer.write_liberty(Path(options.out) / f"agdomi__{corner.name}.lib",
+                                            corner, chosen, areas)
+        print(f"wrote {path}")
+    print(f"characterised {len(results)} decks in {wall:.1f} s wall, {cpu:.1f} s in decks")
+
+
+def verilog_command(options):
+    paths = [Path(options.lib) / f"agdomi__{corner.name}.lib" for corner in load_corners()]
+    for name in options.cells:
+        path = verilog_writer.write_verilog(options.out, load_cell(name), paths)
+        print(f"wrote {path}")
+
+
+def check_command(options):
+    for path in options.files:
+        readback.check(path)
+        print(f"{path}: OpenSTA and Yosys read it cleanly")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m agdomi.timing")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    lib = commands.add_parser("lib")
+    lib.add_argument("cells", nargs="+")
+    lib.add_argument("--netlists", default="build/extracted")
+    lib.add_argument("--lef", default="lef")
+    lib.add_argument("--runs", default="build/char")
+    lib.add_argument("--out", default="build/lib")
+    lib.set_defaults(run=liberty_command)
+
+    verilog = commands.add_parser("verilog")
+    verilog.add_argument("cells", nargs="+")
+    verilog.add_argument("--lib", default="build/lib")
+    verilog.add_argument("--out", default="build/verilog")
+    verilog.set_defaults(run=verilog_command)
+
+    check = commands.add_parser("check-lib")
+    check.add_argument("files", nargs="+")
+    check.set_defaults(run=check_command)
+
+    options = parser.parse_args(argv)
+    try:
+        options.run(options)
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+source [file join [file dirname [info script]] group.tcl]
+protect_group

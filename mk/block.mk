@@ -1,0 +1,29 @@
+# tagcmp16 through OpenROAD-flow-scripts
+
+BLOCK_DIR = build/block/tagcmp16
+BLOCK_SOURCES = $(wildcard block/tagcmp16/*.v block/tagcmp16/*.mk block/tagcmp16/*.sdc block/tagcmp16/*.tcl block/tagcmp16/*.py)
+# build/extracted/CELL.gds comes with the extraction rule's .spice
+BLOCK_VIEWS = $(foreach cell,$(CELLS),lef/$(cell).lef build/extracted/$(cell).spice) lib/agdomi__tt_025C_1v80.lib
+BLOCK_SEED = 1
+
+# The flow reads CORNERS as its own multi-corner switch, so ours is cleared.
+BLOCK_FLOW = env -u CORNERS $(MAKE) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/tagcmp16/config.mk \
+	WORK_HOME=$(CURDIR)/$(BLOCK_DIR) \
+	RESULTS_DIR=$(CURDIR)/$(BLOCK_DIR) \
+	LOG_DIR=$(CURDIR)/$(BLOCK_DIR)/logs \
+	REPORTS_DIR=$(CURDIR)/$(BLOCK_DIR)/reports \
+	OBJECTS_DIR=$(CURDIR)/$(BLOCK_DIR)/objects \
+	NUM_CORES=$(shell nproc) \
+	OR_SEED=$(BLOCK_SEED) \
+	BLOCK_PYTHON=$(abspath $(PYTHON)) \
+	CORNERS=
+
+.PHONY: block
+block: $(BLOCK_DIR)/6_final.gds
+
+# The flow tracks its own steps by time stamps only, so every change starts
+# a clean run. The GDS is the flow's last output, after 6_final.odb.
+$(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(BLOCK_VIEWS)
+	rm -rf $(BLOCK_DIR)
+	$(BLOCK_FLOW)
