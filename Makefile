@@ -6,8 +6,8 @@ CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95
 SIGNOFF_CONFIG := signoff/agdomi.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all spice extract views views-spice test unit signoff clean
-all: spice layout extract lib verilog check-lib block
+.PHONY: all spice extract datasheet views views-spice views-doc test unit signoff clean
+all: spice layout extract lib verilog check-lib datasheet block
 
 # schematics
 spice: $(CELLS:%=build/spice/%.spice)
@@ -21,10 +21,17 @@ build/extracted/%.spice: mag/%.mag spice/%.spice
 
 include mk/layout.mk mk/timing.mk mk/block.mk
 
+# datasheet tables
+datasheet: build/doc/cells.rst
+build/doc/cells.rst: agdomi/datasheet.py agdomi/trip.py $(CORNERS:%=lib/agdomi__%.lib) $(CELLS:%=build/extracted/%.spice)
+	$(PYTHON) -m agdomi.datasheet --out $@
+
 # committed views from the last build
-views: views-spice views-layout views-timing
+views: views-spice views-layout views-timing views-doc
 views-spice: spice
 	cp build/spice/*.spice spice/
+views-doc: datasheet
+	cp build/doc/cells.rst doc/cells.rst
 
 # tests and sign-off
 test: unit signoff

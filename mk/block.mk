@@ -7,7 +7,8 @@ BLOCK_VIEWS = $(foreach cell,$(CELLS),lef/$(cell).lef build/extracted/$(cell).sp
 BLOCK_SEED = 1
 
 # The flow reads CORNERS as its own multi-corner switch, so ours is cleared.
-BLOCK_FLOW = env -u CORNERS $(MAKE) -f $(FLOW_HOME)/Makefile \
+# Its steps are not safe under a parallel make, so it runs -j1 and uses NUM_CORES.
+BLOCK_FLOW = env -u CORNERS $(MAKE) -j1 -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/block/tagcmp16/config.mk \
 	WORK_HOME=$(CURDIR)/$(BLOCK_DIR) \
 	RESULTS_DIR=$(CURDIR)/$(BLOCK_DIR) \

@@ -1,0 +1,46 @@
+import pytest
+from liberty.parser import parse_liberty
+
+from agdomi.datasheet import cell_figures, interpolate
+from agdomi.timing.verilog_writer import VerilogError, read_library
+
+TABLE = """
+cell_rise (delay) {
+  index_1 ("0.01, 0.1");
+  index_2 ("0.001, 0.01");
+  values ("0.02, 0.05", "0.04, 0.09");
+}
+"""
+
+
+def table():
+    return parse_liberty("library (t) {" + TABLE + "}").get_groups("cell_rise")[0]
+
+
+def test_interpolation_at_and_between_grid_points():
+    assert interpolate(table(), 0.01, 0.001) == pytest.approx(0.02)
+    assert interpolate(table(), 0.1, 0.01) == pytest.approx(0.09)
+    assert interpolate(table(), 0.055, 0.0055) == pytest.approx((0.02 + 0.05 + 0.04 + 0.09) / 4)
+
+
+@pytest.mark.parametrize("slew, load", [(0.101, 0.005), (0.05, 0.0101), (0.009, 0.005)])
+def test_point_just_outside_the_table_fails(slew, load):
+    with pytest.raises(VerilogError, match="outside"):
+        interpolate(table(), slew, load)
+
+
+def test_committed_liberty_point():
+    library = read_library("lib/agdomi__tt_025C_1v80.lib")
+    figures = cell_figures(library, "tt", "agdomi__hsinv_4")
+
+    # high skew: the output rises far faster than it falls
+    assert figures["rise_ps"] < figures["fall_ps"] / 2
+
+
+def test_garbled_and_missing_liberty_fail(tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text("library (x) { cell (y) { area : ; }")
+    with pytest.raises(VerilogError):
+        read_library(bad)
+    with pytest.raises(VerilogError):
+        read_library(tmp_path / "absent.lib")
