@@ -1,13 +1,27 @@
 # agdomi: every view, the characterisation and the block
-PYTHON ?= .venv/bin/python
-HDL21_PYTHON ?= .venv-hdl21/bin/python
+PYTHON311 ?= python3.11
+PYTHON := .venv/bin/python
+HDL21_PYTHON := .venv-hdl21/bin/python
 CELLS := agdomi__hsinv_4 agdomi__pchbuf_8
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95
 SIGNOFF_CONFIG := signoff/agdomi.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all spice extract datasheet views views-spice views-doc test unit signoff clean
-all: spice layout extract lib verilog check-lib datasheet block
+.PHONY: all build venvs spice extract datasheet views views-spice views-doc test unit signoff clean
+all: venvs
+	$(MAKE) build
+build: spice layout extract lib verilog check-lib datasheet block
+
+# Python environments, Hdl21 in one of its own
+venvs: $(PYTHON) $(HDL21_PYTHON)
+$(PYTHON): requirements/project.txt
+	$(PYTHON311) -m venv .venv
+	.venv/bin/pip install -q -r $<
+	touch $@
+$(HDL21_PYTHON): requirements/hdl21.txt
+	$(PYTHON311) -m venv .venv-hdl21
+	.venv-hdl21/bin/pip install -q -r $<
+	touch $@
 
 # schematics
 spice: $(CELLS:%=build/spice/%.spice)
@@ -34,7 +48,9 @@ views-doc: datasheet
 	cp build/doc/cells.rst doc/cells.rst
 
 # tests and sign-off
-test: unit signoff
+test: venvs
+	$(MAKE) unit
+	$(MAKE) signoff
 unit:
 	$(PYTHON) -m pytest -q
 signoff:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any cell was drawn. Each finding below gives the case that failed, the fix that the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the issue that will build it, and the item stands on ``signoff/pending`` until then.
+This table carries the findings on the plan. Each gives the case that failed, the fix that the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the issue that will build it, and the item stands on ``signoff/pending`` until then.
 
 Rows 1 to 11 come from the first review of the plan, which worked each case at schematic level with the kit's models. Rows 12 and 13 come from a second review (issue 9), which found its cases by reading the plan and simulated nothing. Neither of those two has been simulated here yet, because the leaf and the isolation bench are not built.
 
