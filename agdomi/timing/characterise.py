@@ -124,7 +124,7 @@ def _job(arguments):
 def workers():
     value = os.environ.get("AGDOMI_WORKERS")
     if value is None:
-        return os.cpu_count() or 1
+        return len(os.sched_getaffinity(0))
     try:
         count = int(value)
     except ValueError:

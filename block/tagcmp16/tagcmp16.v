@@ -1,4 +1,4 @@
-// tagcmp16, first issue: precharge clock driver and the MISS output stage
+// tagcmp16, first release: precharge clock driver and the MISS output stage
 module tagcmp16 (CLK, E, PCLK, MISS, MISS_N);
   input CLK;
   input E;

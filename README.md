@@ -25,14 +25,14 @@ agdomi is a small SKY130 standard-cell library for one job: a 16-bit cache tag c
 
 ## Build and test
 
-`.ci/run` makes both venvs and installs the Debian packages it needs. Then, from the project root:
+On a fresh machine with the tools above, from the project root:
 
 ```
 make
 make test
 ```
 
-`make` writes every view into `build/` (schematics from `netlists/`, layouts from `sticks/`, GDS and LEF from Magic, the extraction from `signoff extract`, Liberty and Verilog from the characteriser, and the routed tagcmp16). `make test` runs the unit tests and then `signoff run signoff/agdomi.toml` whole. The committed views in `spice/`, `mag/`, `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, and signoff's rebuilt check compares them with each new build.
+`make` first creates both venvs from `requirements/`, then writes every view into `build/` (schematics from `netlists/`, layouts from `sticks/`, GDS and LEF from Magic, the extraction from `signoff extract`, Liberty and Verilog from the characteriser, and the routed tagcmp16). `make test` runs the unit tests and then `signoff run signoff/agdomi.toml` whole. `.ci/run` installs the Debian packages that it needs (make), runs both commands and prints the wall time of each step and the pending list. The committed views in `spice/`, `mag/`, `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, and signoff's rebuilt check compares them with each new build.
 
 ## Layout
 
@@ -45,5 +45,5 @@ make test
 | magic/ | Magic batch scripts for GDS and LEF |
 | block/ | tagcmp16 netlist, flow configuration and hooks |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the datasheet (doc/cells.rst, written by `make views`) and the design review |
 | tests/ | unit tests; cases/ holds inputs we wrote |
