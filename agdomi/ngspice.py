@@ -29,8 +29,9 @@ def models():
     return path
 
 
-def header(corner):
-    return [f".lib {models()} {corner.process}", f".temp {corner.temp}"]
+def header(corner, library=None):
+    """Model and temperature lines of a corner; library overrides the kit's models."""
+    return [f".lib {library or models()} {corner.process}", f".temp {corner.temp:g}"]
 
 
 def check_log(text, source="ngspice"):

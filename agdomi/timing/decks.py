@@ -71,7 +71,6 @@ def node_for(cell, pin):
 
 def deck(cell, corner, netlist, grid, models=None):
     """Deck text for one cell at one corner; waveforms are written beside it."""
-    models = Path(models) if models else ngspice.models()
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise DeckError(f"{netlist}: no netlist for {cell.name}")
@@ -79,9 +78,8 @@ def deck(cell, corner, netlist, grid, models=None):
     nodes = " ".join(node_for(cell, pin) for pin in cell.pins)
     lines = [
         f"* {cell.name} at {corner.name}",
-        f".lib {models} {corner.process}",
+        *ngspice.header(corner, models),
         f".include {netlist}",
-        f".temp {corner.temp:g}",
         f"vpwr vpwr 0 {vdd:g}",
         f"vpb vpb 0 {vdd:g}",
         "vgnd vgnd 0 0",

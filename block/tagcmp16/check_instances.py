@@ -35,7 +35,7 @@ def read_netlist(path):
     if len(modules) != 1:
         raise CheckError(f"{path}: expected one module, found {len(modules)}")
 
-    header, _, body = modules[0].partition(";")
+    body = modules[0].partition(";")[2]
     if not body.strip():
         raise CheckError(f"{path}: module has no body")
 
@@ -47,14 +47,8 @@ def read_netlist(path):
         match = INSTANCE.match(statement)
         if not match or statement.count("(") != statement.count(")"):
             raise CheckError(f"{path}: cannot read statement '{statement}'")
-        cell, name = match.group(1), match.group(2)
-        if name in instances:
-            raise CheckError(f"{path}: instance {name} appears twice")
-        instances[name] = cell
-
-    if not instances:
-        raise CheckError(f"{path}: no instances")
-    return instances
+        _add(instances, match.group(2), match.group(1), path)
+    return _filled(instances, path)
 
 
 def read_placed(path):
@@ -66,14 +60,8 @@ def read_placed(path):
         fields = line.split()
         if len(fields) != 2:
             raise CheckError(f"{path}:{number}: expected 'instance cell', got '{line}'")
-        name, cell = fields
-        if name in instances:
-            raise CheckError(f"{path}:{number}: instance {name} appears twice")
-        instances[name] = cell
-
-    if not instances:
-        raise CheckError(f"{path}: no instances")
-    return instances
+        _add(instances, *fields, f"{path}:{number}")
+    return _filled(instances, path)
 
 
 def compare(netlist, placed, allowed=FLOW_CELLS):
@@ -88,6 +76,18 @@ def compare(netlist, placed, allowed=FLOW_CELLS):
         if name not in netlist and placed[name] not in allowed:
             problems.append(f"added: {name} ({placed[name]})")
     return problems
+
+
+def _add(instances, name, cell, where):
+    if name in instances:
+        raise CheckError(f"{where}: instance {name} appears twice")
+    instances[name] = cell
+
+
+def _filled(instances, path):
+    if not instances:
+        raise CheckError(f"{path}: no instances")
+    return instances
 
 
 def _read(path):
