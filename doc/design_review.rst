@@ -79,3 +79,18 @@ Rows 1 to 11 come from the first review of the plan, which worked each case at s
      - high
      - The bench drives complete 16-bit words. Inactive bits match, with their internal nodes discharged beforehand by the opposite A, and firing partitions run with one and with two mismatched bits.
      - not built yet: issue 4 (pending: build:bench:isolation)
+   * - 14
+     - The first release was characterised on capacitance-only extraction. With ``parasitics = "rc"`` the arcs check failed 37 of 90 items, and hsinv_4's rising output, the comparator's critical edge, was 24.9 ps in the Liberty against 31.5 ps on the RC netlist at tt.
+     - high
+     - Every extraction carries wire resistance (``parasitics = "rc"`` for the whole library), and every table is characterised on it. hsinv_4's gate bar is strapped on li1. pchbuf_8 keeps one gate contact, because a strap on met1 cost as much as it saved (doc/design.rst).
+     - signoff arcs on the RC netlists of every cell; ``make rc-compare``
+   * - 15
+     - Abutment with a wider set of hd cells failed hvtp.1 and hvtp.2 where two hvtp shapes met at a point: hsinv_4 had no hvtp, so two of them in flipped rows left diagonal gaps beside hvt cells.
+     - high
+     - hsinv_4 takes a standard-Vt PMOS and an hvtp strip along the row line over its whole width (row 16). ``library.abuts`` names sixteen kit cells with differing implant edges.
+     - signoff abutment with the wider list
+   * - 16
+     - No low-Vt PMOS cell abuts itself in every offset. Its lvtn keeps hvtp off the row line over its width (lvtn.9), so two such cells in rows that share VPWR leave hvtp gaps whose ends meet closer than 0.38 um at some offset of the 0.46 um site grid. With hvtp corner pieces of 0.42 um, two inverters overlapping by two sites failed hvtp.2.
+     - high
+     - hsinv_4 uses five standard-Vt PMOS fingers of 0.67/0.15 um, which ``make hsinv-study`` showed faster than the low-Vt design on the E-to-MISS path at three corners, because its gate loads E less. The stick compiler refuses a low-Vt PMOS.
+     - signoff abutment; ``tests/test_sticks.py``; ``make hsinv-study``

@@ -26,3 +26,35 @@ views-timing: $(TIMING_LIBS) $(TIMING_VERILOG)
 	mkdir -p lib verilog
 	cp $(TIMING_LIBS) lib/
 	cp $(TIMING_VERILOG) verilog/
+
+# Datasheet point on the capacitance-only and on the RC extraction, for the design notes
+.PHONY: rc-compare
+rc-compare: build/doc/rc_compare.txt
+build/doc/rc_compare.txt: $(TIMING_NETLISTS) $(TIMING_SOURCES)
+	@mkdir -p $(@D)
+	signoff extract $(SIGNOFF_CONFIG) -D parasitics=c --to build/extracted-c --out build/signoff/extract-c $(CELLS)
+	rm -f $@.part
+	for cell in $(CELLS); do \
+		for kind in c rc; do \
+			netlist=build/extracted/$$cell.spice; [ $$kind = c ] && netlist=build/extracted-c/$$cell.spice; \
+			$(PYTHON) -m agdomi.timing point $$cell --netlist $$netlist --runs build/point/$$kind/$$cell >> $@.part || exit 1; \
+		done; \
+	done
+	mv $@.part $@
+
+# hsinv_4 PMOS choice at schematic level, three corners
+.PHONY: hsinv-study
+hsinv-study: build/doc/hsinv_vt.txt
+build/doc/hsinv_vt.txt: benches/hsinv_vt.sp
+	@mkdir -p build/bench/hsinv_vt $(@D)
+	rm -f $@.part
+	for corner in tt:1.8:25 ss:1.6:100 ff:1.95:-40; do \
+		process=$${corner%%:*}; temp=$${corner##*:}; vdd=$${corner#*:}; vdd=$${vdd%%:*}; \
+		sed -e "s|@MODELS@|$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|" \
+			-e "s|@PROCESS@|$$process|" -e "s|@VDD@|$$vdd|g" -e "s|@TEMP@|$$temp|" \
+			$< > build/bench/hsinv_vt/$$process.sp; \
+		printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/bench/hsinv_vt/.spiceinit; \
+		(cd build/bench/hsinv_vt && ngspice -b $$process.sp) > build/bench/hsinv_vt/$$process.log 2>&1 || exit 1; \
+		grep '^wire ' build/bench/hsinv_vt/$$process.log | sed "s|^|$$process |" >> $@.part; \
+	done
+	mv $@.part $@

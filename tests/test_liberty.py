@@ -36,6 +36,26 @@ def probe_library(corner, **charges):
     return text, parse_liberty(text)
 
 
+# Library default of max_transition: the least of the cells' largest slews
+
+@pytest.mark.parametrize("order", [(0.5, 0.65), (0.65, 0.5)])
+def test_default_max_transition_is_least_largest_slew(order):
+    corner = load_corners()[0]
+    results = []
+    for index, largest in enumerate(order):
+        result = fake_result(corner)
+        result.update(cell=f"agdomi__probe_{index + 1}", slews_ns=[0.01, 0.1, largest])
+        results.append(result)
+    areas = {result["cell"]: 3.75 for result in results}
+    library = parse_liberty(liberty_writer.liberty_text(corner, results, areas))
+    assert float(library["default_max_transition"]) == pytest.approx(0.5)
+
+
+def test_default_max_transition_needs_a_cell():
+    with pytest.raises(liberty_writer.LibertyError, match="no characterised cells"):
+        liberty_writer.max_transition([])
+
+
 # Area from the LEF
 
 def test_area_from_lef():

@@ -9,9 +9,9 @@ CASES = Path(__file__).parent / "cases" / "spice"
 
 def test_hsinv_devices():
     devices = {d.model: d for d in subckt_devices("spice/agdomi__hsinv_4.spice")}
-    pmos = devices["sky130_fd_pr__pfet_01v8_lvt"]
+    pmos = devices["sky130_fd_pr__pfet_01v8"]
     nmos = devices["sky130_fd_pr__nfet_01v8"]
-    assert (pmos.w, pmos.l, pmos.m) == (0.67, 0.35, 9)
+    assert (pmos.w, pmos.l, pmos.m) == (0.67, 0.15, 5)
     assert (nmos.w, nmos.l, nmos.m) == (0.42, 0.15, 1)
     assert pmos.nets == ("Y", "A", "VPWR", "VPB")
 

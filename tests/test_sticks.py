@@ -11,9 +11,11 @@ from agdomi.layout.__main__ import load_stick
 from agdomi.layout.compiler import StickError, compile_stick
 from agdomi.layout.gds import write_gds
 from agdomi.layout.layers import LAYERS, LayerError
-from agdomi.layout.magic import write_mag
+from agdomi.layout.geometry import Layout
+from agdomi.layout.magic import paint, write_mag
 from agdomi.layout.rules import RuleError, RuleTable
-from agdomi.layout.stick import NFET, PFET_LVT, Device, Diffusion, Gate
+from agdomi.layout.rules import ROW, RULES
+from agdomi.layout.stick import NFET, PFET_LVT, PFET_SVT, Device, Diffusion, Gate, PolyContact, Wire
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sticks"
@@ -102,12 +104,54 @@ def test_nmos_finger_limit():
         compile_stick(_inverter(n_width=0.655))
 
 
-def test_low_vt_finger_limit():
-    compile_stick(_inverter(p_device=Device(PFET_LVT, 0.675, 0.35)))
-    with pytest.raises(StickError, match="closer than lvtn.9"):
-        compile_stick(_inverter(p_device=Device(PFET_LVT, 0.68, 0.35)))
-    with pytest.raises(StickError, match="needs l >= 0.35"):
-        compile_stick(_inverter(p_device=Device(PFET_LVT, 0.5, 0.345)))
+def test_standard_vt_finger_limit():
+    compile_stick(_inverter(p_device=Device(PFET_SVT, 0.675)))
+    with pytest.raises(StickError, match="closer than hvtp.4"):
+        compile_stick(_inverter(p_device=Device(PFET_SVT, 0.68)))
+
+
+def test_standard_vt_cell_keeps_hvtp_along_the_row_line():
+    layout = compile_stick(_inverter(p_device=Device(PFET_SVT, 0.67)))
+    (hvtp,) = [shape for shape in layout.shapes if shape.layer == "hvtp"]
+    top = round(ROW.height * 1000)
+    assert hvtp.box == (0, top - RULES.nm("hvtp.1"), layout.width, top)
+
+
+def test_low_vt_pmos_is_refused():
+    with pytest.raises(StickError, match="pfet_01v8_lvt is not drawn"):
+        compile_stick(_inverter(p_device=Device(PFET_LVT, 0.5, 0.35)))
+
+
+def _with_wires(stick, *wires, slots=None):
+    return replace(stick, slots=slots or stick.slots, wires=list(wires))
+
+
+def test_met1_wire_drops_mcons_on_its_own_li1_only():
+    stick = _inverter(n_width=0.65, p_device=Device(PFET_SVT, 0.67))
+    layout = compile_stick(_with_wires(stick, Wire("met1", "Y", (3, "n"), (3, "p"))))
+    inside = [shape for shape in layout.shapes if shape.layer == "mcon" and 200 < shape.y0 < 2500]
+    assert len(inside) == 2
+
+    # slot 3 puts no li1 in the channel, so only the poly contact's end gets an mcon
+    layout = compile_stick(_with_wires(stick, Wire("met1", "A", (1, "channel"), (3, "channel"))))
+    inside = [shape for shape in layout.shapes if shape.layer == "mcon" and 200 < shape.y0 < 2500]
+    assert len(inside) == 1
+
+
+def test_met1_wire_near_a_rail_fails():
+    # the mcon on the NMOS drain strip rises with the finger width
+    wire = Wire("met1", "Y", (3, "n"), (3, "p"))
+    compile_stick(_with_wires(_inverter(n_width=0.54), wire))
+    with pytest.raises(StickError, match="within m1.2 of a rail"):
+        compile_stick(_with_wires(_inverter(n_width=0.535), wire))
+
+
+def test_channel_wire_keeps_li3_from_another_net():
+    stick = _inverter()
+    slots = [*stick.slots, PolyContact("Y")]
+    compile_stick(_with_wires(stick, Wire("li1", "Y", (3, "channel"), (4, "channel")), slots=slots))
+    with pytest.raises(StickError, match="within li.3 of A"):
+        compile_stick(_with_wires(stick, Wire("li1", "Y", (2, "channel"), (3, "channel"))))
 
 
 def test_width_given_and_too_narrow():
@@ -121,3 +165,14 @@ def test_supply_diffusion_needs_a_gate():
     stick = _inverter()
     with pytest.raises(StickError, match="has no gate"):
         compile_stick(replace(stick, slots=[*stick.slots, Diffusion("VGND", "VPWR")][:1]))
+
+
+def test_mcon_stacks_on_a_diffusion_contact():
+    layout = Layout("stack", 460, 2720)
+    layout.add("ndiffc", 0, 0, 170, 170)
+    layout.add("mcon", 0, 0, 170, 170)
+    layout.add("li1", 0, -100, 170, 300)
+    painted = paint(layout)
+    assert painted["ndiffc"] == [(0, 0, 170, 170)]
+    assert painted["viali"] == [(0, 0, 170, 170)]
+    assert (0, 0, 170, 170) not in painted["locali"]

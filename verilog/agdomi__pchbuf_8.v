@@ -12,7 +12,7 @@ module agdomi__pchbuf_8 (A, VGND, VNB, VPB, VPWR, X);
   assign X = A;
 
   specify
-    (A => X) = (0.138, 0.185);
+    (A => X) = (0.152, 0.198);
   endspecify
 endmodule
 `endcelldefine

@@ -73,6 +73,15 @@ class Compiler:
         if not 0 <= index < len(self.slots) or track not in TRACKS:
             raise StickError(f"{self.name}: no grid point ({index}, {track!r})")
 
+    def _channel_item(self, index):
+        """Net and half width of the li1 that a slot puts in the channel, or None."""
+        slot = self.slots[index]
+        if index in self.crossing:
+            return self.crossing[index], HALF
+        if isinstance(slot, PolyContact):
+            return slot.net, PAD_LI
+        return None
+
     def _check_width(self):
         sites = self.stick.sites
         if sites is not None and (float(sites) != math.floor(float(sites)) or sites <= 0):
@@ -106,14 +115,10 @@ class Compiler:
                 lo, hi = sorted((i, j))
                 if any(isinstance(s, Break) for s in self.slots[lo:hi]):
                     return 2 * DIFF_END + R.nm("difftap.3")
-                if i in self.crossing and j in self.crossing and self.crossing[i] != self.crossing[j]:
-                    return 2 * HALF + R.nm("li.3")
-                return 0
+                return self._channel_spacing(i, j)
             if isinstance(b, Gate):
                 return self._to_contact(b)
-            if i in self.crossing and self.crossing[i] != b.net:
-                return PAD_LI + R.nm("li.3") + HALF
-            return 0
+            return self._channel_spacing(i, j)
         if a.net == b.net:
             return 0 if not (isinstance(a, Gate) and isinstance(b, Gate)) else \
                 (self._length(a) + self._length(b)) // 2 + R.nm("poly.2")
@@ -123,6 +128,13 @@ class Compiler:
             return max(2 * PAD_POLY + R.nm("poly.2"), 2 * PAD_LI + R.nm("li.3"))
         gate = a if isinstance(a, Gate) else b
         return self._length(gate) // 2 + PAD_POLY + R.nm("poly.2")
+
+    def _channel_spacing(self, i, j):
+        """Centre distance that keeps li.3 between the channel li1 of two slots of other nets."""
+        a, b = self._channel_item(i), self._channel_item(j)
+        if a is None or b is None or a[0] == b[0]:
+            return 0
+        return a[1] + R.nm("li.3") + b[1]
 
     def place(self):
         count = len(self.slots)
@@ -195,7 +207,7 @@ class Compiler:
         channel_y1 = min([pc_y1 + R.nm("li.5")] + [bottom - R.nm("li.3") for bottom in p_bottoms])
         if channel_y0 > pc_y0 or channel_y1 < pc_y1:
             raise StickError(f"{self.name}: the li1 strips leave no room for the poly contacts")
-        p_diffusion = [shape[2] for shape in shapes if shape[0] in ("pdiff", "pfet_hvt", "pfet_lvt")]
+        p_diffusion = [shape[2] for shape in shapes if shape[0] in ("pdiff", "pfet_hvt", "pfet_svt")]
         if pc_y1 + R.nm("licon.9") + R.nm("psdm.5a") > min(p_diffusion, default=p_top):
             raise StickError(f"{self.name}: the poly contact is too close to the p diffusion")
 
@@ -212,7 +224,7 @@ class Compiler:
                     x[index] + n_half, middle)
                 p_end = bar_y1
                 if half["p"]:
-                    p_end = max(s[4] for s in shapes if s[0] in ("pfet_hvt", "pfet_lvt")
+                    p_end = max(s[4] for s in shapes if s[0] in ("pfet_hvt", "pfet_svt")
                                 and s[1] == x[index] - p_half) + R.nm("poly.8")
                 add("poly", x[index] - p_half, middle, x[index] + p_half, p_end)
                 groups.setdefault(slot.net, []).append((x[index] - max(n_half, p_half),
@@ -230,9 +242,11 @@ class Compiler:
                 add("poly", left, bar_y0, right, bar_y1)
 
         # channel items for the li1 checks
-        channel = [(x[i] - HALF, x[i] + HALF, net) for i, net in self.crossing.items()]
-        channel += [(x[i] - PAD_LI, x[i] + PAD_LI, s.net) for i, s in enumerate(self.slots)
-                    if isinstance(s, PolyContact)]
+        channel = []
+        for index in range(len(self.slots)):
+            item = self._channel_item(index)
+            if item is not None:
+                channel.append((x[index] - item[1], x[index] + item[1], item[0]))
 
         def track_y(index, track):
             if track == "channel":
@@ -256,45 +270,67 @@ class Compiler:
                 box = (x[a] - HALF, y0, x[a] + HALF, y1)
             elif ta == tb:
                 box = (x[a] - HALF, ya[0], x[b] + HALF, ya[1])
-                if ta == "channel":
+                if ta == "channel" and wire.layer == "li1":
+                    space = R.nm("li.3")
                     for left, right, net in channel:
-                        if net != wire.net and left < box[2] and right > box[0]:
-                            raise StickError(f"{self.name}: the {wire.net} wire crosses {net}")
+                        if net != wire.net and left < box[2] + space and right > box[0] - space:
+                            raise StickError(f"{self.name}: the {wire.net} wire comes within li.3 of {net}")
             else:
                 raise StickError(f"{self.name}: a wire must be straight")
             if wire.layer == "li1":
                 add("li1", *box)
             else:
-                self._met1_wire(add, box, x, a, b)
+                ends = [(index, track_y(index, track), self._has_li1(index, track, wire.net))
+                        for index, track in ((a, ta), (b, tb))]
+                self._met1_wire(add, x, ends)
 
         # wells, implants, rails and marks come after the cell width is known
         self._finish(layout, shapes, kinds, x, n_bottom, p_top, strips)
         return layout
 
-    def _met1_wire(self, add, box, x, a, b):
-        x0, y0, x1, y1 = box
-        ym = (y0 + y1) // 2
-        enclosure = R.nm("m1.5")
-        for index in {a, b}:
-            add("mcon", x[index] - HALF, ym - HALF, x[index] + HALF, ym + HALF)
+    def _has_li1(self, index, track, net):
+        """Whether li1 of net lies under a grid point, so that a met1 wire can drop an mcon there."""
+        if track != "channel":
+            return True
+        item = self._channel_item(index)
+        return item is not None and item[0] == net
+
+    def _met1_wire(self, add, x, ends):
+        """A met1 wire between two grid points, with an mcon where a point sits on its own net's li1."""
+        side, over = R.nm("m1.4"), R.nm("m1.5")
+        (a, range_a, _), (b, range_b, _) = ends
+        middles = [(low + high) // 2 - (low + high) // 2 % 5 for low, high in (range_a, range_b)]
         if a == b:
-            add("met1", x0 - R.nm("m1.4"), y0 - enclosure, x1 + R.nm("m1.4"), y1 + enclosure)
+            metal = (x[a] - HALF - side, min(middles) - HALF - over,
+                     x[a] + HALF + side, max(middles) + HALF + over)
         else:
-            add("met1", x0 - enclosure, ym - HALF - R.nm("m1.4"), x1 + enclosure, ym + HALF + R.nm("m1.4"))
+            # a straight run: every mcon sits at the height of the first point
+            middles = [middles[0]] * 2
+            inside = range_b[0] <= middles[1] - HALF and middles[1] + HALF <= range_b[1]
+            if ends[1][2] and not inside:
+                raise StickError(f"{self.name}: a met1 wire from slot {a} leaves the li1 at slot {b}")
+            metal = (x[a] - HALF - over, middles[0] - HALF - side, x[b] + HALF + over, middles[0] + HALF + side)
+        rail = nm(ROW.rail) // 2 + R.nm("m1.2")
+        if metal[1] < rail or metal[3] > nm(ROW.height) - rail:
+            raise StickError(f"{self.name}: a met1 wire from slot {a} to {b} comes within m1.2 of a rail")
+        for (index, _, via), middle in zip(ends, middles):
+            if via:
+                add("mcon", x[index] - HALF, middle - HALF, x[index] + HALF, middle + HALF)
+        add("met1", *metal)
 
     def _draw_run(self, row, run, x, n_bottom, p_top, add, strips, kinds):
         slots = self.slots
 
-        low_vt = row == "p" and any(
-            isinstance(slots[i], Gate) and DEVICES[slots[i].p.model][1] == "pfet_lvt" for i in run)
+        standard_vt = row == "p" and any(
+            isinstance(slots[i], Gate) and DEVICES[slots[i].p.model][1] == "pfet_svt" for i in run)
         p_bottom = nm(ROW.nwell_y) + R.nm("difftap.8")
+        svt_top = nm(ROW.height) - R.nm("hvtp.1") - R.nm("hvtp.4")
 
         def span(width):
             if row == "n":
                 return n_bottom, n_bottom + width
-            # Low-Vt fingers sit on the nwell edge, so that their lvtn keeps lvtn.9 from the
-            # hvtp of the flipped row above.
-            if low_vt:
+            # Standard-Vt fingers sit on the nwell edge, below the hvtp strip along the row line.
+            if standard_vt:
                 return p_bottom, p_bottom + width
             return p_top - width, p_top
 
@@ -309,14 +345,15 @@ class Compiler:
                                      f"than {ROW.nmos_finger} um")
                 if row == "p" and p_top - width < p_bottom:
                     raise StickError(f"{self.name}: a PMOS finger of {device.width} um leaves the nwell")
-                lvt_top = nm(ROW.height) - R.nm("lvtn.9") - R.nm("lvtn.4b")
-                if DEVICES[device.model][1] == "pfet_lvt" and p_bottom + width > lvt_top:
-                    raise StickError(f"{self.name}: a low-Vt PMOS finger of {device.width} um reaches "
-                                     f"above y = {lvt_top / 1000} um, closer than lvtn.9 to the row above")
+                if DEVICES[device.model][1] == "pfet_lvt":
+                    raise StickError(f"{self.name}: {device.model} is not drawn, because its lvtn keeps "
+                                     f"hvtp off the row line, and two such cells in facing rows meet "
+                                     f"hvtp.1 or hvtp.2 at some offset")
+                if DEVICES[device.model][1] == "pfet_svt" and p_bottom + width > svt_top:
+                    raise StickError(f"{self.name}: a standard-Vt PMOS finger of {device.width} um reaches "
+                                     f"above y = {svt_top / 1000} um, closer than hvtp.4 to the hvtp strip")
                 if DEVICES[device.model][0] != row:
                     raise StickError(f"{self.name}: {device.model} in the {row} row")
-                if DEVICES[device.model][1] == "pfet_lvt" and nm(device.length) < R.nm("poly.1b"):
-                    raise StickError(f"{self.name}: {device.model} needs l >= {R['poly.1b']}")
                 widths[index] = width
                 kind = DEVICES[device.model]
                 kinds.add(kind[1])
@@ -380,21 +417,12 @@ class Compiler:
         site = nm(ROW.site)
         clearance = {
             "ndiff": R.nm("difftap.3") // 2, "pdiff": R.nm("difftap.3") // 2,
-            "nfet": R.nm("poly.2") // 2, "pfet_hvt": R.nm("poly.2") // 2, "pfet_lvt": R.nm("poly.2") // 2,
+            "nfet": R.nm("poly.2") // 2, "pfet_hvt": R.nm("poly.2") // 2, "pfet_svt": R.nm("poly.2") // 2,
             "poly": R.nm("poly.2") // 2, "polyc": R.nm("poly.2") // 2,
             "li1": R.nm("li.3") // 2, "met1": R.nm("m1.2") // 2,
         }
-        lvt = [s for s in shapes if s[0] == "pfet_lvt"]
-        if lvt and "pfet_hvt" in kinds:
-            raise StickError(f"{self.name}: hvt and lvt PMOS in one cell are not supported")
-        if lvt:
-            grow = R.nm("lvtn.4b")
-            lvtn = [min(s[1] for s in lvt) - grow, min(s[2] for s in lvt) - grow,
-                    max(s[3] for s in lvt) + grow, max(s[4] for s in lvt) + grow]
-            # A low-Vt cell draws no hvtp: narrow hvtp bands at its edges made hvtp.2 notches
-            # against cells offset in the row above, so lvtn keeps lvtn.9 from the neighbours' hvtp.
-            clearance["lvtn"] = R.nm("lvtn.9")
-            shapes.append(["lvtn", *lvtn])
+        if "pfet_svt" in kinds and "pfet_hvt" in kinds:
+            raise StickError(f"{self.name}: hvt and standard-Vt PMOS in one cell are not supported")
         placed = [s for s in shapes if s[0] in clearance]
         offset = max(clearance[s[0]] - s[1] for s in placed)
         need = max(s[3] + clearance[s[0]] for s in placed) + offset
@@ -436,8 +464,12 @@ class Compiler:
         add("psdm", 0, nm(ROW.psdm[0]), width, nm(ROW.psdm[1]))
         add("npc", 0, nm(ROW.npc[0]), width, nm(ROW.npc[1]))
         hvtp_y0, hvtp_y1 = nm(ROW.hvtp[0]), nm(ROW.hvtp[1])
-        if not lvt:
-            add("hvtp", 0, hvtp_y0, width, hvtp_y1)
+        # A standard-Vt cell keeps hvtp in a strip along the row line, so that hvtp meets the
+        # row line over the whole width as in every hd cell, and no neighbour in any row and
+        # offset meets it at a single point.
+        if "pfet_svt" in kinds:
+            hvtp_y0 = hvtp_y1 - R.nm("hvtp.1")
+        add("hvtp", 0, hvtp_y0, width, hvtp_y1)
         if kinds & STANDARD_CELL_TYPES:
             add("areaid_sc", 0, 0, width, height)
         for name, *box in shapes:

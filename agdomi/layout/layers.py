@@ -32,6 +32,7 @@ LAYERS = {layer.name: layer for layer in (
     Layer("nfet", "scnmos", ("active",), 3, (DIFF, POLY)),
     Layer("pfet_hvt", "scpmoshvt", ("active",), 3, (DIFF, POLY)),
     Layer("pfet_lvt", "pfetlvt", ("active",), 3, (DIFF, POLY)),
+    Layer("pfet_svt", "scpfet", ("active",), 3, (DIFF, POLY)),
     Layer("ndiffc", "ndiffc", ("active", "locali"), 4, (DIFF, LICON, LI1)),
     Layer("pdiffc", "pdiffc", ("active", "locali"), 4, (DIFF, LICON, LI1)),
     Layer("polyc", "polycont", ("active", "locali"), 4, (POLY, LICON, LI1)),
@@ -59,6 +60,7 @@ DEVICES = {
     "sky130_fd_pr__nfet_01v8": ("n", "nfet", "ndiff", "ndiffc"),
     "sky130_fd_pr__pfet_01v8_hvt": ("p", "pfet_hvt", "pdiff", "pdiffc"),
     "sky130_fd_pr__pfet_01v8_lvt": ("p", "pfet_lvt", "pdiff", "pdiffc"),
+    "sky130_fd_pr__pfet_01v8": ("p", "pfet_svt", "pdiff", "pdiffc"),
 }
 
 # Magic relaxes the contact to gate spacing only for its standard-cell device types

@@ -3,7 +3,7 @@ from agdomi.layout.geometry import merge, subtract
 from agdomi.layout.layers import LAYERS
 
 UNIT = 5   # nm per Magic unit at magscale 1 2
-ORDER = ("nwell", "pwell", "scnmos", "scpmoshvt", "pfetlvt", "ndiff", "pdiff", "ndiffc", "pdiffc",
+ORDER = ("nwell", "pwell", "scnmos", "scpmoshvt", "pfetlvt", "scpfet", "ndiff", "pdiff", "ndiffc", "pdiffc",
          "poly", "polycont", "locali", "viali", "metal1")
 LABEL_TYPES = {"li1": "locali", "met1": "metal1", "nwell": "nwell", "pwell": "pwell"}
 
@@ -12,8 +12,17 @@ def _units(box):
     return tuple(value // UNIT for value in box)
 
 
+def _contact(spec):
+    return len(spec.planes) == 2
+
+
 def paint(layout):
-    """Rectangles per Magic type, each plane cut so that no two types overlap."""
+    """Rectangles per Magic type, each plane cut so that no two types overlap.
+
+    Contacts are stackable in sky130A, so an mcon over a diffusion or poly contact is
+    written as both types and Magic stacks them. Cutting the lower contact there would
+    leave a hole in the diffusion or the poly.
+    """
     painted = {}
     for shape in layout.shapes:
         spec = LAYERS[shape.layer]
@@ -22,7 +31,8 @@ def paint(layout):
         cutters = [other.box for other in layout.shapes
                    if LAYERS[other.layer].magic is not None
                    and set(LAYERS[other.layer].planes) & set(spec.planes)
-                   and LAYERS[other.layer].rank > spec.rank]
+                   and LAYERS[other.layer].rank > spec.rank
+                   and not (_contact(spec) and _contact(LAYERS[other.layer]))]
         painted.setdefault(spec.magic, []).extend(subtract(shape.box, cutters))
     return {magic_type: merge(boxes) for magic_type, boxes in painted.items()}
 

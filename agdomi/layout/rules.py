@@ -68,7 +68,7 @@ RULES = RuleTable([
     ("psdm.5a", 0.125),     # psdm enclosure of p diffusion
     ("hvtp.1", 0.38),       # hvtp width
     ("hvtp.2", 0.38),       # hvtp spacing
-    ("hvtp.4", 0.18),       # hvtp enclosure of gate
+    ("hvtp.4", 0.18),       # hvtp to pfet gate outside it
     ("lvtn.1a", 0.38),      # lvtn width
     ("lvtn.2", 0.38),       # lvtn spacing
     ("lvtn.4b", 0.18),      # lvtn enclosure of gate

@@ -6,6 +6,7 @@ from agdomi.records import Cell
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+PFET_SVT = "sky130_fd_pr__pfet_01v8"
 
 TRACKS = ("n", "channel", "p")
 

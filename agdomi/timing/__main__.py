@@ -6,6 +6,7 @@ from pathlib import Path
 
 from agdomi.records import load_cell, load_corners
 from agdomi.timing import characterise, liberty_writer, readback, verilog_writer
+from agdomi.timing.grids import point_grid
 
 
 def liberty_command(options):
@@ -32,6 +33,21 @@ def verilog_command(options):
         print(f"wrote {path}")
 
 
+def point_command(options):
+    cell = load_cell(options.cell)
+    grid = point_grid(cell.name)
+    corners = {corner.name: corner for corner in load_corners()}
+    if options.corner not in corners:
+        raise ValueError(f"no corner {options.corner!r}; the corners are {', '.join(corners)}")
+    result = characterise.characterise(cell, corners[options.corner], options.netlist,
+                                       Path(options.runs), grid=grid)
+    tables = result["tables"]
+    print(f"{cell.name} {options.corner} {options.netlist} at {grid.slews_ns[0] * 1e3:g} ps, "
+          f"{grid.loads_pf[0] * 1e3:g} fF")
+    for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
+        print(f"{name}_ps = {tables[name][0][0] * 1e12:.2f}")
+
+
 def check_command(options):
     for path in options.files:
         readback.check(path)
@@ -55,6 +71,13 @@ def main(argv=None):
     verilog.add_argument("--lib", default="build/lib")
     verilog.add_argument("--out", default="build/verilog")
     verilog.set_defaults(run=verilog_command)
+
+    point = commands.add_parser("point")
+    point.add_argument("cell")
+    point.add_argument("--netlist", required=True)
+    point.add_argument("--corner", default="tt_025C_1v80")
+    point.add_argument("--runs", required=True)
+    point.set_defaults(run=point_command)
 
     check = commands.add_parser("check-lib")
     check.add_argument("files", nargs="+")

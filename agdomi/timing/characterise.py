@@ -37,13 +37,13 @@ def output_levels(cell):
     return levels
 
 
-def run_deck(cell, corner, netlist, folder, models=None):
+def run_deck(cell, corner, netlist, folder, models=None, grid=None):
     """Write and run one deck, and return the raw log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("point_*.txt"):
         old.unlink()
-    deck = decks.deck(cell, corner, netlist, grid_for(cell.name), models)
+    deck = decks.deck(cell, corner, netlist, grid or grid_for(cell.name), models)
     return ngspice.execute(deck, folder, TIMEOUT_S)
 
 
@@ -77,17 +77,17 @@ def measure_point(waves, window, vdd, inverting, leakage_w):
     return figures
 
 
-def characterise(cell, corner, netlist, folder, models=None):
+def characterise(cell, corner, netlist, folder, models=None, grid=None):
     """Run one deck and return its figures as a JSON-ready dictionary."""
     started = time.monotonic()
-    log = run_deck(cell, corner, netlist, folder, models)
+    grid = grid or grid_for(cell.name)
+    log = run_deck(cell, corner, netlist, folder, models, grid)
     leakage = measure.read_printed(log, ("leak_low", "leak_high"), source=f"{folder}/ngspice.log")
     for name, value in leakage.items():
         if value < 0:
             raise CharacteriseError(f"{folder}: {name} is negative ({value:g} W)")
     levels = output_levels(cell)
     inverting = levels[1] is False
-    grid = grid_for(cell.name)
     shape = (len(grid.slews_ns), len(grid.loads_pf))
     tables = {}
     for window in decks.windows(grid):

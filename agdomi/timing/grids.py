@@ -33,6 +33,12 @@ PCHBUF_8 = Grid(
     settle_ns_per_pf=30.0,
 )
 
+# Datasheet operating point of each cell: input slew (ns) and load (pF)
+POINTS = {
+    "agdomi__hsinv_4": (0.05, 0.012),
+    "agdomi__pchbuf_8": (0.05, 0.025),
+}
+
 GRIDS = {
     "agdomi__hsinv_4": HSINV_4,
     "agdomi__pchbuf_8": PCHBUF_8,
@@ -44,3 +50,13 @@ def grid_for(cell):
         return GRIDS[cell]
     except KeyError:
         raise KeyError(f"{cell}: no characterisation grid") from None
+
+
+def point_grid(cell):
+    """The cell's grid cut down to its datasheet operating point."""
+    grid = grid_for(cell)
+    try:
+        slew, load = POINTS[cell]
+    except KeyError:
+        raise KeyError(f"{cell}: no datasheet point") from None
+    return Grid((slew,), (load,), grid.settle_ns, grid.settle_ns_per_pf)

@@ -164,6 +164,13 @@ def mean(values):
     return sum(flat) / len(flat)
 
 
+def max_transition(results):
+    """The least of the cells' largest characterised input slews, in ns."""
+    if not results:
+        raise LibertyError("no characterised cells")
+    return min(max(result["slews_ns"]) for result in results)
+
+
 def library_group(corner, results, areas):
     name = f"agdomi__{corner.name}"
     library = Group("library", [name], attributes=[
@@ -193,7 +200,7 @@ def library_group(corner, results, areas):
         Attribute("default_inout_pin_cap", 0),
         Attribute("default_input_pin_cap", 0),
         Attribute("default_output_pin_cap", 0),
-        Attribute("default_max_transition", 1.5),
+        Attribute("default_max_transition", number(max_transition(results))),
         Attribute("default_leakage_power_density", 0),
     ])
     for supply, _, use in SUPPLIES:
