@@ -45,16 +45,5 @@ build/doc/rc_compare.txt: $(TIMING_NETLISTS) $(TIMING_SOURCES)
 # hsinv_4 PMOS choice at schematic level, three corners
 .PHONY: hsinv-study
 hsinv-study: build/doc/hsinv_vt.txt
-build/doc/hsinv_vt.txt: benches/hsinv_vt.sp
-	@mkdir -p build/bench/hsinv_vt $(@D)
-	rm -f $@.part
-	for corner in tt:1.8:25 ss:1.6:100 ff:1.95:-40; do \
-		process=$${corner%%:*}; temp=$${corner##*:}; vdd=$${corner#*:}; vdd=$${vdd%%:*}; \
-		sed -e "s|@MODELS@|$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|" \
-			-e "s|@PROCESS@|$$process|" -e "s|@VDD@|$$vdd|g" -e "s|@TEMP@|$$temp|" \
-			$< > build/bench/hsinv_vt/$$process.sp; \
-		printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/bench/hsinv_vt/.spiceinit; \
-		(cd build/bench/hsinv_vt && ngspice -b $$process.sp) > build/bench/hsinv_vt/$$process.log 2>&1 || exit 1; \
-		grep '^wire ' build/bench/hsinv_vt/$$process.log | sed "s|^|$$process |" >> $@.part; \
-	done
-	mv $@.part $@
+build/doc/hsinv_vt.txt: benches/hsinv_vt.sp agdomi/study.py agdomi/ngspice.py
+	$(PYTHON) -m agdomi.study --out $@

@@ -1,21 +1,9 @@
 import re
-from pathlib import Path
 
-import pytest
-
-from agdomi import ngspice
+from agdomi import ngspice, study
 from agdomi.records import ROOT, load_corners
 
-STUDY = ROOT / "benches" / "hsinv_vt.sp"
 EXTRACTED = ROOT / "build" / "extracted" / "agdomi__hsinv_4.spice"
-
-
-def study_deck(corner):
-    text = STUDY.read_text()
-    for key, value in (("@MODELS@", ngspice.models()), ("@PROCESS@", corner.process),
-                       ("@VDD@", f"{corner.vdd:g}"), ("@TEMP@", f"{corner.temp:g}")):
-        text = text.replace(key, str(value))
-    return text
 
 
 def extracted_deck(corner):
@@ -47,12 +35,12 @@ def test_study_agrees_with_the_extracted_cell(tmp_path):
     """The schematic study's figure for five fingers against the same path on the layout."""
     assert EXTRACTED.is_file(), f"no {EXTRACTED}; run make extract first"
     tt = load_corners()[0]
-    log = ngspice.execute(study_deck(tt), tmp_path / "study")
+    log = ngspice.execute(study.deck(study.HSINV_VT, tt), tmp_path / "study")
     rows = re.findall(r"^wire 5f fingers 5 lvt (\S+) svt (\S+)$", log, re.M)
     assert len(rows) == 1, "the study printed no row for 5 fF and five fingers"
-    study = float(rows[0][1])
+    schematic = float(rows[0][1])
     extracted = ngspice.run(extracted_deck(tt), tmp_path / "extracted", ["delay"])["delay"]
     # The study's devices carry no junction area of their own and the layout shares its
     # diffusions, so the two differ by some tens of percent (the layout was 16% faster at
     # tt when this was written). A factor of two or the wrong edge falls outside.
-    assert study * 0.7 < extracted < study * 1.3, (study, extracted)
+    assert schematic * 0.7 < extracted < schematic * 1.3, (schematic, extracted)
