@@ -7,10 +7,10 @@ CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95
 SIGNOFF_CONFIG := signoff/agdomi.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build venvs spice extract datasheet views views-spice views-doc test unit signoff clean
+.PHONY: all build venvs spice extract benches datasheet views views-spice views-doc views-benches test unit signoff clean
 all: venvs
 	$(MAKE) build
-build: spice layout extract lib verilog check-lib datasheet block
+build: spice layout extract lib verilog check-lib datasheet block benches
 
 # Python environments, Hdl21 in one of its own
 venvs: $(PYTHON) $(HDL21_PYTHON)
@@ -35,15 +35,24 @@ build/extracted/%.spice: mag/%.mag spice/%.spice
 
 include mk/layout.mk mk/timing.mk mk/block.mk
 
+# comparator bench decks
+BENCHES := iv isolation precharge keeper
+benches: $(BENCHES:%=build/benches/dp16/%.sp)
+$(BENCHES:%=build/benches/dp16/%.sp) &: $(wildcard agdomi/bench/*.py) agdomi/records.py spice/agdomi__dpleaf4_1.spice $(CELLS:%=cells/%.toml)
+	$(PYTHON) -m agdomi.bench.decks --out build/benches/dp16
+
 # datasheet tables
 datasheet: build/doc/cells.rst
 build/doc/cells.rst: agdomi/datasheet.py agdomi/trip.py $(CORNERS:%=lib/agdomi__%.lib) $(CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m agdomi.datasheet --out $@
 
 # committed views from the last build
-views: views-spice views-layout views-timing views-doc
+views: views-spice views-layout views-timing views-doc views-benches
 views-spice: spice
 	cp build/spice/*.spice spice/
+views-benches: benches
+	mkdir -p benches/dp16
+	cp build/benches/dp16/*.sp benches/dp16/
 views-doc: datasheet
 	cp build/doc/cells.rst doc/cells.rst
 

@@ -351,3 +351,54 @@ VP is 0.56 fF over its budget. In an earlier route of the same placement, 1.22 f
 In the all-match vector MISS stays at 1.7 mV and E at 1.799 V to the end of evaluate. The plan's schematic study gave 251 ps with compact wires, so the drawn comparator is about 30% slower at tt (332 against 251 ps), before MISS's own routed wire (3.76 fF) is added. The delay bench and the sizing of the next issues start from here.
 
 The pre-placement in ``block/tagcmp16/place_group.tcl`` stops the flow (FLW 902) on any cell that would cover a tap column. The columns follow tapcell's own rule for the platform's ``-distance 14``: the bottom and top rows of the core carry a tap every 30 sites, and the other rows one every 60 sites, from site 30 in R0 rows and from site 60 in MX rows. ``tests/test_tap_guard.py`` checks those columns against the taps that tapcell places in the same floorplan, and runs cells that cover a column by one site and cells that end or start one site clear of it, in R0, MX and top rows. Rows beside a macro also get the full set of columns from tapcell, which the guard does not model, because the block has no macro.
+
+Comparator benches
+------------------
+
+The specification's rows for the diode, the partitioning, the precharge and the keepers are measured by four ngspice decks in ``benches/dp16/``, written by ``agdomi/bench/decks.py`` from the cycle tables in ``agdomi/bench/schedule.py``. signoff runs each deck at every corner on the extracted RC netlists, with the routed wire of E, VP and PCLK from ``build/block/tagcmp16/dp_wires.sp``. The comparator decks assemble the DP comparator as tagcmp16 wires it, with the four kit inverters on MISS. A deck only simulates and writes its waveforms with ``wrdata``. ``agdomi/bench/post.py`` then reads every figure over fixed windows from the schedule (a level at a time, a minimum over a window, or the time from which a node stays past its threshold), so a node that never crosses gives a failing number and never a failed measure.
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - Bench
+     - Circuit and stimulus
+     - Figures
+   * - iv
+     - the merge and eight leaves on VP with the routed wire, anode E and cathode EP of leaf 0 on ideal sources, and a plain nfet_01v8_lvt of the leaf diode's size beside them, a bare model device with no layout (signoff notes it as such). CLK releases VP at 2 ns, and both currents are read 1 ns after CLK's half swing, for Vac from 0 to 1.8 V
+     - ``ratio`` at Vac = 0.9 V, ``enhanced_ua``, ``plain_ua``, ``vp``, and the curve
+   * - isolation
+     - eight cycles: 1, 2, 4 and 7 leaves firing, each with one and with two mismatched bits per firing leaf, 100 ns of evaluate. The other leaves see their matching word
+     - ``inactive_min_pct``, ``inactive_end_pct``, ``e_end_pct``, the worst over the cycles, and each cycle's own
+   * - precharge
+     - every leaf firing on both bits, then leaf 0 on one bit, each followed by a 5 ns precharge in which D falls with CLK
+     - ``recover_ps``, the later of the two
+   * - keeper
+     - 1 us of evaluate with every D low, then 100 ns with one leg of leaf 0 on
+     - ``hold_droop_pct``, the largest fall of any EP, E or VP below the level it holds 10 ns after CLK rises, and ``contention_low_pct``, leaf 0's EP at the end
+
+The droop is read from the settled level because CLK's edge couples into the held nodes. As PCLK rises they first dip with pchbuf_8's undershoot, and then VP is lifted by about 100 mV and E by 50 mV. Read from VDD, the droop was that dip at the edge, whatever the keepers did. The contention figure sees the leg against the diode's current from E more than against the keeper, because the keeper's switch turns off once its own inverter sees EP fall, so that row catches a keeper that wins outright.
+
+Every cycle starts its precharge with the complement of the address and settles on the address at mid-precharge. A matching bit therefore turns on a D transistor whose address transistor has just discharged the leg's inner node, and the isolation bench sees that charge sharing on every inactive leaf (design review 13).
+
+With the routed wire, the starting sizes of the plan hold every one of these rows at all four corners (doc/results.rst), so this release keeps them. The tightest margins are isolation_min at ff_n40C_1v95 and precharge_time at ss_100C_1v60, where MISS falls last because E must first rise past hsinv_4's trip point.
+
+Faults
+~~~~~~
+
+Each fault is a patch in ``tests/faults/`` that changes the stick diagram, the Hdl21 netlist and the committed ``mag/`` and ``spice/`` views that they give, so the copy that signoff's faults check builds extracts the faulty cell and matches it. A leaf whose diode no longer reaches VP keeps its VP pin on a met1 stub.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Row that must fail
+   * - diode_reversed
+     - the leaf diode's gate on EP, so it conducts only from EP to E
+     - isolation_drive
+   * - extra_diode_removed
+     - the merge's extra diode removed and the leaf diode's gate on E, the paper's conventional diode
+     - diode_forward
+   * - extra_diode_deleted
+     - the extra diode alone deleted, so VP stays at VDD
+     - isolation_min

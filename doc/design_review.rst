@@ -3,7 +3,7 @@ Design review
 
 This table carries the findings on the plan. Each gives the case that failed, the fix that the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the issue that will build it, and the item stands on ``signoff/pending`` until then.
 
-Rows 1 to 11 come from the first review of the plan, which worked each case at schematic level with the kit's models. Rows 12 and 13 come from a second review (issue 9), which found its cases by reading the plan and simulated nothing. Row 12's fixture is now built and simulated by signoff's arcs check. Row 13 waits for the isolation bench.
+Rows 1 to 11 come from the first review of the plan, which worked each case at schematic level with the kit's models. Rows 12 and 13 come from a second review (issue 9), which found its cases by reading the plan and simulated nothing. Row 12's fixture is now built and simulated by signoff's arcs check, and row 13 by the isolation bench.
 
 Rows 17 and 18 were found while the leaf and the merge were drawn (issue 3). The 0.65 um low-Vt finger failed lvtn.9 in a DRC run of a trial cell. The lvtn spacing across VGND and the 29 free sites between tap columns were worked out from the rules and from the columns that ``tests/test_tap_guard.py`` checks against tapcell.
 
@@ -20,7 +20,7 @@ Rows 17 and 18 were found while the leaf and the merge were drawn (issue 3). The
      - The iv bench in DC cannot hold VP. With the precharge off, VP settles where leakages balance (0.90 V at tt), and the enhanced over plain ratio came out between 0.51 and 2.89, so a correct design fails diode_forward.
      - high
      - Transient bench: ideal anode and cathode sources, VP precharged by the merge and released by CLK, current read 1 ns after release, VP printed at the same instant.
-     - iv bench and fault extra_diode_removed, issue 4 (pending: build:bench:iv)
+     - iv bench at four corners (``benches/dp16/iv.sp``); signoff's faults check plants extra_diode_removed, which fails diode_forward
    * - 2
      - The flow's Yosys step rejects the nine drivers of E, the floorplan's dead-logic removal keeps only one of them, and timing-driven placement can remove a clock buffer.
      - high
@@ -40,12 +40,12 @@ Rows 17 and 18 were found while the leaf and the merge were drawn (issue 3). The
      - Reversing the diode reverses all eight leaves, nothing pulls E down, and isolation passes.
      - high
      - The isolation bench also prints E at the end (isolation_drive), which diode_reversed must fail.
-     - fault diode_reversed, issue 4 (pending: build:fault:diode_reversed)
+     - signoff's faults check plants diode_reversed, which fails isolation_drive at every corner
    * - 6
      - Isolation collapses when several partitions fire or when VP carries wire or a capacitor (16% of VDD with seven firing at ff -40 C, 49% at tt with a 5 fF VP capacitor).
      - high
      - The extra diode is sized against the whole VP capacitance, VP has no capacitor, and the bench fires 1, 2, 4 and 7 partitions with the routed wire.
-     - isolation bench, issue 4 (pending: build:bench:isolation)
+     - isolation bench at four corners with the routed VP (``benches/dp16/isolation.sp``), rows isolation_min and isolation_end
    * - 7
      - With hvt PMOS, junction areas and wire, dp16 was 10 to 22% slower than hd16 in the same simulator.
      - high
@@ -60,7 +60,7 @@ Rows 17 and 18 were found while the leaf and the merge were drawn (issue 3). The
      - A keeper chosen by the noise bench alone leaves the inactive node at 41% once E and VP are wired.
      - medium
      - The keeper stays set by noise, isolation is closed by the extra diode and a short VP, and a raised keeper is written down with its reason.
-     - noise and isolation benches at ff_100C_1v95, issues 4 and 5
+     - isolation bench at ff_100C_1v95 with the keepers as drawn; the noise bench that sets the keeper, issue 5 (pending: build:bench:noise)
    * - 10
      - A 0.42 um hvt PMOS of 6.9 um or longer stops ngspice at ss 100 C ("Pclm is not positive").
      - medium
@@ -80,7 +80,7 @@ Rows 17 and 18 were found while the leaf and the merge were drawn (issue 3). The
      - The isolation bench fixes only how many partitions fire. Matching bits of an inactive partition share charge with internal nodes that an earlier A discharged, and a firing partition with two mismatched bits pulls E faster, so the worst inactive node can be missed.
      - high
      - The bench drives complete 16-bit words. Inactive bits match, with their internal nodes discharged beforehand by the opposite A, and firing partitions run with one and with two mismatched bits.
-     - not built yet: issue 4 (pending: build:bench:isolation)
+     - isolation bench: eight cycles of whole words, each starting its precharge on the complement address
    * - 14
      - The first release was characterised on capacitance-only extraction. With ``parasitics = "rc"`` the arcs check failed 37 of 90 items, and hsinv_4's rising output, the comparator's critical edge, was 24.9 ps in the Liberty against 31.5 ps on the RC netlist at tt.
      - high

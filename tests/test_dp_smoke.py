@@ -4,7 +4,8 @@ import subprocess
 import pytest
 
 from agdomi import ngspice
-from agdomi.records import ROOT, load_corners
+from agdomi.bench.decks import LOAD_PORTS, DeckError, comparator, instance
+from agdomi.records import ROOT, load_cell, load_corners
 from agdomi.spice import NetlistError, logical_lines
 from block.tagcmp16.dp_wires import read_include
 
@@ -12,7 +13,6 @@ EXTRACTED = ROOT / "build" / "extracted"
 WIRES = ROOT / "build" / "block" / "tagcmp16" / "dp_wires.sp"
 CELLS = ("agdomi__dpleaf4_1", "agdomi__dpmerge_1", "agdomi__hsinv_4", "agdomi__pchbuf_8")
 LOAD = "sky130_fd_sc_hd__inv_1"
-SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "0", "VNB": "0"}
 
 BITS = 16
 ADDRESS = 0b1001_0110_1100_0011
@@ -36,15 +36,6 @@ def subckt_ports(path, name):
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
             return words[2:]
     raise NetlistError(f"{path}: no .subckt {name}")
-
-
-def instance(name, cell, ports, nodes):
-    nodes = SUPPLIES | nodes
-    unknown = sorted(set(nodes) - set(ports) - set(SUPPLIES))
-    missing = [port for port in ports if port not in nodes]
-    if unknown or missing:
-        raise NetlistError(f"{name} ({cell}): unknown pins {unknown}, unconnected pins {missing}")
-    return f"x{name} " + " ".join(nodes[port] for port in ports) + f" {cell}"
 
 
 def matching_rail(address, bit):
@@ -88,19 +79,13 @@ def deck(corner, netlists, load_netlist, wires):
     # than half the time of the default solver, with the same figures.
     lines.append(".option klu")
 
-    # comparator as block/tagcmp16/tagcmp16.v wires it
-    lines.append(instance("pchbuf", "agdomi__pchbuf_8", ports["agdomi__pchbuf_8"], {"A": "CLK", "X": "PCLK"}))
-    for k in range(BITS // 2):
-        low, high = 2 * k, 2 * k + 1
-        lines.append(instance(f"leaf{k}", "agdomi__dpleaf4_1", ports["agdomi__dpleaf4_1"], {
-            "A0": f"A{low}", "A1": f"A{high}", "CLK": "PCLK",
-            "D0": f"D{low}", "D0_N": f"D_N{low}", "D1": f"D{high}", "D1_N": f"D_N{high}",
-            "VP": "VP", "E": "E"}))
-    lines.append(instance("merge", "agdomi__dpmerge_1", ports["agdomi__dpmerge_1"],
-                          {"CLK": "PCLK", "E": "E", "VP": "VP"}))
-    lines.append(instance("hsinv", "agdomi__hsinv_4", ports["agdomi__hsinv_4"], {"A": "E", "Y": "MISS"}))
-    for i in range(4):
-        lines.append(instance(f"load{i}", LOAD, ports[LOAD], {"A": "MISS", "Y": f"MISS_N{i}"}))
+    # comparator as the benches wire it, on the extracted cells' own port order
+    for cell in CELLS:
+        if ports[cell] != load_cell(cell).ports:
+            raise NetlistError(f"{netlists[cell]}: ports {ports[cell]} differ from cells/{cell}.toml")
+    if ports[LOAD] != list(LOAD_PORTS):
+        raise NetlistError(f"{load_netlist}: {LOAD} has ports {ports[LOAD]}")
+    lines += comparator()
 
     # stimulus
     clock = [(0, 0)]
@@ -220,11 +205,11 @@ def test_netlist_without_the_cell_fails(tmp_path):
 
 def test_unconnected_or_unknown_pin_fails():
     ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    assert instance("load0", LOAD, ports, {"A": "MISS", "Y": "OUT"}) == f"xload0 MISS 0 0 VDD VDD OUT {LOAD}"
-    with pytest.raises(NetlistError, match=r"unconnected pins \['Y'\]"):
-        instance("load0", LOAD, ports, {"A": "MISS"})
-    with pytest.raises(NetlistError, match=r"unknown pins \['B'\]"):
-        instance("load0", LOAD, ports, {"A": "MISS", "B": "X", "Y": "OUT"})
+    assert instance("load0", LOAD, {"A": "MISS", "Y": "OUT"}, ports) == f"xload0 MISS 0 0 VDD VDD OUT {LOAD}"
+    with pytest.raises(DeckError, match=r"unconnected pins \['Y'\]"):
+        instance("load0", LOAD, {"A": "MISS"}, ports)
+    with pytest.raises(DeckError, match=r"unknown pins \['B'\]"):
+        instance("load0", LOAD, {"A": "MISS", "B": "X", "Y": "OUT"}, ports)
 
 
 def test_missing_include_fails(tmp_path):

@@ -1,0 +1,1 @@
+"""Comparator benches: deck writer and the figures read from their waveforms."""

@@ -1,0 +1,95 @@
+"""Cycles of the comparator benches, shared by the deck writer and the figures."""
+from dataclasses import dataclass, field
+
+BITS = 16
+LEAVES = BITS // 2
+ADDRESS = 0b1001_0110_1100_0011
+
+# ns from the start of a cycle
+EDGE = 0.05
+ADDRESS_FLIP = 0.2
+DATA_DELAY = 0.5
+
+
+@dataclass(frozen=True)
+class Cycle:
+    """One precharge and one evaluate. rails maps a bit to the rail that rises in evaluate."""
+    name: str
+    address: int
+    rails: dict = field(default_factory=dict)
+    precharge: float = 2.0
+    evaluate: float = 100.0
+    # The complement address first, so every leg whose address transistor will be
+    # off has its inner node discharged when its data transistor turns on.
+    flip: bool = True
+
+    @property
+    def length(self):
+        return self.precharge + self.evaluate
+
+
+def matching_rail(address, bit):
+    return "D" if address >> bit & 1 else "D_N"
+
+
+def mismatching_rail(address, bit):
+    return "D_N" if address >> bit & 1 else "D"
+
+
+def word(address, firing, mismatched=1):
+    """Rails of a whole word: bits of the firing leaves mismatch, all others match."""
+    rails = {}
+    for bit in range(BITS):
+        leaf, low = divmod(bit, 2)
+        wrong = leaf in firing and (low == 0 or mismatched == 2)
+        rails[bit] = mismatching_rail(address, bit) if wrong else matching_rail(address, bit)
+    return rails
+
+
+def starts(cycles):
+    """Start time of each cycle in ns, and the end of the run."""
+    times, now = [], 0.0
+    for cycle in cycles:
+        times.append(now)
+        now += cycle.length
+    return times, now
+
+
+def firing_leaves(cycle):
+    """Leaves with a mismatched bit in the cycle."""
+    return sorted({bit // 2 for bit, rail in cycle.rails.items() if rail == mismatching_rail(cycle.address, bit)})
+
+
+# Isolation: 1, 2, 4 and 7 leaves firing, with one and with two mismatched bits each
+ISOLATION = tuple(
+    Cycle(f"fire{count}_bits{mismatched}", ADDRESS, word(ADDRESS, range(count), mismatched))
+    for count in (1, 2, 4, 7) for mismatched in (1, 2)
+)
+
+# Precharge: every leaf fired on both bits, then one leaf on one bit; each is
+# measured in the precharge of the cycle after it
+PRECHARGE_WINDOW = 5.0
+PRECHARGE = (
+    Cycle("fire8", ADDRESS, word(ADDRESS, range(LEAVES), 2), evaluate=10.0),
+    Cycle("fire1", ADDRESS, word(ADDRESS, [0], 1), precharge=PRECHARGE_WINDOW, evaluate=10.0),
+    Cycle("after", ADDRESS, {}, precharge=PRECHARGE_WINDOW, evaluate=2.0),
+)
+
+# Keeper: every leg off for 1 us, then one leg of leaf 0 on. The hold droop is read
+# from HOLD_SETTLE ns after CLK rises.
+HOLD_SETTLE = 10.0
+KEEPER = (
+    Cycle("hold", ADDRESS, {}, evaluate=1000.0),
+    Cycle("contention", ADDRESS, {0: mismatching_rail(ADDRESS, 0)}, evaluate=100.0),
+)
+
+# Waveforms that the comparator benches write, in this order after time
+PROBES = ("CLK", "E", "VP", "MISS", *(f"xleaf{leaf}.ep" for leaf in range(LEAVES)))
+
+# iv: CLK releases VP at RELEASE, and the currents are read one ns later
+IV_RELEASE = 2.0
+IV_READ = IV_RELEASE + EDGE / 2 + 1.0
+IV_END = IV_READ + 0.5
+IV_VAC = 0.9
+IV_CURVE = tuple(sorted({round(0.2 * step, 1) for step in range(10)} | {IV_VAC}))
+IV_PROBES = ("i(vcathode)", "i(vplain)", "v(VP)")

@@ -1,0 +1,663 @@
+import csv
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from agdomi import ngspice
+from agdomi.bench.decks import instance
+from agdomi.bench.schedule import (ADDRESS, EDGE, HOLD_SETTLE, ISOLATION, IV_VAC, KEEPER, matching_rail,
+                                   mismatching_rail)
+from agdomi.records import LIMITS, ROOT, load_corners
+from agdomi.spice import NetlistError, logical_lines
+
+CORNER = "tt_025C_1v80"
+BENCHES = ("iv", "isolation", "precharge", "keeper")
+CONFIG = "signoff/agdomi.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+WIRES = ROOT / "build" / "block" / "tagcmp16" / "dp_wires.sp"
+CELLS = ("agdomi__dpleaf4_1", "agdomi__dpmerge_1", "agdomi__hsinv_4", "agdomi__pchbuf_8")
+LEAF, MERGE, HSINV, PCHBUF = CELLS
+LOAD = "sky130_fd_sc_hd__inv_1"
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+BITS, LEAVES = 16, 8
+IDLE = {"A0": "0", "A1": "0", "D0": "0", "D0_N": "0", "D1": "0", "D1_N": "0"}
+
+# diode read 1 ns after CLK releases VP, as the spec row says
+READ_DELAY = 1e-9
+
+
+class CheckError(ValueError):
+    pass
+
+
+# files the benches leave
+
+def read_figures(path):
+    """Figures of a post.log, where every line is `name = number`."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({ngspice.NUMBER})\s*", line)
+        if not match:
+            raise CheckError(f"{path}: line {number} is not 'name = number': {line.strip()[:60]}")
+        if match.group(1) in found:
+            raise CheckError(f"{path}: {match.group(1)} printed twice")
+        found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise CheckError(f"{path}: no figures")
+    return found
+
+
+def read_values(path, corner):
+    """Spec rows of a values.csv at one corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no {path}")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise CheckError(f"{path}: no row, where and value columns")
+    found = {}
+    for row in rows:
+        if row["where"] != corner:
+            continue
+        if not re.fullmatch(ngspice.NUMBER, row["value"] or ""):
+            raise CheckError(f"{path}: row {row['row']} has value {row['value']!r}")
+        found[row["row"]] = float(row["value"])
+    if not found:
+        raise CheckError(f"{path}: no rows at {corner}")
+    return found
+
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no {path}")
+    lines = path.read_text().splitlines()
+    names = lines[0].lower().split() if lines else []
+    if not names or len(set(names)) != len(names):
+        raise CheckError(f"{path}: no header of distinct names")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise CheckError(f"{path}: line {number} has {len(fields)} fields, not {len(names)}")
+        if not all(re.fullmatch(ngspice.NUMBER, field) for field in fields):
+            raise CheckError(f"{path}: line {number} is not numbers")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise CheckError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise CheckError(f"{path}: the scale goes back")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name):
+    if name.lower() not in waves:
+        raise CheckError(f"no vector {name}; there are {', '.join(waves)}")
+    return waves[name.lower()]
+
+
+def level_at(times, values, when):
+    if not times[0] <= when <= times[-1]:
+        raise CheckError(f"{when:.4g} s is outside the wave, {times[0]:.4g} to {times[-1]:.4g} s")
+    return float(np.interp(when, times, values))
+
+
+def crossings(times, values, level, rising):
+    """Times where the wave passes level in one direction, between samples by straight lines."""
+    above = np.asarray(values) > level
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        if above[index + 1] != rising:
+            continue
+        (start, stop), (low, high) = times[index:index + 2], values[index:index + 2]
+        found.append(start + (level - low) / (high - low) * (stop - start))
+    return found
+
+
+# extracted netlists
+
+def subckts(text):
+    """Lines of each subcircuit, by name, without comments and with a bare .ends."""
+    found, name = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name or len(words) < 2:
+                raise CheckError(f"a .subckt inside {name} or without a name: {line[:60]}")
+            name = words[1]
+            found[name] = [line]
+        elif keyword == ".ends":
+            if not name:
+                raise CheckError(".ends outside a subcircuit")
+            found[name].append(".ends")
+            name = None
+        elif name:
+            found[name].append(line)
+    if name:
+        raise CheckError(f"{name} has no .ends")
+    return found
+
+
+def pieces(body, net):
+    """A net and its RC pieces (NET__*) in an extracted subcircuit."""
+    found = sorted({token for line in body[1:] for token in line.split()
+                    if re.fullmatch(rf"{net}(?:__\w+)?", token)})
+    if not found:
+        raise CheckError(f"{body[0].split()[1]}: no net {net}")
+    return found
+
+
+def diode_fingers(body):
+    """(w, l) of each lvt device gated by VP."""
+    found = []
+    for line in body[1:]:
+        words = line.split()
+        if words[0][0].lower() != "x" or LVT not in words or len(words) < 6:
+            continue
+        if re.fullmatch(r"VP(?:__\w+)?", words[2]):
+            size = dict(re.findall(rf"\b([wl])=({ngspice.NUMBER})", line))
+            if set(size) != {"w", "l"}:
+                raise CheckError(f"no w or l in {line[:60]}")
+            found.append((float(size["w"]), float(size["l"])))
+    if not found:
+        raise CheckError(f"{body[0].split()[1]}: no {LVT} gated by VP")
+    if len(set(found)) != 1:
+        raise CheckError(f"{body[0].split()[1]}: diode fingers of differing size {sorted(set(found))}")
+    return found
+
+
+# decks
+
+def leaf_nodes(leaf):
+    low, high = 2 * leaf, 2 * leaf + 1
+    return {"A0": f"A{low}", "A1": f"A{high}", "CLK": "PCLK", "D0": f"D{low}", "D0_N": f"D_N{low}",
+            "D1": f"D{high}", "D1_N": f"D_N{high}", "VP": "VP", "E": "E"}
+
+
+@dataclass(frozen=True)
+class Cells:
+    netlists: dict
+    bodies: dict
+
+    def ports(self, cell):
+        return self.bodies[cell][0].split()[2:]
+
+    def place(self, name, cell, nodes):
+        return instance(name, cell, nodes, self.ports(cell))
+
+    def comparator(self, clock):
+        """tagcmp16's DP comparator with the FO4 load on MISS; clock is CLK's source."""
+        lines = [f"vclk CLK 0 {clock}", self.place("pchbuf", PCHBUF, {"A": "CLK", "X": "PCLK"})]
+        lines += [self.place(f"leaf{leaf}", LEAF, leaf_nodes(leaf)) for leaf in range(LEAVES)]
+        lines += [self.place("merge", MERGE, {"CLK": "PCLK", "E": "E", "VP": "VP"}),
+                  self.place("hsinv", HSINV, {"A": "E", "Y": "MISS"})]
+        lines += [self.place(f"load{load}", LOAD, {"A": "MISS", "Y": f"MISS_N{load}"}) for load in range(4)]
+        return lines
+
+    def nodeset(self, firing, vdd):
+        """E, each partition node and their keepers' gates on the side the bench leaves them."""
+        # An operating point lands on whichever side of each keeper it meets first unless
+        # every RC piece of the node and of the keeper's gate is set; one piece per net is not enough.
+        def inner(prefix, cell, net, low):
+            return [f"v({prefix}.{piece})={0 if low else vdd:g}" for piece in pieces(self.bodies[cell], net)
+                    if piece not in self.ports(cell)]
+
+        discharged = bool(firing)
+        values = [f"v(E)={0 if discharged else vdd:g}", *inner("xmerge", MERGE, "E", discharged),
+                  *inner("xmerge", MERGE, "kw_fb", not discharged)]
+        lines = [".nodeset " + " ".join(values)]
+        for leaf in range(LEAVES):
+            values = inner(f"xleaf{leaf}", LEAF, "E", discharged)
+            values += inner(f"xleaf{leaf}", LEAF, "ep", leaf in firing)
+            values += inner(f"xleaf{leaf}", LEAF, "keep_fb", leaf not in firing)
+            lines.append(".nodeset " + " ".join(values))
+        return lines
+
+    def deck(self, title, corner, body, control):
+        lines = [f"* {title}", *ngspice.header(corner), *(f".include {path}" for path in self.netlists.values()),
+                 f".include {WIRES}", f"vdd VDD 0 {corner.vdd:g}", *body,
+                 ".option klu", ".control", *control, ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+
+def inputs(rails, vdd):
+    """A at the benches' address and the named D rails high, held."""
+    lines = []
+    for bit in range(BITS):
+        lines.append(f"va{bit} A{bit} 0 {vdd * (ADDRESS >> bit & 1):g}")
+        for rail in ("D", "D_N"):
+            lines.append(f"v{rail.lower()}{bit} {rail}{bit} 0 {vdd if rails.get(bit) == rail else 0:g}")
+    return lines
+
+
+def echoes(names):
+    return [f"echo {name} = $&{vector}" for name, vector in names.items()]
+
+
+def near(value, reference, share, floor=0.0):
+    return abs(value - reference) <= max(share * abs(reference), floor)
+
+
+# fixtures
+
+@pytest.fixture(scope="module")
+def corner():
+    found = [corner for corner in load_corners() if corner.name == CORNER]
+    assert found, f"{LIMITS}: no corner {CORNER}"
+    return found[0]
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("crosscheck_cells")
+    netlists = {cell: EXTRACTED / f"{cell}.spice" for cell in CELLS}
+    for path in netlists.values():
+        assert path.is_file(), f"no {path}; run make extract first"
+    assert WIRES.is_file(), f"no {WIRES}; run make block first"
+    done = subprocess.run(["signoff", "extract", CONFIG, LOAD, "--to", str(folder / "kit"),
+                           "--out", str(folder / "extract")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    netlists[LOAD] = folder / "kit" / f"{LOAD}.spice"
+    bodies = {}
+    for cell, path in netlists.items():
+        found = subckts(path.read_text())
+        assert cell in found, f"{path}: no .subckt {cell}"
+        bodies[cell] = found[cell]
+    return Cells(netlists, bodies)
+
+
+@dataclass(frozen=True)
+class Bench:
+    folder: Path
+
+    def run(self, name):
+        return self.folder / "spec" / name / CORNER
+
+    def figure(self, name, figure):
+        figures = read_figures(self.run(name) / "post.log")
+        if figure not in figures:
+            raise CheckError(f"{name}: post printed no {figure}")
+        return figures[figure]
+
+    def waves(self, name, file):
+        return read_waves(self.run(name) / file)
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("crosscheck_signoff")
+    done = subprocess.run(["signoff", "sim", CONFIG, *BENCHES, "--corner", CORNER, "-j", "1",
+                           "--out", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=1200)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-4000:]
+    return Bench(folder)
+
+
+# the benches against their spec rows and our cells
+
+def test_bench_simulated_the_extracted_cells(bench, cells):
+    for name in BENCHES:
+        simulated = subckts((bench.run(name) / "cells.spice").read_text())
+        for cell in ((LEAF, MERGE) if name == "iv" else CELLS):
+            assert simulated.get(cell) == cells.bodies[cell], f"{name}: {cell} differs from {EXTRACTED}"
+
+
+def test_spec_rows_carry_the_printed_figures(bench):
+    values = read_values(bench.folder / "spec" / "values.csv", CORNER)
+    rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"]
+            if row["figure"].split(".")[0] in BENCHES]
+    assert rows, f"{LIMITS}: no rows on {', '.join(BENCHES)}"
+    for row in rows:
+        assert row["name"] in values, f"values.csv has no row {row['name']}"
+        printed = bench.figure(*row["figure"].split("."))
+        assert values[row["name"]] == pytest.approx(printed, rel=1e-5), row["name"]
+
+
+# iv
+
+@pytest.fixture(scope="module")
+def diode_point(bench, cells, corner, tmp_path_factory):
+    """Both diodes at Vac with VP pinned where the bench read it."""
+    vp = bench.figure("iv", "vp")
+    fingers = diode_fingers(cells.bodies[LEAF])
+    (width, length), count = fingers[0], len(fingers)
+    body = [f"vclk PCLK 0 {corner.vdd:g}",
+            cells.place("merge", MERGE, {"CLK": "PCLK", "E": "E", "VP": "VP"}),
+            cells.place("leaf0", LEAF, leaf_nodes(0) | IDLE),
+            f"vanode E 0 {IV_VAC:g}", f"vgate VP 0 {vp:.8g}", "vcathode xleaf0.ep 0 0",
+            # plain device of the leaf's finger size
+            f"xplain anode anode cathode 0 {LVT} w={width:g} l={length:g} m={count}",
+            f"vplainanode anode 0 {IV_VAC:g}", "vplain cathode 0 0"]
+    names = {"enhanced": "i(vcathode)", "plain": "i(vplain)"}
+    text = cells.deck("diodes at Vac with VP pinned", corner, body, ["op", *echoes(names)])
+    found = ngspice.run(text, tmp_path_factory.mktemp("crosscheck_diodes"), list(names))
+    return {name: value * 1e6 for name, value in found.items()}
+
+
+# VP falls about 40 mV/ns at the read, and through about 2 fF of diode gate that is
+# 0.1 uA of displacement current in 249 uA; a 2% band is model and solver noise.
+def test_enhanced_current_matches_an_operating_point(bench, diode_point):
+    printed = bench.figure("iv", "enhanced_ua")
+    assert near(printed, diode_point["enhanced"], 0.02), (printed, diode_point["enhanced"])
+
+
+def test_plain_current_matches_a_lone_device(bench, diode_point):
+    printed = bench.figure("iv", "plain_ua")
+    assert near(printed, diode_point["plain"], 0.01), (printed, diode_point["plain"])
+
+
+def test_ratio_matches_the_operating_points(bench, diode_point):
+    printed = bench.figure("iv", "ratio")
+    expected = diode_point["enhanced"] / diode_point["plain"]
+    assert near(printed, expected, 0.03), (printed, expected)
+
+
+def test_vp_matches_a_second_transient(bench, cells, corner, tmp_path_factory):
+    # released at 1 ns, not 2: VP starts from the same balance of its precharge and the merge's diode
+    vdd = corner.vdd
+    body = [f"vclk PCLK 0 pwl(0 0 1n 0 {1 + EDGE:g}n {vdd:g})",
+            cells.place("merge", MERGE, {"CLK": "PCLK", "E": "E", "VP": "VP"}),
+            *(cells.place(f"leaf{leaf}", LEAF, leaf_nodes(leaf) | IDLE) for leaf in range(LEAVES)),
+            f"vanode E 0 {IV_VAC:g}", "vcathode xleaf0.ep 0 0"]
+    # a find measure prints itself, so it is echoed under another name
+    control = ["tran 5p 2.2n", f"meas tran release when v(PCLK)={vdd / 2:g} rise=1",
+               f"let read = release + {READ_DELAY:g}", "meas tran at_read find v(VP) at=$&read",
+               "echo vp_read = $&at_read"]
+    text = cells.deck("VP after the release", corner, body, control)
+    found = ngspice.run(text, tmp_path_factory.mktemp("crosscheck_release"), ["vp_read"])
+    printed = bench.figure("iv", "vp")
+    # 0.5% is 8 mV, or about 200 ps of VP's fall at the read
+    assert near(printed, found["vp_read"], 0.005), (printed, found["vp_read"])
+
+
+# isolation
+
+def end_state(cells, corner, folder, rails, firing, vp):
+    """Operating point of the comparator with CLK high, the rails held and VP pinned."""
+    vdd = corner.vdd
+    body = [*cells.comparator(f"{vdd:g}"), *inputs(rails, vdd), f"vpin VP 0 {vp:.8g}",
+            *cells.nodeset(firing, vdd)]
+    names = {"e": "v(E)"} | {f"ep{leaf}": f"v(xleaf{leaf}.ep)" for leaf in range(LEAVES)}
+    text = cells.deck("end of evaluate", corner, body, ["op", *echoes(names)])
+    found = ngspice.run(text, folder, list(names))
+    for leaf in range(LEAVES):
+        if leaf not in firing and found[f"ep{leaf}"] < vdd / 2:
+            raise CheckError(f"operating point discharged the inactive partition of leaf {leaf}")
+    return found
+
+
+def end_of_evaluate(waves, vdd, index):
+    """Time an evaluate ends: an edge before CLK's falling 50% point, or the end of the run."""
+    # D falls with CLK, and its feedthrough moves VP by 20 mV within the edge
+    times, clock = column(waves, "time"), column(waves, "v(CLK)")
+    falls = crossings(times, clock, vdd / 2, rising=False)
+    return falls[index] - EDGE * 1e-9 if index < len(falls) else times[-1]
+
+
+# VP has no path to a rail but leakage, so 100 ns into evaluate it is still 0.3 V above its
+# DC level; it is pinned where the bench left it, and the rest is then in steady state.
+@pytest.fixture(scope="module")
+def isolation_end(bench, cells, corner, tmp_path_factory):
+    rails = {bit: matching_rail(ADDRESS, bit) for bit in range(BITS)} | {0: mismatching_rail(ADDRESS, 0)}
+    assert (ISOLATION[0].name, ISOLATION[0].rails) == ("fire1_bits1", rails), "the first isolation case moved"
+    waves = bench.waves("isolation", "isolation.txt")
+    end = end_of_evaluate(waves, corner.vdd, 0)
+    vp = level_at(column(waves, "time"), column(waves, "v(VP)"), end)
+    return end_state(cells, corner, tmp_path_factory.mktemp("crosscheck_isolation"), rails, {0}, vp)
+
+
+def test_e_at_the_end_of_evaluate(bench, corner, isolation_end):
+    expected = isolation_end["e"] / corner.vdd * 100
+    # one partition firing leaves E highest, so it is also the worst case
+    for name in ("fire1_bits1_e_end_pct", "e_end_pct"):
+        printed = bench.figure("isolation", name)
+        assert near(printed, expected, 0.05), (name, printed, expected)
+
+
+def test_inactive_partitions_at_the_end_of_evaluate(bench, corner, isolation_end):
+    lowest = min(isolation_end[f"ep{leaf}"] for leaf in range(1, LEAVES))
+    expected = (corner.vdd - lowest) / corner.vdd * 100
+    # compared as the drop from VDD, which is what a factor of 2 would change
+    for name in ("fire1_bits1_inactive_end_pct", "inactive_end_pct"):
+        printed = bench.figure("isolation", name)
+        assert near(100 - printed, expected, 0.25), (name, printed, 100 - expected)
+
+
+# keeper
+
+@pytest.fixture(scope="module")
+def hold_state(bench, cells, corner, tmp_path_factory):
+    """Every leg off with CLK high: E under VDD, and VP's leakage and capacitance at its settled level."""
+    vdd = corner.vdd
+    waves = bench.waves("keeper", "keeper.txt")
+    start, _ = hold_window(waves, vdd)
+    vp = level_at(column(waves, "time"), column(waves, "v(VP)"), start)
+    body = [*cells.comparator(f"{vdd:g}"), *inputs({}, vdd), f"vpin VP 0 dc {vp:.6g} ac 1",
+            *cells.nodeset(set(), vdd)]
+    names = {"e_drop": "e_drop", "vp_current": "i(vpin)"}
+    control = ["op", "let e_drop = v(VDD) - v(E)", *echoes(names), "ac lin 1 1meg 1meg",
+               "let vp_capacitance = -imag(i(vpin)) / (2 * pi * 1e6)", "echo vp_capacitance = $&vp_capacitance"]
+    text = cells.deck("hold", corner, body, control)
+    found = ngspice.run(text, tmp_path_factory.mktemp("crosscheck_hold"), [*names, "vp_capacitance"])
+    assert found["vp_capacitance"] > 0, found
+    return found
+
+
+def hold_window(waves, vdd):
+    """From the settled level after CLK rises to CLK falling."""
+    times, clock = column(waves, "time"), column(waves, "v(CLK)")
+    rise = crossings(times, clock, vdd / 2, rising=True)[0]
+    fall = next(time for time in crossings(times, clock, vdd / 2, rising=False) if time > rise)
+    return rise + HOLD_SETTLE * 1e-9, fall
+
+
+# VP has no keeper and nothing brings it back in 1 us, so its droop is the charge that
+# leaks off it over the hold. E and the partition nodes sit on keepers that settle in a
+# few ns, so theirs is the keeper against the leakage, an operating point.
+def test_hold_droop_of_vp_is_its_leakage(bench, corner, hold_state):
+    waves = bench.waves("keeper", "keeper.txt")
+    rise, fall = hold_window(waves, corner.vdd)
+    leakage = -hold_state["vp_current"]
+    expected = leakage * (fall - rise) / hold_state["vp_capacitance"] / corner.vdd * 100
+    assert expected > 0, f"VP leaks {leakage:.3g} A, up"
+    # where the bench found VP lowest
+    times, vp = column(waves, "time"), column(waves, "v(VP)")
+    inside = (times > rise) & (times < fall)
+    lowest = times[inside][np.argmin(vp[inside])]
+    # The band is wider than for the operating points, because the leakage moves as VP
+    # falls over the hold.
+    for name in ("hold_droop_vp_pct", "hold_droop_pct"):
+        printed = bench.figure("keeper", name)
+        assert 0.6 <= printed / expected <= 1.6, (
+            f"{name} = {printed:.4g}%, leakage over the hold gives {expected:.4g}%; "
+            f"VP is lowest {(lowest - rise) * 1e9:.1f} ns into the hold")
+
+
+def test_hold_droop_of_e_is_the_keeper_balance(bench, corner, hold_state):
+    expected = hold_state["e_drop"] / corner.vdd * 100
+    printed = bench.figure("keeper", "hold_droop_e_pct")
+    # 0.01% of VDD is the step noise of a 500 ps print step on a held node
+    assert near(printed, expected, 0.5, floor=0.01), (
+        f"hold_droop_e_pct = {printed:.4g}%, the keeper holds E {expected:.1e}% under VDD")
+
+
+def test_contention_level_matches_an_operating_point(bench, cells, corner, tmp_path_factory):
+    rails = {0: mismatching_rail(ADDRESS, 0)}
+    assert (KEEPER[1].name, KEEPER[1].rails) == ("contention", rails), "the contention cycle moved"
+    waves = bench.waves("keeper", "keeper.txt")
+    end = end_of_evaluate(waves, corner.vdd, 1)
+    vp = level_at(column(waves, "time"), column(waves, "v(VP)"), end)
+    found = end_state(cells, corner, tmp_path_factory.mktemp("crosscheck_contention"), rails, {0}, vp)
+    expected = found["ep0"] / corner.vdd * 100
+    printed = bench.figure("keeper", "contention_low_pct")
+    assert near(printed, expected, 0.1), (printed, expected)
+
+
+# precharge
+
+@pytest.fixture(scope="module")
+def precharge_estimate(cells, corner, tmp_path_factory):
+    """CLK to PCLK, and E charged from 0 V to 90% by the merge's precharge device, in ps."""
+    vdd, top = corner.vdd, 0.9 * corner.vdd
+    clock = f"pwl(0 0 0.2n 0 {0.2 + EDGE:g}n {vdd:g} 1.2n {vdd:g} {1.2 + EDGE:g}n 0)"
+    # VP and the partition nodes rise with E, so one source drives them all and only
+    # E's own current is read: the capacitance E sees to what stays put.
+    body = [*cells.comparator(clock), *inputs({}, vdd), "vsweep sweep 0 dc 0 ac 1", "ve sweep E 0",
+            "vvp sweep VP 0", *(f"vep{leaf} sweep xleaf{leaf}.ep 0" for leaf in range(LEAVES))]
+    levels = np.round(np.arange(0, top + 0.1, 0.2), 2)
+    control, names = [], []
+    # At 1 MHz the merge keeper's loop swells C fourfold near its trip point; 1 GHz is about
+    # the rate of the precharge edge, and there the loop adds half again at that one point.
+    for index, level in enumerate(levels):
+        control += [f"alter vsweep dc={level:g}", "ac lin 1 1g 1g",
+                    "let capacitance = imag(i(ve)) / (2 * pi * 1e9)", f"echo capacitance{index} = $&capacitance"]
+        names.append(f"capacitance{index}")
+    # current over the swing
+    control += ["alter vsweep dc=0", f"dc vsweep 0 {top:g} {top / 32:g}",
+                "set wr_singlescale", "set wr_vecnames", "wrdata charge.txt i(ve)"]
+    # CLK to PCLK
+    control += ["tran 5p 1.8n",
+                f"meas tran delay trig v(CLK) val={vdd / 2:g} fall=1 targ v(PCLK) val={vdd / 2:g} fall=1",
+                "echo buffer = $&delay"]
+    folder = tmp_path_factory.mktemp("crosscheck_precharge")
+    text = cells.deck("E charged by its precharge device", corner, body, control)
+    found = ngspice.run(text, folder, [*names, "buffer"])
+    capacitance = np.array([found[name] for name in names])
+    assert np.all(capacitance > 0), capacitance
+    charge = read_waves(folder / "charge.txt")
+    swept, current = column(charge, "v-sweep"), -column(charge, "i(ve)")
+    assert swept[0] == 0 and swept[-1] == pytest.approx(top), f"the sweep ran {swept[0]:g} to {swept[-1]:g} V"
+    assert np.all(current > 0), "the precharge device does not charge E over the whole swing"
+    charging = np.trapezoid(np.interp(swept, levels, capacitance) / current, swept)
+    return {"buffer": found["buffer"] * 1e12, "charging": charging * 1e12,
+            "capacitance": (capacitance.min() * 1e15, capacitance.max() * 1e15),
+            "current": (current.min() * 1e6, current.max() * 1e6)}
+
+
+def test_recovery_against_e_charged_by_its_precharge_device(bench, precharge_estimate):
+    estimate = precharge_estimate
+    expected = estimate["buffer"] + estimate["charging"]
+    printed = bench.figure("precharge", "recover_ps")
+    (smallest, largest), (weakest, strongest) = estimate["capacitance"], estimate["current"]
+    # The estimate leaves out MISS, which trails E by hsinv's fall and makes the bench
+    # longer, and the current that reaches E from VP and the partitions through the
+    # diodes, which makes it shorter.
+    assert 0.8 <= printed / expected <= 1.4, (
+        f"recover_ps = {printed:.4g}, estimate {expected:.4g}: CLK to PCLK {estimate['buffer']:.4g} and "
+        f"E to 90% {estimate['charging']:.4g}, {smallest:.3g} to {largest:.3g} fF on {strongest:.3g} "
+        f"falling to {weakest:.3g} uA")
+
+
+# helpers
+
+def test_figures_read_and_refused(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("ratio = 4.32844\nvp = 1.57244\n\n")
+    assert read_figures(path) == {"ratio": 4.32844, "vp": 1.57244}
+    for text, says in (("ratio = 4.3\nratio = 4.4\n", "twice"), ("ratio = nan\n", "line 1"),
+                       ("iv: no run folder\n", "line 1"), ("\n", "no figures")):
+        path.write_text(text)
+        with pytest.raises(CheckError, match=says):
+            read_figures(path)
+    with pytest.raises(CheckError, match="no "):
+        read_figures(tmp_path / "absent.log")
+
+
+def test_values_read_and_refused(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ndiode_forward,tt_025C_1v80,4.32844,x,layout\n"
+                    "diode_forward,ss_100C_1v60,5.42032,x,layout\n")
+    assert read_values(path, CORNER) == {"diode_forward": 4.32844}
+    with pytest.raises(CheckError, match="no rows at nokit_corner"):
+        read_values(path, "nokit_corner")
+    for text, says in (("row,value\nx,1\n", "columns"), ("row,where,value\nx,tt_025C_1v80,fail\n", "'fail'")):
+        path.write_text(text)
+        with pytest.raises(CheckError, match=says):
+            read_values(path, CORNER)
+    with pytest.raises(CheckError, match="no "):
+        read_values(tmp_path / "absent.csv", CORNER)
+
+
+def test_waves_read_and_refused(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" time v(CLK) v(VP)\n 0 0 1.8\n 1e-9 1.8 1.7\n")
+    waves = read_waves(path)
+    assert list(column(waves, "v(VP)")) == [1.8, 1.7]
+    with pytest.raises(CheckError, match="no vector v\\(E\\)"):
+        column(waves, "v(E)")
+    for text, says in (("time v(e)\n0 1\n1 1 1\n", "line 3 has 3 fields"),
+                       ("time v(e)\n0 1\n1 oops\n", "not numbers"), ("time v(e)\n2 1\n1 1\n", "goes back"),
+                       ("time v(e)\n0 1\n", "fewer than two"), ("", "no header"),
+                       ("time time\n0 0\n1 1\n", "no header")):
+        path.write_text(text)
+        with pytest.raises(CheckError, match=says):
+            read_waves(path)
+    with pytest.raises(CheckError, match="no "):
+        read_waves(tmp_path / "absent.txt")
+
+
+def test_levels_and_crossings():
+    times, values = np.array([0.0, 1.0, 2.0, 3.0]), np.array([0.0, 2.0, 2.0, 0.0])
+    assert level_at(times, values, 0.5) == pytest.approx(1.0)
+    assert crossings(times, values, 1.0, rising=True) == [pytest.approx(0.5)]
+    assert crossings(times, values, 1.0, rising=False) == [pytest.approx(2.5)]
+    with pytest.raises(CheckError, match="outside the wave"):
+        level_at(times, values, 3.5)
+
+
+LEAF_TEXT = f"""* a leaf, extracted
+.subckt {LEAF} VP E VGND
+X0 E__label8xt0 VP__label7xt1 ep__a_277_47t6 VGND {LVT} ad=0.1 w=0.42 l=0.15
+X1 ep__a_277_47t7 VP__label7xt0 E__label8xt1 VGND {LVT} w=0.42
++ l=0.15
+X2 ep keep_fb keep_mid VGND sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Rw0 ep ep__a_277_47t6 10
+.ends {LEAF}
+"""
+
+
+def test_subcircuits_pieces_and_diode_fingers():
+    body = subckts(LEAF_TEXT)[LEAF]
+    assert body[0].split()[2:] == ["VP", "E", "VGND"] and body[-1] == ".ends"
+    assert pieces(body, "ep") == ["ep", "ep__a_277_47t6", "ep__a_277_47t7"]
+    assert pieces(body, "keep_fb") == ["keep_fb"]
+    assert diode_fingers(body) == [(0.42, 0.15), (0.42, 0.15)]
+    with pytest.raises(CheckError, match="no net vp_n"):
+        pieces(body, "vp_n")
+
+
+def test_netlists_that_cannot_serve_fail():
+    with pytest.raises(CheckError, match="no .ends"):
+        subckts(f".subckt {LEAF} A\nX0 a b c d {LVT} w=1 l=1\n")
+    with pytest.raises(CheckError, match="outside"):
+        subckts(".ends\n")
+    with pytest.raises(NetlistError, match="continuation"):
+        subckts("+ w=1\n")
+    body = subckts(LEAF_TEXT.replace("w=0.42\n+ l=0.15", "w=0.84 l=0.15"))[LEAF]
+    with pytest.raises(CheckError, match="differing size"):
+        diode_fingers(body)
+    body = subckts(LEAF_TEXT.replace(LVT, "nokit__nfet"))[LEAF]
+    with pytest.raises(CheckError, match="no sky130_fd_pr__nfet_01v8_lvt gated by VP"):
+        diode_fingers(body)
+
+
+def test_held_inputs_fire_only_the_named_rail():
+    lines = inputs({0: mismatching_rail(ADDRESS, 0)}, 1.8)
+    high = [line.split()[0] for line in lines if not line.endswith(" 0")]
+    assert [name for name in high if name.startswith("vd")] == [f"v{mismatching_rail(ADDRESS, 0).lower()}0"]
+    assert len([name for name in high if name.startswith("va")]) == bin(ADDRESS).count("1")

@@ -1,0 +1,294 @@
+import pytest
+
+from agdomi.bench import post, schedule
+from agdomi.bench.post import WaveError
+
+VDD = 1.8
+NS = 1e-9
+
+
+def flat(level, end, points=()):
+    """Wave at level from 0 to end (s), through extra (s, V) points."""
+    steps = sorted({(0.0, level), *points, (end, level)})
+    return [time for time, _ in steps], [value for _, value in steps]
+
+
+def comparator_waves(cycles, changes=None):
+    """Every probe of a comparator bench held at a level, with changes[probe] as extra points."""
+    _, end = schedule.starts(cycles)
+    levels = {"CLK": VDD, "E": VDD, "VP": VDD, "MISS": 0.0}
+    waves = {}
+    for probe in schedule.PROBES:
+        waves[probe] = flat(levels.get(probe, VDD), end * NS, (changes or {}).get(probe, ()))
+    return waves
+
+
+def dip(cycle_index, cycles, level, at=10.0):
+    """A point `at` ns into the evaluate of a cycle."""
+    begins, _ = schedule.starts(cycles)
+    cycle = cycles[cycle_index]
+    return ((begins[cycle_index] + cycle.precharge + at) * NS, level)
+
+
+def held_dip(level, at):
+    """A hold node at VDD until the droop window opens, then down to level `at` ns into the hold."""
+    cycles = schedule.KEEPER
+    return [dip(0, cycles, VDD, at=schedule.HOLD_SETTLE + 1.0), dip(0, cycles, level, at=at)]
+
+
+def write(path, header, rows):
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.8e}" for value in row) for row in rows) + "\n")
+
+
+# reading wrdata files
+
+def test_read_by_name(tmp_path):
+    path = tmp_path / "w.txt"
+    write(path, " time            v(e)            v(vp)", [(0, 1.8, 1.7), (1e-9, 0.2, 1.1)])
+    waves = post.read(path, {"E": "v(E)", "VP": "v(VP)"})
+    assert waves["E"] == ([0.0, 1e-9], [1.8, 0.2])
+    assert waves["VP"][1] == [1.7, 1.1]
+
+
+@pytest.mark.parametrize("header, rows, says", [
+    ("time v(vp) v(e)", [(0, 1, 1), (1, 1, 1)], "header"),
+    ("time v(e)", [(0, 1), (1, 1)], "header"),
+    ("time v(e) v(vp)", [(0, 1, 1), (1, 1)], "fields"),
+    ("time v(e) v(vp)", [(0, 1, 1), (1, 1, float("nan"))], "not finite"),
+    ("time v(e) v(vp)", [(2, 1, 1), (1, 1, 1)], "time goes back"),
+    ("time v(e) v(vp)", [(0, 1, 1)], "fewer than two"),
+])
+def test_read_refuses_a_garbled_file(tmp_path, header, rows, says):
+    path = tmp_path / "w.txt"
+    write(path, header, rows)
+    with pytest.raises(WaveError, match=says):
+        post.read(path, {"E": "v(E)", "VP": "v(VP)"})
+
+
+def test_read_refuses_words_and_a_missing_file(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(e)\n0 1.8\n1e-9 oops\n")
+    with pytest.raises(WaveError, match="line 3 is not numbers"):
+        post.read(path, {"E": "v(E)"})
+    with pytest.raises(WaveError, match="cannot read"):
+        post.read(tmp_path / "absent.txt", {"E": "v(E)"})
+
+
+# measures over a window
+
+def test_value_between_points_and_outside_the_run():
+    wave = ([0.0, 1.0, 2.0], [0.0, 1.0, 3.0])
+    assert post.value_at(wave, 1.5) == pytest.approx(2.0)
+    with pytest.raises(WaveError, match="outside the run"):
+        post.value_at(wave, 2.5)
+
+
+def test_minimum_reads_the_window_edges():
+    wave = ([0.0, 1.0, 2.0, 3.0], [1.0, 0.2, 0.8, 0.0])
+    assert post.minimum(wave, 1.5, 2.5) == pytest.approx(0.4)
+    assert post.minimum(wave, 0.5, 2.0) == pytest.approx(0.2)
+    with pytest.raises(WaveError, match="outside the run"):
+        post.minimum(wave, -1.0, 1.0)
+
+
+def test_settled_from_the_last_crossing():
+    rising = ([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.0, 0.5, 1.0, 1.0])
+    assert post.settled(rising, 0.0, 4.0, 0.9, above=True) == pytest.approx(2.8)
+    falling = ([0.0, 1.0, 2.0], [1.0, 0.0, 0.0])
+    assert post.settled(falling, 0.0, 2.0, 0.1, above=False) == pytest.approx(0.9)
+
+
+def test_settled_never_there_gives_the_window_end():
+    wave = ([0.0, 1.0, 2.0], [0.0, 0.5, 0.89])
+    assert post.settled(wave, 0.0, 2.0, 0.9, above=True) == 2.0
+
+
+def test_settled_always_there_gives_the_window_start():
+    wave = ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0])
+    assert post.settled(wave, 0.5, 2.0, 0.9, above=True) == 0.5
+
+
+# isolation
+
+def isolation_waves(inactive_low, e_end=0.1 * VDD, inactive_end=VDD, where=(0, 7)):
+    """One inactive node of one cycle dips to inactive_low and ends at inactive_end."""
+    cycles = schedule.ISOLATION
+    index, leaf = where
+    assert leaf not in schedule.firing_leaves(cycles[index])
+    begins, end = schedule.starts(cycles)
+    ends = [(begin + cycle.length) * NS for begin, cycle in zip(begins, cycles)]
+    node = f"xleaf{leaf}.ep"
+    changes = {node: [dip(index, cycles, inactive_low), (ends[index] - 1e-12, inactive_end),
+                      (ends[index], inactive_end)]}
+    changes["E"] = [point for stop in ends for point in ((stop - 90 * NS, e_end), (stop, e_end))]
+    return comparator_waves(cycles, changes)
+
+
+def test_isolation_just_under_each_bound():
+    figures = post.isolation(isolation_waves(0.499 * VDD, e_end=0.201 * VDD, inactive_end=0.899 * VDD), VDD)
+    assert figures["inactive_min_pct"] == pytest.approx(49.9)
+    assert figures["inactive_end_pct"] == pytest.approx(89.9)
+    assert figures["e_end_pct"] == pytest.approx(20.1)
+
+
+@pytest.mark.parametrize("levels", [(0.6, 0.7), (0.7, 0.6)])
+def test_isolation_takes_the_lowest_inactive_node_in_either_order(levels):
+    cycles = schedule.ISOLATION
+    changes = {"xleaf7.ep": [dip(0, cycles, levels[0] * VDD)], "xleaf6.ep": [dip(2, cycles, levels[1] * VDD)]}
+    assert post.isolation(comparator_waves(cycles, changes), VDD)["inactive_min_pct"] == pytest.approx(60.0)
+
+
+def test_isolation_ignores_a_firing_partition():
+    cycles = schedule.ISOLATION
+    waves = comparator_waves(cycles, {"xleaf0.ep": [dip(0, cycles, 0.0)]})
+    assert post.isolation(waves, VDD)["inactive_min_pct"] == pytest.approx(100.0)
+
+
+def test_isolation_takes_the_highest_e_at_the_end():
+    cycles = schedule.ISOLATION
+    begins, _ = schedule.starts(cycles)
+    ends = [(begin + cycle.length) * NS for begin, cycle in zip(begins, cycles)]
+    for high, low in ((0, 5), (5, 0)):
+        points = [(stop, 0.05 * VDD) for stop in ends]
+        points[high] = (ends[high], 0.15 * VDD)
+        points[low] = (ends[low], 0.08 * VDD)
+        waves = comparator_waves(cycles, {"E": points})
+        assert post.isolation(waves, VDD)["e_end_pct"] == pytest.approx(15.0)
+
+
+# precharge
+
+def precharge_waves(late):
+    """Every node back at once except the named ones, which settle `late` ps after CLK falls."""
+    cycles = schedule.PRECHARGE
+    windows = post.windows(cycles)
+    changes = {}
+    for node, (index, delay) in late.items():
+        fall = windows[index][0]
+        if node == "MISS":
+            changes[node] = [(fall - 1e-12, 0.0), (fall, VDD), (fall + delay * 1e-12, 0.1 * VDD)]
+        else:
+            changes[node] = [(fall - 1e-12, VDD), (fall, 0.0), (fall + delay * 1e-12, 0.9 * VDD)]
+    return comparator_waves(cycles, changes)
+
+
+def test_precharge_just_over_the_bound():
+    figures = post.precharge(precharge_waves({"E": (1, 1001.0)}), VDD)
+    assert figures["recover_ps"] == pytest.approx(1001.0)
+    assert figures["fire8_recover_ps"] == pytest.approx(1001.0)
+
+
+@pytest.mark.parametrize("late", [
+    {"E": (1, 300.0), "MISS": (1, 700.0)},
+    {"E": (1, 700.0), "MISS": (1, 300.0)},
+    {"VP": (1, 300.0), "xleaf5.ep": (2, 700.0)},
+    {"VP": (2, 700.0), "xleaf5.ep": (1, 300.0)},
+])
+def test_precharge_takes_the_slowest_node(late):
+    assert post.precharge(precharge_waves(late), VDD)["recover_ps"] == pytest.approx(700.0)
+
+
+def test_precharge_that_never_recovers_gives_the_window():
+    cycles = schedule.PRECHARGE
+    fall = post.windows(cycles)[1][0]
+    waves = comparator_waves(cycles, {"E": [(fall, 0.0), (fall + 4e-9, 0.5 * VDD)]})
+    waves["E"] = (waves["E"][0], [value if time < fall else min(value, 0.5 * VDD)
+                                  for time, value in zip(*waves["E"])])
+    rise = post.windows(cycles)[1][1]
+    assert post.precharge(waves, VDD)["recover_ps"] == pytest.approx((rise - fall) * 1e12)
+
+
+# keeper
+
+def test_keeper_just_over_each_bound():
+    cycles = schedule.KEEPER
+    _, rise, end = post.windows(cycles)[1]
+    waves = comparator_waves(cycles, {"VP": held_dip(0.899 * VDD, 900.0),
+                                      "xleaf0.ep": [(rise, VDD), (end - 1e-9, 0.101 * VDD), (end, 0.101 * VDD)]})
+    figures = post.keeper(waves, VDD)
+    assert figures["hold_droop_pct"] == pytest.approx(10.1)
+    assert figures["contention_low_pct"] == pytest.approx(10.1)
+
+
+def test_keeper_droop_is_from_the_settled_level():
+    cycles = schedule.KEEPER
+    begins, _ = schedule.starts(cycles)
+    rise = begins[0] + cycles[0].precharge + schedule.EDGE / 2
+    settled = rise + schedule.HOLD_SETTLE
+    # an edge dip before the settled level, then VP above VDD losing 0.05 of VDD
+    vp = [((rise + 0.1) * NS, 0.9 * VDD), ((rise + 1.0) * NS, 1.06 * VDD), (settled * NS, 1.05 * VDD),
+          ((settled + 500.0) * NS, 1.0 * VDD), ((settled + 900.0) * NS, 1.0 * VDD)]
+    figures = post.keeper(comparator_waves(cycles, {"VP": vp}), VDD)
+    assert figures["hold_droop_vp_pct"] == pytest.approx(5.0)
+    assert figures["hold_droop_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("first, second", [("E", "xleaf3.ep"), ("xleaf3.ep", "E")])
+def test_keeper_takes_the_largest_droop(first, second):
+    cycles = schedule.KEEPER
+    waves = comparator_waves(cycles, {first: held_dip(0.95 * VDD, 500.0), second: held_dip(0.97 * VDD, 500.0)})
+    assert post.keeper(waves, VDD)["hold_droop_pct"] == pytest.approx(5.0)
+
+
+# iv
+
+def write_iv(folder, enhanced, plain, skip=None):
+    read = schedule.IV_READ * NS
+    for step, vac in enumerate(schedule.IV_CURVE):
+        if step == skip:
+            continue
+        rows = [(0.0, 0.0, 0.0, 1.8), (read, enhanced * vac * 1e-6, plain * vac * 1e-6, 1.5),
+                (schedule.IV_END * NS, 0.0, 0.0, 1.4)]
+        write(folder / f"iv{step:02d}.txt", "time i(vcathode) i(vplain) v(vp)", rows)
+
+
+def test_iv_ratio_just_under_the_bound(tmp_path):
+    write_iv(tmp_path, 2.27, 1.0)
+    figures = post.iv(tmp_path)
+    assert figures["ratio"] == pytest.approx(2.27)
+    assert figures["enhanced_ua"] == pytest.approx(2.27 * 0.9)
+    assert figures["vp"] == pytest.approx(1.5)
+    assert figures["enhanced_ua_1800mv"] == pytest.approx(2.27 * 1.8)
+
+
+def test_iv_ratio_is_enhanced_over_plain(tmp_path):
+    write_iv(tmp_path, 1.0, 4.0)
+    assert post.iv(tmp_path)["ratio"] == pytest.approx(0.25)
+
+
+def test_iv_refuses_a_plain_diode_without_current(tmp_path):
+    write_iv(tmp_path, 1.0, 0.0)
+    with pytest.raises(WaveError, match="no ratio"):
+        post.iv(tmp_path)
+
+
+def test_iv_refuses_a_missing_point(tmp_path):
+    write_iv(tmp_path, 3.0, 1.0, skip=4)
+    with pytest.raises(WaveError, match="iv04.txt"):
+        post.iv(tmp_path)
+
+
+# command line
+
+def test_main_prints_figures(tmp_path, capsys):
+    write_iv(tmp_path, 3.0, 1.0)
+    assert post.main(["iv", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert "ratio = 3\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("args, says", [
+    (["iv", "--vdd", "1.8"], "no run folder"),
+    (["iv", "--vdd", "high"], "not a number"),
+    (["iv", "--vdd", "0"], "supply 0"),
+    (["nokit"], "no bench"),
+    (["isolation"], "cannot read"),
+])
+def test_main_fails_on_bad_input(tmp_path, monkeypatch, capsys, args, says):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    if "--vdd" not in args:
+        args = [*args, "--vdd", "1.8"]
+    if args[0] != "iv" or "high" in args or "0" in args:
+        args = [*args, "--dir", str(tmp_path)]
+    assert post.main(args) == 1
+    assert says in capsys.readouterr().err
