@@ -9,10 +9,12 @@ import numpy as np
 import pytest
 
 from agdomi import ngspice
-from agdomi.bench.decks import instance
-from agdomi.bench.schedule import (ADDRESS, EDGE, HOLD_SETTLE, ISOLATION, IV_VAC, KEEPER, matching_rail,
-                                   mismatching_rail)
-from agdomi.records import LIMITS, ROOT, load_corners
+from agdomi.bench import decks, post
+from agdomi.bench.decks import LOAD, LOAD_PORTS, instance, leaf_nodes
+from agdomi.bench.post import WaveError
+from agdomi.bench.schedule import (ADDRESS, BITS, EDGE, HOLD_SETTLE, ISOLATION, IV_VAC, KEEPER, LEAVES,
+                                   matching_rail, mismatching_rail)
+from agdomi.records import LIMITS, ROOT, load_cell, load_corners
 from agdomi.spice import NetlistError, logical_lines
 
 CORNER = "tt_025C_1v80"
@@ -21,10 +23,8 @@ CONFIG = "signoff/agdomi.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 WIRES = ROOT / "build" / "block" / "tagcmp16" / "dp_wires.sp"
 CELLS = ("agdomi__dpleaf4_1", "agdomi__dpmerge_1", "agdomi__hsinv_4", "agdomi__pchbuf_8")
-LEAF, MERGE, HSINV, PCHBUF = CELLS
-LOAD = "sky130_fd_sc_hd__inv_1"
+LEAF, MERGE = CELLS[:2]
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
-BITS, LEAVES = 16, 8
 IDLE = {"A0": "0", "A1": "0", "D0": "0", "D0_N": "0", "D1": "0", "D1_N": "0"}
 
 # diode read 1 ns after CLK releases VP, as the spec row says
@@ -79,28 +79,20 @@ def read_values(path, corner):
 
 
 def read_waves(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case vector name."""
+    """Every column of a wrdata file, by lower-case vector name, read by the benches' own reader."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no {path}")
-    lines = path.read_text().splitlines()
-    names = lines[0].lower().split() if lines else []
-    if not names or len(set(names)) != len(names):
+    header = path.read_text().splitlines()[:1]
+    names = header[0].lower().split() if header else []
+    if len(names) < 2 or len(set(names)) != len(names):
         raise CheckError(f"{path}: no header of distinct names")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise CheckError(f"{path}: line {number} has {len(fields)} fields, not {len(names)}")
-        if not all(re.fullmatch(ngspice.NUMBER, field) for field in fields):
-            raise CheckError(f"{path}: line {number} is not numbers")
-        rows.append([float(field) for field in fields])
-    if len(rows) < 2:
-        raise CheckError(f"{path}: fewer than two rows")
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise CheckError(f"{path}: the scale goes back")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    try:
+        waves = post.read(path, {name: name for name in names[1:]}, scale=names[0])
+    except WaveError as error:
+        raise CheckError(str(error)) from None
+    times = np.array(waves[names[1]][0])
+    return {names[0]: times} | {name: np.array(values) for name, (_, values) in waves.items()}
 
 
 def column(waves, name):
@@ -182,12 +174,6 @@ def diode_fingers(body):
 
 # decks
 
-def leaf_nodes(leaf):
-    low, high = 2 * leaf, 2 * leaf + 1
-    return {"A0": f"A{low}", "A1": f"A{high}", "CLK": "PCLK", "D0": f"D{low}", "D0_N": f"D_N{low}",
-            "D1": f"D{high}", "D1_N": f"D_N{high}", "VP": "VP", "E": "E"}
-
-
 @dataclass(frozen=True)
 class Cells:
     netlists: dict
@@ -200,13 +186,13 @@ class Cells:
         return instance(name, cell, nodes, self.ports(cell))
 
     def comparator(self, clock):
-        """tagcmp16's DP comparator with the FO4 load on MISS; clock is CLK's source."""
-        lines = [f"vclk CLK 0 {clock}", self.place("pchbuf", PCHBUF, {"A": "CLK", "X": "PCLK"})]
-        lines += [self.place(f"leaf{leaf}", LEAF, leaf_nodes(leaf)) for leaf in range(LEAVES)]
-        lines += [self.place("merge", MERGE, {"CLK": "PCLK", "E": "E", "VP": "VP"}),
-                  self.place("hsinv", HSINV, {"A": "E", "Y": "MISS"})]
-        lines += [self.place(f"load{load}", LOAD, {"A": "MISS", "Y": f"MISS_N{load}"}) for load in range(4)]
-        return lines
+        """The benches' DP comparator on these netlists; clock is CLK's source."""
+        for cell in CELLS:
+            if self.ports(cell) != load_cell(cell).ports:
+                raise CheckError(f"{self.netlists[cell]}: ports {self.ports(cell)} differ from cells/{cell}.toml")
+        if self.ports(LOAD) != list(LOAD_PORTS):
+            raise CheckError(f"{self.netlists[LOAD]}: {LOAD} has ports {self.ports(LOAD)}")
+        return [f"vclk CLK 0 {clock}", *decks.comparator()]
 
     def nodeset(self, firing, vdd):
         """E, each partition node and their keepers' gates on the side the bench leaves them."""
@@ -262,17 +248,12 @@ def corner():
 
 
 @pytest.fixture(scope="module")
-def cells(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("crosscheck_cells")
+def cells(kit_load):
     netlists = {cell: EXTRACTED / f"{cell}.spice" for cell in CELLS}
     for path in netlists.values():
         assert path.is_file(), f"no {path}; run make extract first"
     assert WIRES.is_file(), f"no {WIRES}; run make block first"
-    done = subprocess.run(["signoff", "extract", CONFIG, LOAD, "--to", str(folder / "kit"),
-                           "--out", str(folder / "extract")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    netlists[LOAD] = folder / "kit" / f"{LOAD}.spice"
+    netlists[LOAD] = kit_load
     bodies = {}
     for cell, path in netlists.items():
         found = subckts(path.read_text())
@@ -600,6 +581,9 @@ def test_waves_read_and_refused(tmp_path):
     assert list(column(waves, "v(VP)")) == [1.8, 1.7]
     with pytest.raises(CheckError, match="no vector v\\(E\\)"):
         column(waves, "v(E)")
+    # a DC sweep's scale is its source
+    path.write_text(" v(v-sweep) i(ve)\n 0 -9e-5\n 1.6 -2e-5\n")
+    assert list(column(read_waves(path), "v(v-sweep)")) == [0.0, 1.6]
     for text, says in (("time v(e)\n0 1\n1 1 1\n", "line 3 has 3 fields"),
                        ("time v(e)\n0 1\n1 oops\n", "not numbers"), ("time v(e)\n2 1\n1 1\n", "goes back"),
                        ("time v(e)\n0 1\n", "fewer than two"), ("", "no header"),

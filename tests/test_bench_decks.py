@@ -5,6 +5,7 @@ import pytest
 from agdomi.bench import decks, schedule
 from agdomi.bench.decks import DeckError
 from agdomi.bench.schedule import ADDRESS, BITS, LEAVES
+from agdomi.spice import NetlistError
 
 
 def breakpoints(line):
@@ -108,25 +109,30 @@ def test_comparator_has_every_leaf_on_e_and_vp():
     assert all(line.split()[8:10] == ["VP", "0"] and line.split()[-2] == "E" for line in leaves)
 
 
+LEAF_HEAD = ".subckt agdomi__dpleaf4_1 E VP VGND VNB\n"
+
+
 def test_diode_size_from_the_schematic(tmp_path):
     path = tmp_path / "leaf.spice"
-    path.write_text("xdiode\n+ E VP EP VNB\n+ sky130_fd_pr__nfet_01v8_lvt\n+ w='0.42' l='0.15' nf='1' m='2'\n")
+    path.write_text(LEAF_HEAD + "xdiode\n+ E VP EP VNB\n+ sky130_fd_pr__nfet_01v8_lvt\n"
+                    "+ w='0.42' l='0.15' nf='1' m='2'\n.ends\n")
     assert decks.diode_size(path) == {"w": "0.42", "l": "0.15", "m": "2"}
 
 
-@pytest.mark.parametrize("text, says", [
-    ("xkeeper\n+ E VP EP VNB\n", "no xdiode"),
-    ("xdiode\n+ E VP EP VNB\n+ sky130_fd_pr__nfet_01v8_lvt\n+ w='0.42' nf='1'\n", "cannot read the size"),
+@pytest.mark.parametrize("body, error, says", [
+    ("xkeeper E VP EP VNB sky130_fd_pr__nfet_01v8_lvt w='0.42' l='0.15'\n", DeckError, "0 devices named xdiode"),
+    ("xdiode\n+ E VP EP VNB\n+ sky130_fd_pr__nfet_01v8_lvt\n+ w='0.42' nf='1'\n", NetlistError, "no l"),
+    ("xdiode E VP EP sky130_fd_pr__nfet_01v8_lvt w='0.42' l='0.15'\n", NetlistError, "four-terminal"),
 ])
-def test_diode_size_refuses_a_garbled_schematic(tmp_path, text, says):
+def test_diode_size_refuses_a_garbled_schematic(tmp_path, body, error, says):
     path = tmp_path / "leaf.spice"
-    path.write_text(text)
-    with pytest.raises(DeckError, match=says):
+    path.write_text(LEAF_HEAD + body + ".ends\n")
+    with pytest.raises(error, match=says):
         decks.diode_size(path)
 
 
 def test_diode_size_refuses_a_missing_schematic(tmp_path):
-    with pytest.raises(DeckError, match="cannot read"):
+    with pytest.raises(NetlistError, match="no netlist"):
         decks.diode_size(tmp_path / "absent.spice")
 
 

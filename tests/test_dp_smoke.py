@@ -1,10 +1,9 @@
 import re
-import subprocess
 
 import pytest
 
 from agdomi import ngspice
-from agdomi.bench.decks import LOAD_PORTS, DeckError, comparator, instance
+from agdomi.bench.decks import LOAD, LOAD_PORTS, DeckError, comparator, instance
 from agdomi.records import ROOT, load_cell, load_corners
 from agdomi.spice import NetlistError, logical_lines
 from block.tagcmp16.dp_wires import read_include
@@ -12,7 +11,6 @@ from block.tagcmp16.dp_wires import read_include
 EXTRACTED = ROOT / "build" / "extracted"
 WIRES = ROOT / "build" / "block" / "tagcmp16" / "dp_wires.sp"
 CELLS = ("agdomi__dpleaf4_1", "agdomi__dpmerge_1", "agdomi__hsinv_4", "agdomi__pchbuf_8")
-LOAD = "sky130_fd_sc_hd__inv_1"
 
 BITS = 16
 ADDRESS = 0b1001_0110_1100_0011
@@ -127,18 +125,8 @@ def deck(corner, netlists, load_netlist, wires):
     return "\n".join(lines + control + [".end", ""]), names
 
 
-def extract_load(folder):
-    done = subprocess.run(
-        ["signoff", "extract", "signoff/agdomi.toml", LOAD, "--to", str(folder / "kit"),
-         "--out", str(folder / "extract")],
-        cwd=ROOT, capture_output=True, text=True, timeout=300,
-    )
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder / "kit" / f"{LOAD}.spice"
-
-
 @pytest.fixture(scope="module")
-def smoke(tmp_path_factory):
+def smoke(tmp_path_factory, kit_load):
     folder = tmp_path_factory.mktemp("dp_smoke")
     netlists = {cell: EXTRACTED / f"{cell}.spice" for cell in CELLS}
     for path in netlists.values():
@@ -147,7 +135,7 @@ def smoke(tmp_path_factory):
     wires = read_include(WIRES)
 
     tt = load_corners()[0]
-    text, names = deck(tt, netlists, extract_load(folder), WIRES)
+    text, names = deck(tt, netlists, kit_load, WIRES)
     figures = ngspice.run(text, folder / "run", names)
     print(f"\nrouted wire (fF): {wires}")
     for name in names:

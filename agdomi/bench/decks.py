@@ -1,12 +1,12 @@
 """ngspice decks of the comparator benches, as signoff runs them (python -m agdomi.bench.decks)."""
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from agdomi.bench import schedule
 from agdomi.bench.schedule import BITS, EDGE, LEAVES
 from agdomi.records import ROOT, load_cell
+from agdomi.spice import NetlistError, subckt_devices
 
 WIRES = "$ROOT/build/block/tagcmp16/dp_wires.sp"
 LOAD = "sky130_fd_sc_hd__inv_1"
@@ -45,15 +45,18 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
+def leaf_nodes(leaf):
+    """A leaf's pins in the comparator; leaf k takes tag bits 2k and 2k + 1."""
+    low, high = 2 * leaf, 2 * leaf + 1
+    return {"A0": f"A{low}", "A1": f"A{high}", "CLK": "PCLK",
+            "D0": f"D{low}", "D0_N": f"D_N{low}", "D1": f"D{high}", "D1_N": f"D_N{high}",
+            "VP": "VP", "E": "E"}
+
+
 def comparator():
     """The DP comparator as block/tagcmp16/tagcmp16.v wires it, with the FO4 load on MISS."""
     lines = [instance("pchbuf", "agdomi__pchbuf_8", {"A": "CLK", "X": "PCLK"})]
-    for leaf in range(LEAVES):
-        low, high = 2 * leaf, 2 * leaf + 1
-        lines.append(instance(f"leaf{leaf}", "agdomi__dpleaf4_1", {
-            "A0": f"A{low}", "A1": f"A{high}", "CLK": "PCLK",
-            "D0": f"D{low}", "D0_N": f"D_N{low}", "D1": f"D{high}", "D1_N": f"D_N{high}",
-            "VP": "VP", "E": "E"}))
+    lines += [instance(f"leaf{leaf}", "agdomi__dpleaf4_1", leaf_nodes(leaf)) for leaf in range(LEAVES)]
     lines.append(instance("merge", "agdomi__dpmerge_1", {"CLK": "PCLK", "E": "E", "VP": "VP"}))
     lines.append(instance("hsinv", "agdomi__hsinv_4", {"A": "E", "Y": "MISS"}))
     for load in range(4):
@@ -105,17 +108,10 @@ def comparator_deck(name, title, cycles, step):
 
 def diode_size(path=ROOT / "spice" / "agdomi__dpleaf4_1.spice"):
     """w, l and fingers of the leaf's diode, from its schematic."""
-    try:
-        text = Path(path).read_text().replace("\n+", " ")
-    except OSError as error:
-        raise DeckError(f"cannot read {path}: {error.strerror}") from None
-    line = re.search(r"^xdiode\s.*$", text, re.M | re.I)
-    if not line:
-        raise DeckError(f"{path}: no xdiode")
-    size = dict(re.findall(r"\b(w|l|m)='?([\d.]+)'?", line.group(0)))
-    if set(size) != {"w", "l", "m"}:
-        raise DeckError(f"{path}: cannot read the size of '{line.group(0)[:60]}'")
-    return size
+    diodes = [device for device in subckt_devices(path, "agdomi__dpleaf4_1") if device.name == "xdiode"]
+    if len(diodes) != 1:
+        raise DeckError(f"{path}: {len(diodes)} devices named xdiode, not one")
+    return {"w": f"{diodes[0].w:g}", "l": f"{diodes[0].l:g}", "m": f"{diodes[0].m}"}
 
 
 def iv_deck():
@@ -167,7 +163,7 @@ def main(argv=None):
     try:
         for name, text in decks().items():
             (args.out / f"{name}.sp").write_text(text)
-    except (DeckError, OSError) as error:
+    except (DeckError, NetlistError, OSError) as error:
         print(f"decks: {error}", file=sys.stderr)
         return 1
     return 0

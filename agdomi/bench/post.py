@@ -20,7 +20,7 @@ class WaveError(ValueError):
     pass
 
 
-def read(path, names):
+def read(path, names, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
 
     names maps each name to the vector as the deck writes it, in the file's order."""
@@ -29,7 +29,7 @@ def read(path, names):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise WaveError(f"cannot read {path}: {error.strerror}") from None
-    wanted = ["time", *(vector.lower() for vector in names.values())]
+    wanted = [scale.lower(), *(vector.lower() for vector in names.values())]
     if not lines or lines[0].lower().split() != wanted:
         raise WaveError(f"{path}: header is not '{' '.join(wanted)}'")
     columns = [[] for _ in wanted]
@@ -42,7 +42,7 @@ def read(path, names):
         if len(values) != len(wanted) or not all(math.isfinite(value) for value in values):
             raise WaveError(f"{path}: line {number} has {len(fields)} fields or a value that is not finite")
         if columns[0] and values[0] < columns[0][-1]:
-            raise WaveError(f"{path}: time goes back at line {number}")
+            raise WaveError(f"{path}: {scale} goes back at line {number}")
         for column, value in zip(columns, values):
             column.append(value)
     if len(columns[0]) < 2:
