@@ -60,8 +60,10 @@ views-doc: datasheet
 test: venvs
 	$(MAKE) unit
 	$(MAKE) signoff
+# One worker per core of the affinity. A test file stays on one worker, so a module's
+# fixture (a signoff sim, an OpenROAD run) runs once.
 unit:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $$(nproc) --dist loadfile
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 

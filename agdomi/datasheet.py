@@ -162,8 +162,10 @@ def document(entries, dynamic=(), dynamic_area=None):
         points = point_list(DYNAMIC_POINTS)
         lines += ["Dynamic cells", "-------------", "",
                   "The leaf is characterised in the fixture that signoff re-simulates, a merge on E, VP and "
-                  "CLK with seven idle leaves and the wire budget of E (5 fF) and VP (3 fF), so its load "
-                  "index is what E carries beyond that. Its CLK capacitance is that of the whole fixture's "
+                  "CLK with seven idle leaves and the wire budget of VP (3 fF). Its load index is the whole "
+                  "load that STA counts on E (the merge's E pin, hsinv_4's A pin and the routed wire), and "
+                  "the fixture takes the merge's pin capacitance back out, so E's load is counted once. "
+                  "Its CLK capacitance is that of the whole fixture's "
                   "CLK net. A data pin's arc is taken 3 ns after CLK rises, with the other bit's address and "
                   "data low. Each deck also runs the other bit's address high at the datasheet point, and "
                   "fails if that is more than 1% slower. The precharge arc (CLK to E) starts from a miss on "

@@ -22,10 +22,18 @@ class Pin:
     use: str
     function: str | None = None
     three_state: str | None = None
+    wired: bool = False
 
     @property
     def supply(self):
         return self.use in ("power", "ground")
+
+    @property
+    def view_direction(self):
+        """Direction in Liberty, Verilog and LEF. A wired output shares its net with other
+        drivers that never switch with it, so it is an inout there, and OpenSTA then times
+        each driver alone rather than as one of a set of parallel gates."""
+        return "inout" if self.wired else self.direction
 
 
 @dataclass(frozen=True)
@@ -71,8 +79,15 @@ def load_cell(name, folder=CELLS):
     if data.get("name") != name:
         raise RecordError(f"{path}: name is {data.get('name')!r}, expected {name!r}")
     pins = []
+    known = set(Pin.__dataclass_fields__)
     for entry in data.get("pins", []):
+        unknown = sorted(set(entry) - known)
+        if unknown or not {"name", "direction", "use"} <= set(entry):
+            raise RecordError(f"{path}: pin entry {entry} has unknown keys {unknown} or lacks name, "
+                              "direction or use")
         pin = Pin(**entry)
+        if not isinstance(pin.wired, bool):
+            raise RecordError(f"{path}: pin {pin.name} has wired = {pin.wired!r}, not true or false")
         if pin.direction not in DIRECTIONS:
             raise RecordError(f"{path}: pin {pin.name} has direction {pin.direction!r}")
         if pin.use not in USES:
@@ -81,6 +96,8 @@ def load_cell(name, folder=CELLS):
             raise RecordError(f"{path}: output {pin.name} has no function")
         if pin.three_state and pin.direction != "output":
             raise RecordError(f"{path}: pin {pin.name} is three-state but not an output")
+        if pin.wired and (pin.direction != "output" or pin.three_state):
+            raise RecordError(f"{path}: pin {pin.name} is wired but not a plain output")
         pins.append(pin)
     if not pins:
         raise RecordError(f"{path}: no pins")

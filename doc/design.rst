@@ -136,9 +136,51 @@ The plan started the extra diode at 0.65 um. A single low-Vt finger that wide pu
 Models and fixtures
 ~~~~~~~~~~~~~~~~~~~
 
-The leaf is characterised and signed off in one fixture, written once as its ``[[cell]]`` entry in ``signoff/agdomi.toml``: a real merge on E, VP and CLK, seven idle leaves on E and VP, and the wire budget (5 fF on E, 3 fF on VP). VP is never biased. The characteriser reads the fixture from that file, so the tables and signoff's re-simulation see one circuit. E is modelled as a precharged node, ``!(CLK & miss)``, with an arc from each D pin (falling E, ``when`` its leg's A level) and a CLK arc for the precharge (rising E). The merge's E and VP are ``function "1"`` with ``three_state "CLK"``, with enable arcs from CLK falling and disable arcs from CLK rising. The leaf's VP is an ``inout`` Liberty pin with no timing. Without it OpenROAD's Verilog reader dropped every leaf's connection to VP (STA-0201), and the routed block had no VP wire.
+The leaf is characterised and signed off in one fixture, written once as its ``[[cell]]`` entry in ``signoff/agdomi.toml``: a real merge on E, VP and CLK, seven idle leaves on E and VP, and VP's wire budget of 3 fF. VP is never biased. The characteriser reads the fixture from that file, so the tables and signoff's re-simulation see one circuit. The leaf's load index is the whole load that STA puts on E (see E's load in STA below). E is modelled as a precharged node, ``!(CLK & miss)``, with an arc from each D pin (falling E, ``when`` its leg's A level) and a CLK arc for the precharge (rising E). The merge's E and VP are ``function "1"`` with ``three_state "CLK"``, with enable arcs from CLK falling and disable arcs from CLK rising. The leaf's VP is an ``inout`` Liberty pin with no timing. Without it OpenROAD's Verilog reader dropped every leaf's connection to VP (STA-0201), and the routed block had no VP wire.
 
 On a miss E does not reach ground. VP follows E down only to one threshold above it, so the firing diode's drive falls with E, and E settles 0.12 to 0.17 V above ground over the four corners (schematic-level runs of the leaf in its fixture, 20 ns into evaluate). Widening the extra diode to three or four fingers, the leaf's diode to three or the legs to 0.65 um moved that level by at most 9 mV at ss_100C_1v60, 7 to 20 ns into evaluate. hsinv_4 trips above half of VDD, and the specification bounds E at the end of evaluate to 20% of VDD (isolation_drive), so the leaf declares E's low level as 0.2 of VDD (``levels`` in its entry). At ss_100C_1v60 signoff's logic check found 0.173 V, 10.8% of VDD, after its 7.25 ns step.
+
+E's load in STA
+~~~~~~~~~~~~~~~
+
+In a block, STA puts on E the merge's E pin (6.47 to 6.81 fF over the corners in its Liberty), hsinv_4's A pin and the routed wire from the SPEF, and it looks the leaf's tables up at that sum. The first release had indexed the leaf by the load beyond a fixture that already held the merge and 5 fF of wire, so STA counted the merge and the wire twice (design review 20). E's load is now counted once. The wire budget on E is gone from the fixture, and the fixture takes the merge's pin capacitance back out of E, so that a table looked up at STA's load simulates the merge, the seven idle leaves, hsinv_4's pin and the wire, which is the block's node. The index therefore starts at 7 fF, just above the merge's pin, and tagcmp16 looks it up near 16 fF.
+
+A plain capacitor of -6.58 fF on E did that for our characteriser and for signoff's arcs check, whose loads are at least 7 fF, but it stopped signoff's logic run at tt with "Timestep too small". E's port node carries no capacitance of its own in the RC netlists, the pieces behind it sit behind 20 to 3600 Ohm, and signoff's logic run loads E with 1 or 2 fF, so the port node was left with a negative capacitance. The fixture now filters a copy of E at 5 ps, puts the capacitor on the copy and feeds its current back into E inverted (a VCVS, an RC, a second VCVS, a 0 V sense source and a CCCS, with gain -1). Below about 30 GHz that is the same -6.58 fF, while the port node keeps only its real load at the fast modes, and the logic run of the failing case finished in 49 s. ``tests/test_leaf_fixture.py`` reads the element back from the configuration and fails if its value lies more than 0.25 fF from the merge's E capacitance at any corner.
+
+OpenSTA times a net with several plain output drivers as a set of parallel gates, which all switch together, and divides the load-dependent part of each driver's delay and slew among them. Only one leaf pulls E in a compare, so the leaf's E, a plain output in the first release, came out at 194 ps on the path against 287 ps from its own table at tt. The record now marks E as a wired output (``wired = true`` in ``cells/agdomi__dpleaf4_1.toml``). It stays an output for the characteriser and signoff's logic, and it is an ``inout`` in the Liberty, Verilog and LEF views, so OpenSTA times each leaf on its own with the whole load of E. signoff's liberty, lef, logic and arcs checks pass on that model. The merge's E, a three-state pin, needs no such mark.
+
+``tests/test_sta_path.py`` runs OpenSTA on the routed tagcmp16 (``6_final.v`` and ``6_final.spef``) with our Liberty and the kit's, D_N[0] rising with A[0] = 1 and a 30 ps input edge, and simulates the same cycle in ngspice on the extracted cells with ``dp_wires.sp`` and the FO4 load. It fails if the path is not the leaf's arc and then hsinv_4's, if any arc's input slew or load lies past the last index of its table, if an arc on the path differs from its own table (the parallel-gate division), or if STA's D to MISS is more than 10% from ngspice. In ngspice the leaf's part is 58 to 68% of the path, so a missing arc or a factor of 2 on either falls far outside. The table gives the figures of that test in the unit test run of this release.
+
+.. list-table:: STA of the routed tagcmp16 against ngspice, D_N[0] to MISS (ps)
+   :header-rows: 1
+
+   * - Figure
+     - tt, STA
+     - tt, ngspice
+     - ss_100C_1v60, STA
+     - ss_100C_1v60, ngspice
+   * - D_N[0] to E
+     - 212.2
+     - 208.4
+     - 383.3
+     - 379.9
+   * - E to MISS
+     - 162.5
+     - 151.2
+     - 211.0
+     - 180.6
+   * - E's 20-80% fall
+     - 865.8
+     - 898.7
+     - 1370.0
+     - 1418.7
+   * - D_N[0] to MISS
+     - 374.7 (+4.2%)
+     - 359.5
+     - 594.3 (+6.0%)
+     - 560.6
+
+STA looks the leaf up at 15.9 fF on E at tt (the merge's pin, hsinv_4's pin and 3.42 fF of wire), and the leaf's arc is within 2% of ngspice at both corners. The rest of the error is hsinv_4's arc, 7.5% high at tt and 17% at ss. E's fall is fast at first and slow towards its low level, while the tables are characterised with a straight ramp of the same 20-80% time, and hsinv_4 trips above half of VDD, early in the fall, where the real E is ahead of the ramp. STA errs on the slow side there.
 
 signoff does not simulate two kinds of table: the leaf's CLK arc, because no legal input sequence shows E rising on CLK, and the merge's disable arcs. ``tests/test_dynamic_arcs.py`` compares each with a plain ngspice bench at one point at tt and fails beyond 10% or on a wrong sense. A disable time runs from CLK at half swing until the precharge PMOS carries less than 1% of its current before the edge.
 
@@ -174,7 +216,7 @@ In a schematic-level run at ss_100C_1v60, legs of 0.65 um cut the leaf's D to E 
 High-skew output inverter
 -------------------------
 
-The inverter turns the slowly falling E into MISS, so what matters is how soon MISS rises after a leg starts to pull E, and the inverter's own gate is part of the load on E. We use five standard-Vt PMOS fingers (``pfet_01v8``) of 0.67/0.15 um against one ``nfet_01v8`` of 0.42/0.15 um. The cell is 6 sites wide (2.76 um, 7.51 um2).
+The inverter turns the slowly falling E into MISS, so what matters is how soon MISS rises after a leg starts to pull E, and the inverter's own gate is part of the load on E. We use five standard-Vt PMOS fingers (``pfet_01v8``) of 0.67/0.15 um against one ``nfet_01v8`` of 0.65/0.15 um. The cell is 6 sites wide (2.76 um, 7.51 um2).
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +231,7 @@ The inverter turns the slowly falling E into MISS, so what matters is how soon M
      - 5
    * - pull-down
      - sky130_fd_pr__nfet_01v8
-     - 0.42/0.15
+     - 0.65/0.15
      - 1
 
 The plan gave this inverter a low-Vt PMOS (``pfet_01v8_lvt``, nine fingers of 0.67/0.35 um in the first release). That device cannot be drawn so that it abuts another one in every offset. Its lvtn must stay 0.38 um from any hvtp (lvtn.9), and the flipped row above starts its hvtp at the row line, so the low-Vt fingers leave the row line free of hvtp over their whole width. Two such cells in rows that share VPWR then each leave a gap in the hvtp at the same line. Where the end of one gap lies less than 0.38 um from the start of the other, the hvtp of the two rows meets in a neck or a corner narrower than hvtp.1 or hvtp.2. Cell edges sit on the 0.46 um site grid, which is finer than twice 0.38 um, so some offset always does this, whatever hvtp the cell draws at its own corners. We tried hvtp corner pieces of 0.42 um (16 sites), and signoff's abutment check then failed hvtp.2 where two of these inverters overlapped by two sites. A standard-Vt PMOS needs only hvtp.4 (0.18 um to the gate), so the cell carries an hvtp strip of 0.38 um along the row line over its whole width, and every neighbour in every row and offset meets hvtp there as it does in hd.
@@ -223,6 +265,46 @@ The choice between the two devices was made on the path that the inverter serves
 The short standard-Vt gate has less than half the channel area, so E falls faster, and that outweighs the lower trip point. Four to five fingers are best in that run, and we take five to leave drive for the wire on MISS. The trip point after extraction is 0.52 to 0.60 of VDD over the four corners (doc/cells.rst), against 0.64 to 0.70 with the low-Vt device. A lower trip point also leaves more margin to charge sharing and noise on E. The input capacitance fell from 17.2 to 5.6 fF at tt, and the leakage at ff_100C_1v95 from about 4.7 uW to 164 nW (Liberty ``cell_leakage_power``).
 
 The gate bar has a poly contact under every inner diffusion, tied together by li1 along the channel, so that no finger is fed through more than one poly pitch. Y joins the PMOS drains on met1. The NMOS shares the last finger, at the right-hand end.
+
+MISS's precharge
+~~~~~~~~~~~~~~~~
+
+In precharge hsinv_4's single NMOS alone pulls MISS down, once E has risen past the trip point, and MISS is the last node of the comparator to recover. The first release drew it at 0.42 um. With MISS's routed wire (3.76 fF in that route) in the precharge bench, precharge_time at ss_100C_1v60 came to 1021 ps against the specification's 1000 ps, and 1066 ps with 6 fF, the wire and one more gate input such as the completion gate (design review 19). The NMOS is now the widest single finger of the row, 0.65 um, which keeps the cell at 6 sites.
+
+``make block`` now writes MISS's routed wire into ``dp_wires.sp`` beside E, VP and PCLK, so every comparator bench carries it. The iv bench puts hsinv_4 and the FO4 load on its E source for the same reason, which changes none of its figures, because E is an ideal source there. The precharge deck also holds a spare capacitor on MISS, 0 by default, and ``tests/test_precharge_margin.py`` runs the deck through ``signoff sim --at spare_miss=2.4f`` at every corner (an hd inv_1 or nor2_1 input is 2.3 to 2.4 fF), so the row is kept with room for one more gate on MISS. In the unit test run of this release that gave 613.6, 909.9, 477.4 and 500.9 ps at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, with 4.15 + 2.4 fF of wire and spare on MISS. The same deck with the 0.42 um pull-down had given 1021 ps at ss with 3.76 fF in the review's run.
+
+The wider NMOS lowers the trip point and adds to E's load. The trip points come from ``python -m agdomi.trip`` on the extracted netlists of both layouts, the input capacitance from the Liberty of each, and D to MISS from the deck of ``tests/test_dp_smoke.py`` at each corner with the routed wire of this release (MISS 4.15 fF) and only hsinv_4's netlist changed. D to MISS is the slowest of leaf 0's four legs.
+
+.. list-table:: Cost of the 0.65 um pull-down
+   :header-rows: 1
+
+   * - Corner
+     - Trip point, 0.42 / 0.65 um (share of VDD)
+     - A capacitance, 0.42 / 0.65 um (fF)
+     - D to MISS, 0.42 / 0.65 um (ps)
+   * - tt_025C_1v80
+     - 0.541 / 0.523
+     - 5.63 / 5.94
+     - 365.1 / 370.8
+   * - ss_100C_1v60
+     - 0.579 / 0.551
+     - 5.58 / 5.88
+     - 566.1 / 574.0
+   * - ff_n40C_1v95
+     - 0.521 / 0.503
+     - 5.68 / 6.00
+     - 270.7 / 276.2
+   * - ff_100C_1v95
+     - 0.599 / 0.571
+     - 5.99 / 6.31
+     - 269.6 / 279.7
+
+The change costs 6 to 10 ps of D to MISS (1.5 to 3.7%) and 0.3 fF on E, and the trip point falls by 0.02 to 0.03 of VDD. At ff_n40C_1v95 it is now only just above half of VDD, which leaves less margin to charge sharing on E than the first release had. The noise and sharing benches of issue 5 judge that margin.
+
+Timed past E's slowest fall
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+E falls slowly towards its low level, so hsinv_4's input slews must reach past the slowest fall of E that the leaf's tables give. The first release stopped at 0.58 ns, while E's 20-80% fall in the leaf's tables reached 1.19 ns at tt and 1.92 ns at ss, and OpenSTA extrapolated up to 2.4 times past the table (design review 20). The index now runs on to 0.8, 1.1, 1.6 and 2.4 ns, with max_transition to match, and ``tests/test_reach.py`` fails at any corner where the leaf's largest fall_transition lies past hsinv_4's last slew index or its max_transition.
 
 Precharge driver
 ----------------
@@ -312,7 +394,7 @@ The block holds the DP comparator: eight leaves (leaf k takes tag bits 2k and 2k
 
 Every leaf's E, VP and CLK pins lie within 1.6 um of site 60, the channel that carries the E, VP and PCLK trunks. In the MX rows the channel holds tapcell's taps. The merge straddles the channel, so its row must be an R0 row, which has no tap at site 60.
 
-After routing, ``make block`` extracts the routed block with OpenRCX and the platform's rules, and ``block/tagcmp16/dp_wires.py`` writes ``build/block/tagcmp16/dp_wires.sp``, one grounded capacitor per net for the benches. Coupling to other nets is counted to ground. The figures below come from a clean ``make block`` (seed 1) of this release.
+After routing, ``make block`` extracts the routed block with OpenRCX and the platform's rules, and ``block/tagcmp16/dp_wires.py`` writes ``build/block/tagcmp16/dp_wires.sp``, one grounded capacitor per net for the benches, MISS included. Coupling to other nets is counted to ground. The figures below come from a clean ``make block`` (seed 1) of this release.
 
 .. list-table:: Routed wire of the DP nets
    :header-rows: 1
@@ -329,33 +411,36 @@ After routing, ``make block`` extracts the routed block with OpenRCX and the pla
    * - PCLK
      - 3.44
      - none
+   * - MISS
+     - 4.15
+     - none
 
-VP is 0.56 fF over its budget. In an earlier route of the same placement, 1.22 fF of VP's 3.55 fF was coupling to PCLK, because CLK is the leaf's pin nearest the channel and every VP stub crosses the PCLK trunk. PCLK is steady in evaluate, so to VP it acts as ground. A route with wider spacing on VP and PCLK came out worse (VP 3.60 fF). The extra diode is sized against VP's whole capacitance, so the isolation bench of the next issue runs with the routed figure, and the diode is widened there if isolation needs it.
+MISS was 3.76 fF in the first route. The wider NMOS moved hsinv_4's Y pin, and MISS now routes to 4.15 fF. VP is 0.56 fF over its budget. In an earlier route of the same placement, 1.22 fF of VP's 3.55 fF was coupling to PCLK, because CLK is the leaf's pin nearest the channel and every VP stub crosses the PCLK trunk. PCLK is steady in evaluate, so to VP it acts as ground. A route with wider spacing on VP and PCLK came out worse (VP 3.60 fF). The extra diode is sized against VP's whole capacitance, so the isolation bench of the next issue runs with the routed figure, and the diode is widened there if isolation needs it.
 
 ``tests/test_dp_smoke.py`` simulates the assembled comparator at tt from the extracted cells, the routed wire above and the extracted kit inverters as the FO4 load. It precharges, then runs the all-match vector and each of leaf 0's four legs as a single-bit mismatch, one after another in one run.
 
-.. list-table:: Smoke test at tt_025C_1v80 (the unit test run of this release)
+.. list-table:: Smoke test deck at tt_025C_1v80, with MISS's routed wire (the run of the pull-down's cost table)
    :header-rows: 1
 
    * - Vector
      - D to MISS (ps)
    * - D0 rises, A0 = 0
-     - 332.4
+     - 370.8
    * - D0_N rises, A0 = 1
-     - 326.4
+     - 364.6
    * - D1 rises, A1 = 0
-     - 326.7
+     - 365.0
    * - D1_N rises, A1 = 1
-     - 327.5
+     - 365.9
 
-In the all-match vector MISS stays at 1.7 mV and E at 1.799 V to the end of evaluate. The plan's schematic study gave 251 ps with compact wires, so the drawn comparator is about 30% slower at tt (332 against 251 ps), before MISS's own routed wire (3.76 fF) is added. The delay bench and the sizing of the next issues start from here.
+The first release gave 332.4 ps for D0 without MISS's wire. With the wire (4.15 fF) and the 0.42 um pull-down the same deck gave 365.1 ps, and the 0.65 um pull-down adds 5.7 ps to that. The plan's schematic study gave 251 ps with compact wires, so the drawn comparator is about 48% slower at tt. The delay bench and the sizing of the next issues start from here.
 
 The pre-placement in ``block/tagcmp16/place_group.tcl`` stops the flow (FLW 902) on any cell that would cover a tap column. The columns follow tapcell's own rule for the platform's ``-distance 14``: the bottom and top rows of the core carry a tap every 30 sites, and the other rows one every 60 sites, from site 30 in R0 rows and from site 60 in MX rows. ``tests/test_tap_guard.py`` checks those columns against the taps that tapcell places in the same floorplan, and runs cells that cover a column by one site and cells that end or start one site clear of it, in R0, MX and top rows. Rows beside a macro also get the full set of columns from tapcell, which the guard does not model, because the block has no macro.
 
 Comparator benches
 ------------------
 
-The specification's rows for the diode, the partitioning, the precharge and the keepers are measured by four ngspice decks in ``benches/dp16/``, written by ``agdomi/bench/decks.py`` from the cycle tables in ``agdomi/bench/schedule.py``. signoff runs each deck at every corner on the extracted RC netlists, with the routed wire of E, VP and PCLK from ``build/block/tagcmp16/dp_wires.sp``. The comparator decks assemble the DP comparator as tagcmp16 wires it, with the four kit inverters on MISS. A deck only simulates and writes its waveforms with ``wrdata``. ``agdomi/bench/post.py`` then reads every figure over fixed windows from the schedule (a level at a time, a minimum over a window, or the time from which a node stays past its threshold), so a node that never crosses gives a failing number and never a failed measure.
+The specification's rows for the diode, the partitioning, the precharge and the keepers are measured by four ngspice decks in ``benches/dp16/``, written by ``agdomi/bench/decks.py`` from the cycle tables in ``agdomi/bench/schedule.py``. signoff runs each deck at every corner on the extracted RC netlists, with the routed wire of E, VP, PCLK and MISS from ``build/block/tagcmp16/dp_wires.sp``. The comparator decks assemble the DP comparator as tagcmp16 wires it, with the four kit inverters on MISS. A deck only simulates and writes its waveforms with ``wrdata``. ``agdomi/bench/post.py`` then reads every figure over fixed windows from the schedule (a level at a time, a minimum over a window, or the time from which a node stays past its threshold), so a node that never crosses gives a failing number and never a failed measure.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -364,13 +449,13 @@ The specification's rows for the diode, the partitioning, the precharge and the 
      - Circuit and stimulus
      - Figures
    * - iv
-     - the merge and eight leaves on VP with the routed wire, anode E and cathode EP of leaf 0 on ideal sources, and a plain nfet_01v8_lvt of the leaf diode's size beside them, a bare model device with no layout (signoff notes it as such). CLK releases VP at 2 ns, and both currents are read 1 ns after CLK's half swing, for Vac from 0 to 1.8 V
+     - the merge and eight leaves on VP with the routed wire, hsinv_4 and the FO4 load on E, anode E and cathode EP of leaf 0 on ideal sources, and a plain nfet_01v8_lvt of the leaf diode's size beside them, a bare model device with no layout (signoff notes it as such). CLK releases VP at 2 ns, and both currents are read 1 ns after CLK's half swing, for Vac from 0 to 1.8 V
      - ``ratio`` at Vac = 0.9 V, ``enhanced_ua``, ``plain_ua``, ``vp``, and the curve
    * - isolation
      - eight cycles: 1, 2, 4 and 7 leaves firing, each with one and with two mismatched bits per firing leaf, 100 ns of evaluate. The other leaves see their matching word
      - ``inactive_min_pct``, ``inactive_end_pct``, ``e_end_pct``, the worst over the cycles, and each cycle's own
    * - precharge
-     - every leaf firing on both bits, then leaf 0 on one bit, each followed by a 5 ns precharge in which D falls with CLK
+     - every leaf firing on both bits, then leaf 0 on one bit, each followed by a 5 ns precharge in which D falls with CLK. A spare capacitor on MISS, 0 by default, stands for one more gate input in ``tests/test_precharge_margin.py``
      - ``recover_ps``, the later of the two
    * - keeper
      - 1 us of evaluate with every D low, then 100 ns with one leg of leaf 0 on

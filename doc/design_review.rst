@@ -7,6 +7,8 @@ Rows 1 to 11 come from the first review of the plan, which worked each case at s
 
 Rows 17 and 18 were found while the leaf and the merge were drawn (issue 3). The 0.65 um low-Vt finger failed lvtn.9 in a DRC run of a trial cell. The lvtn spacing across VGND and the 29 free sites between tap columns were worked out from the rules and from the columns that ``tests/test_tap_guard.py`` checks against tapcell.
 
+Rows 19 to 21 come from a review of the comparator as built against the parts still to come (issue 16), which ran each case on the extracted cells with the routed wire. Rows 22 to 25 of that review belong to later issues and are not in this table yet. While row 20 was fixed, the STA comparison found that OpenSTA times the eight leaves on E as parallel gates, and the fix for that is part of row 20.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -75,7 +77,7 @@ Rows 17 and 18 were found while the leaf and the merge were drawn (issue 3). The
      - The leaf's fixture carries one diode gate on VP where the block has eight and about 3 fF of wire, so the D to E table could be tens of picoseconds short, and signoff agrees with it because it simulates the same fixture.
      - high
      - The leaf's fixture loads VP with seven idle leaves and the budgeted wire, counting their E load once, and STA's D to MISS delay is compared with the delay bench at one point.
-     - signoff arcs on dpleaf4_1 in that fixture; the comparison of STA with the delay bench waits for the delay bench, issue 6 (pending: build:bench:delay)
+     - signoff arcs on dpleaf4_1 in that fixture; ``tests/test_sta_path.py`` compares STA's D_N[0] to MISS on the routed tagcmp16 with ngspice at tt and ss; the worst-vector comparison waits for the delay bench, issue 6 (pending: build:bench:delay)
    * - 13
      - The isolation bench fixes only how many partitions fire. Matching bits of an inactive partition share charge with internal nodes that an earlier A discharged, and a firing partition with two mismatched bits pulls E faster, so the worst inactive node can be missed.
      - high
@@ -106,3 +108,18 @@ Rows 17 and 18 were found while the leaf and the merge were drawn (issue 3). The
      - high
      - The leaf is drawn in 29 sites, with its keeper and precharge PMOS over the diode, and the two columns sit at sites 31 to 59 and 61 to 89 around a channel at site 60.
      - ``make block`` with the tap guard of ``block/tagcmp16/place_group.tcl``; signoff's routed check
+   * - 19
+     - MISS's routed wire (3.76 fF) was in no bench. With it, precharge_time at ss_100C_1v60 was 1021 ps against 1000 ps, and 1066 ps with 6 fF, the wire and one more gate input, because hsinv_4 pulls MISS down through one 0.42 um NMOS.
+     - high
+     - ``dp_wires.sp`` carries MISS's routed wire, so every comparator bench has it, and hsinv_4's NMOS is 0.65 um. The cost in trip point, input capacitance and D to MISS is in doc/design.rst.
+     - precharge bench at four corners in signoff; ``tests/test_precharge_margin.py``, the same bench with 2.4 fF more on MISS at four corners
+   * - 20
+     - hsinv_4's A tables stopped at 0.58 ns while E falls in up to 1.9 ns, so OpenSTA extrapolated (D0_N to MISS at ss 657 ps against 549 ps in ngspice), and STA counted E's fixture load twice, once in the leaf's tables and again from the merge's E pin and the routed wire (801 ps).
+     - high
+     - hsinv_4's slews run to 2.4 ns with max_transition to match. The leaf's load index is STA's whole load on E, and its fixture takes the merge's pin back out of E and holds no E wire. E is a wired output, an ``inout`` in Liberty, Verilog and LEF, so OpenSTA no longer times the eight leaves as parallel gates.
+     - ``tests/test_reach.py``; ``tests/test_leaf_fixture.py``; ``tests/test_sta_path.py``, STA of the routed tagcmp16 against ngspice at tt and ss within 10%, with no arc past its table; signoff arcs and logic on dpleaf4_1
+   * - 21
+     - CI would not fit 60 minutes on two cores: a clean clone pinned to two cores took 25.1 min, with pytest serial (263 s), and the remaining cells, benches, faults and hd16 were estimated at 25 to 45 minutes more.
+     - high
+     - Unit tests run in parallel, one worker per core, with each file on one worker. The leaf's characterisation and signoff's runs of it were timed part by part, and doc/ci.rst keeps the budget, what was tried and the last two-core run.
+     - a clean-clone CI run pinned to two cores at every landing that adds cells or benches (doc/ci.rst)

@@ -2,7 +2,9 @@
 
 BLOCK_DIR = build/block/tagcmp16
 BLOCK_WIRES_SOURCES = block/tagcmp16/dp_wires.tcl block/tagcmp16/dp_wires.py
-BLOCK_SOURCES = $(filter-out $(BLOCK_WIRES_SOURCES),$(wildcard block/tagcmp16/*.v block/tagcmp16/*.mk block/tagcmp16/*.sdc block/tagcmp16/*.tcl block/tagcmp16/*.py))
+# tests/test_sta_path.py reads the routed block through these; the flow does not
+BLOCK_PATH_SOURCES = block/tagcmp16/sta_path.tcl block/tagcmp16/sta_path.py
+BLOCK_SOURCES = $(filter-out $(BLOCK_WIRES_SOURCES) $(BLOCK_PATH_SOURCES),$(wildcard block/tagcmp16/*.v block/tagcmp16/*.mk block/tagcmp16/*.sdc block/tagcmp16/*.tcl block/tagcmp16/*.py))
 # build/extracted/CELL.gds comes with the extraction rule's .spice
 BLOCK_VIEWS = $(foreach cell,$(CELLS),lef/$(cell).lef build/extracted/$(cell).spice) lib/agdomi__tt_025C_1v80.lib
 BLOCK_SEED = 1

@@ -32,7 +32,9 @@ def inverter(module, name, inp, out, pmos, nmos):
 
 
 # hsinv_4: a short standard-Vt PMOS, strong for its small gate, in
-# fingers short enough to stay hvtp.4 clear of the hvtp strip above
+# fingers short enough to stay hvtp.4 clear of the hvtp strip above. The
+# NMOS is the widest single finger of the row, because it alone pulls MISS
+# down in precharge.
 def hsinv_4():
     m = h.Module(name="agdomi__hsinv_4")
     m.A = h.Input()
@@ -40,7 +42,7 @@ def hsinv_4():
     m.Y = h.Output()
     inverter(m, "out", m.A, m.Y,
              mos(PMOS_1p8V_STD, 0.67, 0.15, 5),
-             mos(NMOS_1p8V_STD, 0.42, 0.15))
+             mos(NMOS_1p8V_STD, 0.65, 0.15))
     return m
 
 

@@ -6,7 +6,7 @@ from agdomi.records import load_cell
 CELL = load_cell("agdomi__hsinv_4")
 
 PMOS = Device(PFET_SVT, 0.67, 0.15)
-NMOS = Device(NFET, 0.42, 0.15)
+NMOS = Device(NFET, 0.65, 0.15)
 FINGERS = 5
 
 # A poly contact under every inner diffusion ties the gate bar to an li1 strap along the

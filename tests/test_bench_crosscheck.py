@@ -185,14 +185,23 @@ class Cells:
     def place(self, name, cell, nodes):
         return instance(name, cell, nodes, self.ports(cell))
 
-    def comparator(self, clock):
-        """The benches' DP comparator on these netlists; clock is CLK's source."""
+    def check_ports(self):
+        """The decks' instances take the records' port order; the extracted netlists must agree."""
         for cell in CELLS:
             if self.ports(cell) != load_cell(cell).ports:
                 raise CheckError(f"{self.netlists[cell]}: ports {self.ports(cell)} differ from cells/{cell}.toml")
         if self.ports(LOAD) != list(LOAD_PORTS):
             raise CheckError(f"{self.netlists[LOAD]}: {LOAD} has ports {self.ports(LOAD)}")
+
+    def comparator(self, clock):
+        """The benches' DP comparator on these netlists; clock is CLK's source."""
+        self.check_ports()
         return [f"vclk CLK 0 {clock}", *decks.comparator()]
+
+    def output_stage(self):
+        """hsinv_4 and the FO4 load on E, as the iv bench has them, so MISS's wire is driven."""
+        self.check_ports()
+        return decks.output_stage()
 
     def nodeset(self, firing, vdd):
         """E, each partition node and their keepers' gates on the side the bench leaves them."""
@@ -294,7 +303,7 @@ def bench(tmp_path_factory):
 def test_bench_simulated_the_extracted_cells(bench, cells):
     for name in BENCHES:
         simulated = subckts((bench.run(name) / "cells.spice").read_text())
-        for cell in ((LEAF, MERGE) if name == "iv" else CELLS):
+        for cell in ((LEAF, MERGE, "agdomi__hsinv_4") if name == "iv" else CELLS):
             assert simulated.get(cell) == cells.bodies[cell], f"{name}: {cell} differs from {EXTRACTED}"
 
 
@@ -319,7 +328,7 @@ def diode_point(bench, cells, corner, tmp_path_factory):
     (width, length), count = fingers[0], len(fingers)
     body = [f"vclk PCLK 0 {corner.vdd:g}",
             cells.place("merge", MERGE, {"CLK": "PCLK", "E": "E", "VP": "VP"}),
-            cells.place("leaf0", LEAF, leaf_nodes(0) | IDLE),
+            cells.place("leaf0", LEAF, leaf_nodes(0) | IDLE), *cells.output_stage(),
             f"vanode E 0 {IV_VAC:g}", f"vgate VP 0 {vp:.8g}", "vcathode xleaf0.ep 0 0",
             # plain device of the leaf's finger size
             f"xplain anode anode cathode 0 {LVT} w={width:g} l={length:g} m={count}",
@@ -354,7 +363,7 @@ def test_vp_matches_a_second_transient(bench, cells, corner, tmp_path_factory):
     body = [f"vclk PCLK 0 pwl(0 0 1n 0 {1 + EDGE:g}n {vdd:g})",
             cells.place("merge", MERGE, {"CLK": "PCLK", "E": "E", "VP": "VP"}),
             *(cells.place(f"leaf{leaf}", LEAF, leaf_nodes(leaf) | IDLE) for leaf in range(LEAVES)),
-            f"vanode E 0 {IV_VAC:g}", "vcathode xleaf0.ep 0 0"]
+            *cells.output_stage(), f"vanode E 0 {IV_VAC:g}", "vcathode xleaf0.ep 0 0"]
     # a find measure prints itself, so it is echoed under another name
     control = ["tran 5p 2.2n", f"meas tran release when v(PCLK)={vdd / 2:g} rise=1",
                f"let read = release + {READ_DELAY:g}", "meas tran at_read find v(VP) at=$&read",

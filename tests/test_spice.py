@@ -12,7 +12,7 @@ def test_hsinv_devices():
     pmos = devices["sky130_fd_pr__pfet_01v8"]
     nmos = devices["sky130_fd_pr__nfet_01v8"]
     assert (pmos.w, pmos.l, pmos.m) == (0.67, 0.15, 5)
-    assert (nmos.w, nmos.l, nmos.m) == (0.42, 0.15, 1)
+    assert (nmos.w, nmos.l, nmos.m) == (0.65, 0.15, 1)
     assert pmos.nets == ("Y", "A", "VPWR", "VPB")
 
 

@@ -17,7 +17,7 @@ def test_hsinv_trip_matches_a_slow_ramp(hsinv_trip):
 
 
 # Listed in signoff/pending as miss:test_trip.py::test_hsinv_trip_is_high_skew
-@pytest.mark.xfail(strict=True, reason="the standard-Vt hsinv_4 trips at 0.54 of VDD at tt")
+@pytest.mark.xfail(strict=True, reason="the standard-Vt hsinv_4 trips at 0.52 of VDD at tt")
 def test_hsinv_trip_is_high_skew(hsinv_trip):
     tt, values = hsinv_trip
     # well above half the supply, well below the rail

@@ -14,16 +14,16 @@ module agdomi__dpleaf4_1 (A0, A1, CLK, D0, D0_N, D1, D1_N, VP, VGND, VNB, VPB, V
   inout VNB;
   inout VPB;
   inout VPWR;
-  output E;
+  inout E;
 
   assign E = ~(CLK & ((~A0 & D0) | (A0 & D0_N) | (~A1 & D1) | (A1 & D1_N)));
 
   specify
-    (CLK => E) = (0.328);
-    (D0 => E) = (0.332);
-    (D0_N => E) = (0.332);
-    (D1 => E) = (0.334);
-    (D1_N => E) = (0.335);
+    (CLK => E) = (0.316);
+    (D0 => E) = (0.318);
+    (D0_N => E) = (0.317);
+    (D1 => E) = (0.319);
+    (D1_N => E) = (0.319);
   endspecify
 endmodule
 `endcelldefine

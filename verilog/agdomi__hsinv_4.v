@@ -12,7 +12,7 @@ module agdomi__hsinv_4 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.080, 0.145);
+    (A => Y) = (0.109, 0.156);
   endspecify
 endmodule
 `endcelldefine

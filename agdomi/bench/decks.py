@@ -53,15 +53,20 @@ def leaf_nodes(leaf):
             "VP": "VP", "E": "E"}
 
 
+def output_stage():
+    """hsinv_4 on E and the FO4 load on MISS, which also carries MISS's routed wire."""
+    lines = [instance("hsinv", "agdomi__hsinv_4", {"A": "E", "Y": "MISS"})]
+    for load in range(4):
+        lines.append(instance(f"load{load}", LOAD, {"A": "MISS", "Y": f"MISS_N{load}"}, LOAD_PORTS))
+    return lines
+
+
 def comparator():
     """The DP comparator as block/tagcmp16/tagcmp16.v wires it, with the FO4 load on MISS."""
     lines = [instance("pchbuf", "agdomi__pchbuf_8", {"A": "CLK", "X": "PCLK"})]
     lines += [instance(f"leaf{leaf}", "agdomi__dpleaf4_1", leaf_nodes(leaf)) for leaf in range(LEAVES)]
     lines.append(instance("merge", "agdomi__dpmerge_1", {"CLK": "PCLK", "E": "E", "VP": "VP"}))
-    lines.append(instance("hsinv", "agdomi__hsinv_4", {"A": "E", "Y": "MISS"}))
-    for load in range(4):
-        lines.append(instance(f"load{load}", LOAD, {"A": "MISS", "Y": f"MISS_N{load}"}, LOAD_PORTS))
-    return lines
+    return lines + output_stage()
 
 
 def stimulus(cycles):
@@ -92,11 +97,21 @@ def stimulus(cycles):
     return lines
 
 
-def comparator_deck(name, title, cycles, step):
+# One more gate input on MISS, such as a completion gate's: an hd inv_1 or nor2_1
+# input is 2.3 to 2.4 fF. The precharge deck carries it as a parameter, 0 by default.
+SPARE_PARAMETER = "spare_miss"
+SPARE_FF = 2.4
+
+
+def comparator_deck(name, title, cycles, step, spare=False):
     _, end = schedule.starts(cycles)
     probes = " ".join(f"v({probe})" for probe in schedule.PROBES)
+    margin = []
+    if spare:
+        margin = [f"* room for one more gate input on MISS: signoff sim ... --at {SPARE_PARAMETER}={SPARE_FF:g}f",
+                  f".param {SPARE_PARAMETER}=0", f"cspare_miss MISS 0 {{{SPARE_PARAMETER}}}"]
     lines = [FIRST_LINE.format(title=title), f".include {WIRES}", ".param vdd=1.8",
-             "vdd VDD 0 {vdd}", *comparator(), *stimulus(cycles),
+             "vdd VDD 0 {vdd}", *comparator(), *margin, *stimulus(cycles),
              # KLU solves the extracted comparator in less than half the default time
              ".option klu",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
@@ -126,6 +141,7 @@ def iv_deck():
              instance("merge", "agdomi__dpmerge_1", {"CLK": "PCLK", "E": "E", "VP": "VP"}),
              instance("leaf0", "agdomi__dpleaf4_1", idle)]
     lines += [instance(f"leaf{leaf}", "agdomi__dpleaf4_1", idle) for leaf in range(1, LEAVES)]
+    lines += ["* hsinv_4 on E, so MISS and its routed wire are driven as in the block", *output_stage()]
     lines += ["* anode on E, cathode on the leaf's partition node",
               "vanode E 0 {vac}", "vcathode xleaf0.ep 0 0",
               "xplain anode anode cathode 0 sky130_fd_pr__nfet_01v8_lvt "
@@ -148,7 +164,7 @@ def decks():
             "200p"),
         "precharge": comparator_deck(
             "precharge", "precharge: recovery after every and after one partition fired", schedule.PRECHARGE,
-            "20p"),
+            "20p", spare=True),
         "keeper": comparator_deck(
             "keeper", "keeper: every leg off for 1 us, then one leg against its keeper", schedule.KEEPER,
             "500p"),

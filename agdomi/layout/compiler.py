@@ -580,7 +580,7 @@ class Compiler:
                 middle -= middle % 5
                 y0, y1 = middle - HALF, middle + HALF
             record = self.cell.pin(pin.net)
-            direction = {"input": "input", "output": "output"}.get(record.direction, "bidirectional")
+            direction = {"input": "input", "output": "output"}.get(record.view_direction, "bidirectional")
             layout.labels.append(Label(pin.layer, pin.net, (centre - HALF, y0, centre + HALF, y1),
                                        order[pin.net], record.use, direction))
         for net, name, y in (("VGND", "met1", 0), ("VPWR", "met1", height),

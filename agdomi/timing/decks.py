@@ -87,6 +87,7 @@ def deck(cell, corner, netlist, grid, models=None):
         f"va a 0 pulse(0 {vdd:g} {START_NS:.12g}n 1n 1n 1n 10n)",
         f"xcell {nodes} {cell.name}",
         "cload out 0 1f",
+        ".option klu",
         ".control",
         "set num_threads=1",
     ]

@@ -43,6 +43,70 @@ def fixture_lines(cell_name, config=CONFIG):
     return [line.strip() for line in text.splitlines() if line.strip()]
 
 
+FEMTO = {"f": 1.0, "a": 1e-3, "p": 1e3}
+
+
+def femtofarads(line, text):
+    text = text.lower()
+    if not text or text[-1] not in FEMTO:
+        raise DynamicError(f"fixture line {line!r}: give the value in f, a or p")
+    try:
+        return float(text[:-1]) * FEMTO[text[-1]]
+    except ValueError:
+        raise DynamicError(f"fixture line {line!r}: cannot read {text!r}") from None
+
+
+def elements(fixture, letter):
+    """Fields of the fixture's elements of one kind, by name."""
+    return {line.split()[0].lower(): (line, line.split()) for line in fixture
+            if line.split()[0].lower().startswith(letter)}
+
+
+def pin_taken_out(fixture, node="E"):
+    """Capacitance in fF that the fixture adds to node, negative where it takes a pin out:
+    a plain capacitor on node, or a capacitor whose current a CCCS feeds into node."""
+    plain = [(line, fields) for line, fields in elements(fixture, "c").values() if node in fields[1:3]]
+    injected = [(line, fields) for line, fields in elements(fixture, "f").values() if fields[1] == node]
+    if len(plain) + len(injected) != 1:
+        raise DynamicError(f"the fixture puts {len(plain)} capacitors and {len(injected)} current "
+                           f"sources on {node}, not one of either")
+    if plain:
+        line, fields = plain[0]
+        if len(fields) != 4:
+            raise DynamicError(f"fixture line {line!r} is not a two-node capacitor")
+        return femtofarads(line, fields[3])
+
+    line, fields = injected[0]
+    if len(fields) != 5:
+        raise DynamicError(f"fixture line {line!r} is not a current-controlled current source")
+    try:
+        gain = float(fields[4])
+    except ValueError:
+        raise DynamicError(f"fixture line {line!r}: cannot read the gain {fields[4]!r}") from None
+    sense = elements(fixture, "v").get(fields[3].lower())
+    if not sense or len(sense[1]) != 4:
+        raise DynamicError(f"fixture line {line!r}: no sensing source {fields[3]}")
+    far = sense[1][2]
+    loads = [entry for entry in elements(fixture, "c").values() if far in entry[1][1:3]]
+    if len(loads) != 1 or len(loads[0][1]) != 4:
+        raise DynamicError(f"{fields[3]} senses {len(loads)} capacitors on {far}, not one")
+    return gain * femtofarads(loads[0][0], loads[0][1][3])
+
+
+def check_pin_taken_out(fixture, pin_ff, tolerance_ff, node="E"):
+    """The fixture takes out of node a pin capacitance that STA adds back, for each
+    corner's value in pin_ff; returns the worst difference in fF."""
+    value = pin_taken_out(fixture, node)
+    if not pin_ff:
+        raise DynamicError("no pin capacitance to compare")
+    worst = max(pin_ff.items(), key=lambda item: abs(item[1] + value))
+    difference = abs(worst[1] + value)
+    if difference > tolerance_ff:
+        raise DynamicError(f"the fixture takes {-value:g} fF off {node}, and the pin is "
+                           f"{worst[1]:g} fF at {worst[0]}, {difference:.3f} fF apart")
+    return difference
+
+
 def subcircuits(fixture):
     """Names of the subcircuits that the fixture's instances use."""
     names = []
@@ -492,5 +556,7 @@ def characterise(cell, corner, netlist_folder, folder, config=CONFIG, models=Non
     }
     result.update(plan.result(figures, leakage))
     result["passive"] = [pin.name for pin in cell.pins if pin.direction == "inout" and not pin.supply]
+    for name, output in result["outputs"].items():
+        output["direction"] = cell.pin(name).view_direction
     result["seconds"] = time.monotonic() - started
     return result

@@ -15,11 +15,13 @@ class Grid:
                 yield i, j, slew, load
 
 
-# MISS carries a few hd inv_1 gates and its wire (about 10 fF). The 0.42 um pull-down
+# MISS carries a few hd inv_1 gates and its wire (about 13 fF). The single pull-down
 # is slow, so the window grows steeply with load. The high trip point bends the rise
-# delay against input slew, which needs nine slews to stay within 5% or 2 ps between points.
+# delay against input slew, which needs nine slews to stay within 5% or 2 ps between
+# points. The slews go on past the leaf's slowest fall of E at every corner (1.9 ns at
+# ss_100C_1v60 at the leaf's largest load), so STA never reads E's slope off the table.
 HSINV_4 = Grid(
-    slews_ns=(0.01, 0.025, 0.05, 0.09, 0.14, 0.21, 0.3, 0.42, 0.58),
+    slews_ns=(0.01, 0.025, 0.05, 0.09, 0.14, 0.21, 0.3, 0.42, 0.58, 0.8, 1.1, 1.6, 2.4),
     loads_pf=(0.0005, 0.004, 0.012, 0.025, 0.05),
     settle_ns=1.0,
     settle_ns_per_pf=250.0,
@@ -33,12 +35,14 @@ PCHBUF_8 = Grid(
     settle_ns_per_pf=30.0,
 )
 
-# The leaf's loads come on top of its fixture, which already holds the merge, seven idle
-# leaves and the 5 fF budget of E's wire. The settle figures bound a run after the data
-# edge; E passed 20% of VDD 1.5 ns after the edge at ss with 0.5 fF, and 2.3 ns with 30 fF.
+# The leaf's load index is the whole load that STA puts on E: the merge's E pin, hsinv_4's
+# A pin and the routed wire. Its fixture holds the merge less that pin's capacitance, so
+# the least index is just above the merge's pin; tagcmp16 puts about 16 fF on E. The
+# settle figures bound a run after the data edge; E passed 20% of VDD 1.5 ns after the
+# edge at ss with 0.5 fF, and 2.3 ns with 30 fF.
 DPLEAF4_1 = Grid(
     slews_ns=(0.02, 0.06, 0.15, 0.3, 0.6),
-    loads_pf=(0.0005, 0.006, 0.015, 0.03),
+    loads_pf=(0.007, 0.016, 0.025, 0.04),
     settle_ns=2.5,
     settle_ns_per_pf=40.0,
 )
@@ -60,7 +64,7 @@ POINTS = {
 
 # Datasheet point of the dynamic cells, which must be a grid point of each
 DYNAMIC_POINTS = {
-    "agdomi__dpleaf4_1": (0.06, 0.006),
+    "agdomi__dpleaf4_1": (0.06, 0.016),
     "agdomi__dpmerge_1": (0.06, 0.006),
 }
 

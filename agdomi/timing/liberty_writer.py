@@ -218,7 +218,7 @@ def dynamic_cell_group(result, area):
         if not arcs:
             raise LibertyError(f"{name}: output {pin} has no arcs")
         attributes = [
-            Attribute("direction", "output"),
+            Attribute("direction", output.get("direction", "output")),
             Attribute("function", EscapedString(output["function"])),
         ]
         if output.get("three_state"):

@@ -79,7 +79,7 @@ def module_head(cell):
         "`celldefine",
         f"module {cell.name} ({', '.join(cell.ports)});",
     ]
-    lines += [f"  {pin.direction} {pin.name};" for pin in cell.pins]
+    lines += [f"  {pin.view_direction} {pin.name};" for pin in cell.pins]
     return lines
 
 

@@ -1,4 +1,4 @@
-"""Routed capacitance of the DP nets, from the block's SPEF to a SPICE include."""
+"""Routed capacitance of the DP nets and MISS, from the block's SPEF to a SPICE include."""
 import argparse
 import math
 import re
@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 # net, SPICE node and budget in fF (None prints the figure only)
-NETS = (("E", "E", 5.0), ("VP", "VP", 3.0), ("PCLK", "PCLK", None))
+NETS = (("E", "E", 5.0), ("VP", "VP", 3.0), ("PCLK", "PCLK", None), ("MISS", "MISS", None))
 
 UNITS = {"F": 1e15, "PF": 1e3, "FF": 1.0}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
