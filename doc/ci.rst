@@ -26,8 +26,43 @@ Budget
    * - total
      - 82 (45 minutes on 2 cores)
 
-Measured
---------
+Last runs
+---------
+
+The last two-core figure is the clean clone of 5256365 (the landing of MISS's routed load, the 0.65 um pull-down, hsinv_4's longer tables and the leaf's new fixture), run as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``. The six-core run is the same commit on ``taskset -c 2-7``, at the same time on the other cores.
+
+.. list-table:: Clean clones of 5256365
+   :header-rows: 1
+
+   * - Step
+     - 2 cores (s)
+     - 6 cores (s)
+   * - packages and tools
+     - 4
+     - 5
+   * - venvs
+     - 82
+     - 87
+   * - build
+     - 972
+     - 375
+   * - test
+     - 1643
+     - 755
+   * - of which pytest (``-n`` cores)
+     - 386
+     - 261
+   * - of which signoff's spec, arcs, faults (each from the run's start)
+     - 654, 713, 542
+     - 262, 298, 193
+   * - total
+     - 2701 (45.0 min)
+     - 1222 (20.4 min)
+
+Both ended with 410 passed and 2 xfailed, and SIGNOFF OPEN with only spec open, on the pending list. The two-core run sits at the plan's 45 minutes and 15 minutes under the limit. The build step grew from the 610 s of the review's run, most of it in the characterisation: the leaf's deck takes about 330 s per corner on one core, and hsinv_4's 13 slews cost about 15 s per corner more than its 9. The test step grew too. pytest took 386 s on two workers with the STA comparison and the precharge margin at four corners added, and signoff's arcs check ran 713 s against the 360 s of the last landing's two-core run (436bebb), which we have not broken down by cell. The reference, the completion cells, hd16 and five benches still have to fit in the 15 minutes that are left, so the leaf's characterisation is the first place to cut.
+
+Earlier runs
+------------
 
 The first three rows are the review's clean clone pinned to two cores, of the tree before this landing, with the unit tests run one after another. The other rows were taken on the tree of this landing before the leaf's new fixture, while a full characterisation of another tree ran on the machine's other cores, so they are slower than on an idle machine and are best compared with each other.
 

@@ -1,7 +1,7 @@
 Results
 =======
 
-Every figure below comes from one whole ``signoff run signoff/agdomi.toml`` of the tree that landed the comparator benches (issue 4), on the extracted RC netlists of the cells with the routed wire of that tree's ``make block`` (seed 1: E 3.42 fF, VP 3.56 fF, PCLK 3.44 fF). The rows' figures are in that run's ``build/signoff/agdomi/spec/values.csv`` and the figures of each case in the bench's ``post.log`` beside its deck. The benches and the way their figures are read are described in doc/design.rst.
+Every figure below comes from the whole ``signoff run signoff/agdomi.toml`` in the clean-clone CI run (six cores) of the tree that landed MISS's routed load and the 0.65 um pull-down of hsinv_4 (issue 16), on the extracted RC netlists of the cells with the routed wire of that tree's ``make block`` (seed 1: E 3.42 fF, VP 3.56 fF, PCLK 3.44 fF, MISS 4.15 fF). The rows' figures are in that run's ``build/signoff/agdomi/spec/values.csv`` and the figures of each case in the bench's ``post.log`` beside its deck. The benches and the way their figures are read are described in doc/design.rst.
 
 Specification rows
 ------------------
@@ -23,8 +23,8 @@ Specification rows
      - 2.84
    * - isolation_min (% of VDD)
      - at least 50
-     - 59.1
-     - 65.2
+     - 59.0
+     - 65.1
      - 56.3
      - 57.5
    * - isolation_end (% of VDD)
@@ -41,26 +41,26 @@ Specification rows
      - 7.70
    * - precharge_time (ps)
      - at most 1000
-     - 618
-     - 944
-     - 471
-     - 502
+     - 593
+     - 879
+     - 478
+     - 484
    * - keeper_hold (% of VDD)
      - at most 10
      - 0.021
-     - 0.045
+     - 0.046
      - 0.030
      - 0.653
    * - keeper_contention (% of VDD)
      - at most 10
      - 0.025
-     - 0.041
-     - 0.014
+     - 0.042
+     - 0.013
      - 0.022
 
 Every row holds at every corner. The stretch row isolation_min_stretch (at least 80%) is missed at all four corners, by 15 to 24 points.
 
-The tightest margin is diode_forward at ff_100C_1v95 (2.84 against 2.28). There the hot low-Vt extra diode pulls VP down fastest, to 1.47 V after 1 ns against 1.56 to 1.58 V at the other corners, while the plain diode carries nearly as much as at ff_n40C_1v95. A wider extra diode would help isolation but would pull VP down faster here too, so the two rows pull the extra diode in opposite directions. precharge_time at ss_100C_1v60 is 944 ps against 1000 ps. In both of its cycles MISS is the last node back, about 110 ps after the last partition node has passed 90% of VDD.
+The tightest margin is diode_forward at ff_100C_1v95 (2.84 against 2.28). There the hot low-Vt extra diode pulls VP down fastest, to 1.47 V after 1 ns against 1.56 to 1.58 V at the other corners, while the plain diode carries nearly as much as at ff_n40C_1v95. A wider extra diode would help isolation but would pull VP down faster here too, so the two rows pull the extra diode in opposite directions. precharge_time at ss_100C_1v60 is 879 ps against 1000 ps, with MISS's routed wire on MISS. In both of its cycles MISS is still the last node back, 44 to 46 ps after the last partition node has passed 90% of VDD. The tree of issue 4 gave 944 ps there without MISS's wire and with the 0.42 um pull-down, and ``tests/test_precharge_margin.py`` gives 910 ps with 2.4 fF more on MISS (doc/design.rst).
 
 Enhanced diode
 --------------
@@ -162,43 +162,43 @@ The lowest inactive node falls as more partitions fire, because E falls faster t
      - ff_n40C_1v95
      - ff_100C_1v95
    * - 1, one bit
-     - 77.5
-     - 80.8
-     - 76.2
+     - 77.6
+     - 80.9
+     - 76.4
      - 76.3
    * - 1, two bits
-     - 74.0
+     - 74.1
      - 77.8
+     - 72.6
      - 72.4
-     - 72.3
    * - 2, one bit
-     - 69.7
-     - 74.3
-     - 67.5
-     - 68.0
+     - 69.8
+     - 74.4
+     - 67.8
+     - 68.1
    * - 2, two bits
      - 66.7
      - 71.8
-     - 64.0
+     - 64.2
      - 64.8
    * - 4, one bit
-     - 63.2
+     - 63.4
      - 69.0
-     - 60.3
-     - 61.8
+     - 60.6
+     - 61.6
    * - 4, two bits
      - 61.1
-     - 67.1
+     - 67.2
      - 58.3
-     - 59.6
+     - 59.7
    * - 7, one bit
-     - 60.0
-     - 65.5
-     - 57.5
-     - 58.5
+     - 60.3
+     - 66.2
+     - 57.4
+     - 58.7
    * - 7, two bits
-     - 59.1
-     - 65.2
+     - 59.0
+     - 65.1
      - 56.3
      - 57.5
 

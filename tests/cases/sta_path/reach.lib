@@ -1,4 +1,4 @@
-/* Test case written by hand for tests/test_sta_path.py */
+/* Test case written for tests/test_sta_path.py, not a characterised library */
 library (reach) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);
