@@ -54,6 +54,17 @@ def logical_lines(text):
     return lines
 
 
+def subckt_ports(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no netlist {path}")
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            return words[2:]
+    raise NetlistError(f"{path}: no .subckt {name}")
+
+
 def subckt_devices(path, name=None):
     """Devices of one subcircuit; name defaults to the first in the file."""
     path = Path(path)

@@ -10,11 +10,11 @@ import pytest
 
 from agdomi import ngspice
 from agdomi.bench import decks, post
-from agdomi.bench.decks import LOAD, LOAD_PORTS, instance, leaf_nodes
+from agdomi.bench.decks import LOAD, instance, leaf_nodes
 from agdomi.bench.post import WaveError
 from agdomi.bench.schedule import (ADDRESS, BITS, EDGE, HOLD_SETTLE, ISOLATION, IV_VAC, KEEPER, LEAVES,
                                    matching_rail, mismatching_rail)
-from agdomi.records import LIMITS, ROOT, load_cell, load_corners
+from agdomi.records import LIMITS, ROOT, load_corners
 from agdomi.spice import NetlistError, logical_lines
 
 CORNER = "tt_025C_1v80"
@@ -185,22 +185,14 @@ class Cells:
     def place(self, name, cell, nodes):
         return instance(name, cell, nodes, self.ports(cell))
 
-    def check_ports(self):
-        """The decks' instances take the records' port order; the extracted netlists must agree."""
-        for cell in CELLS:
-            if self.ports(cell) != load_cell(cell).ports:
-                raise CheckError(f"{self.netlists[cell]}: ports {self.ports(cell)} differ from cells/{cell}.toml")
-        if self.ports(LOAD) != list(LOAD_PORTS):
-            raise CheckError(f"{self.netlists[LOAD]}: {LOAD} has ports {self.ports(LOAD)}")
-
     def comparator(self, clock):
         """The benches' DP comparator on these netlists; clock is CLK's source."""
-        self.check_ports()
+        decks.check_ports(self.netlists)
         return [f"vclk CLK 0 {clock}", *decks.comparator()]
 
     def output_stage(self):
         """hsinv_4 and the FO4 load on E, as the iv bench has them, so MISS's wire is driven."""
-        self.check_ports()
+        decks.check_ports(self.netlists)
         return decks.output_stage()
 
     def nodeset(self, firing, vdd):

@@ -143,3 +143,34 @@ def test_iv_reads_every_curve_point_and_the_plain_diode_matches_the_leaf():
     writes = re.findall(r"^wrdata iv(\d\d)\.txt ", text, re.M)
     assert writes == [f"{step:02d}" for step in range(len(schedule.IV_CURVE))]
     assert schedule.IV_VAC in schedule.IV_CURVE
+
+
+# extracted netlists against the records' port order
+LEAF_PORTS = "A0 A1 CLK D0 D0_N D1 D1_N VP VGND VNB VPB VPWR E"
+
+
+def netlist(tmp_path, name, ports):
+    path = tmp_path / f"{name}.spice"
+    path.write_text(f"* probe\n.subckt {name} {ports}\n.ends\n")
+    return path
+
+
+def test_check_ports_takes_the_records_order(tmp_path):
+    decks.check_ports({"agdomi__dpleaf4_1": netlist(tmp_path, "agdomi__dpleaf4_1", LEAF_PORTS),
+                       decks.LOAD: netlist(tmp_path, decks.LOAD, " ".join(decks.LOAD_PORTS))})
+
+
+@pytest.mark.parametrize("cell, ports", [
+    ("agdomi__dpleaf4_1", LEAF_PORTS.replace("D0 D0_N", "D0_N D0")),
+    (decks.LOAD, "A VGND VNB VPB Y VPWR"),
+])
+def test_check_ports_refuses_another_order(tmp_path, cell, ports):
+    with pytest.raises(DeckError, match=f"{cell} has ports"):
+        decks.check_ports({cell: netlist(tmp_path, cell, ports)})
+
+
+def test_check_ports_refuses_a_missing_netlist_or_cell(tmp_path):
+    with pytest.raises(NetlistError, match="no netlist"):
+        decks.check_ports({"agdomi__dpleaf4_1": tmp_path / "absent.spice"})
+    with pytest.raises(NetlistError, match="no .subckt agdomi__dpleaf4_1"):
+        decks.check_ports({"agdomi__dpleaf4_1": netlist(tmp_path, "nokit__inv_1", "A Y")})

@@ -3,9 +3,9 @@ import re
 import pytest
 
 from agdomi import ngspice
-from agdomi.bench.decks import LOAD, LOAD_PORTS, DeckError, comparator, instance
-from agdomi.records import ROOT, load_cell, load_corners
-from agdomi.spice import NetlistError, logical_lines
+from agdomi.bench.decks import LOAD, DeckError, check_ports, comparator, instance
+from agdomi.records import ROOT, load_corners
+from agdomi.spice import NetlistError, subckt_ports
 from block.tagcmp16.dp_wires import read_include
 
 EXTRACTED = ROOT / "build" / "extracted"
@@ -24,16 +24,6 @@ EVALUATE = 2.0
 DATA_RISE = 2.5
 DATA_FALL = 4.8
 EDGE = 0.05
-
-
-def subckt_ports(path, name):
-    if not path.is_file():
-        raise NetlistError(f"no netlist {path}")
-    for line in logical_lines(path.read_text()):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            return words[2:]
-    raise NetlistError(f"{path}: no .subckt {name}")
 
 
 def matching_rail(address, bit):
@@ -65,9 +55,6 @@ def pwl(points, vdd):
 def deck(corner, netlists, load_netlist, wires):
     vdd = corner.vdd
     rows = vectors()
-    ports = {cell: subckt_ports(netlists[cell], cell) for cell in CELLS}
-    ports[LOAD] = subckt_ports(load_netlist, LOAD)
-
     lines = ["* DP comparator smoke test on the extracted cells and the routed wire",
              *ngspice.header(corner)]
     lines += [f".include {netlists[cell]}" for cell in CELLS]
@@ -78,11 +65,7 @@ def deck(corner, netlists, load_netlist, wires):
     lines.append(".option klu")
 
     # comparator as the benches wire it, on the extracted cells' own port order
-    for cell in CELLS:
-        if ports[cell] != load_cell(cell).ports:
-            raise NetlistError(f"{netlists[cell]}: ports {ports[cell]} differ from cells/{cell}.toml")
-    if ports[LOAD] != list(LOAD_PORTS):
-        raise NetlistError(f"{load_netlist}: {LOAD} has ports {ports[LOAD]}")
+    check_ports({**{cell: netlists[cell] for cell in CELLS}, LOAD: load_netlist})
     lines += comparator()
 
     # stimulus

@@ -23,6 +23,10 @@ def library(leaf_falls=("0.5, 0.9", "0.7, 1.2"), slews="0.1, 1.2", max_transitio
         fall_transition (t) {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("{falls}", "{falls}"); }}
       }}""" for number, falls in enumerate(leaf_falls))
     return f"""library (probe) {{
+  lu_table_template (t) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }}
   cell (agdomi__dpleaf4_1) {{
     pin (E) {{
       direction : output;
@@ -36,6 +40,7 @@ def library(leaf_falls=("0.5, 0.9", "0.7, 1.2"), slews="0.1, 1.2", max_transitio
       timing () {{
         related_pin : "{related}";
         cell_rise (t) {{ index_1 ("{slews}"); index_2 ("0.01, 0.02"); values ("1, 2", "3, 4"); }}
+        cell_fall (t) {{ index_1 ("{slews}"); index_2 ("0.01, 0.02"); values ("1, 2", "3, 4"); }}
       }}
     }}
   }}
@@ -60,10 +65,12 @@ def test_max_transition_short_of_the_edge_fails():
 
 @pytest.mark.parametrize("text, message", [
     (library(related="B"), "no table of an arc from A"),
+    (library().replace("variable_1 : input_net_transition;", "variable_1 : input_voltage;"),
+     "variable_1 is input_voltage"),
     (library().replace("max_transition : 1.2;", ""), "no max_transition"),
     (library(leaf_falls=()), "no fall_transition table"),
     (library(slews="0.1, x"), "cannot read index_1"),
-    (library().replace("agdomi__hsinv_4", "nokit__inv_1"), "0 cells named agdomi__hsinv_4"),
+    (library().replace("agdomi__hsinv_4", "nokit__inv_1"), "0 cells agdomi__hsinv_4"),
 ])
 def test_missing_or_garbled_library_fails(text, message):
     with pytest.raises(ReachError, match=message):

@@ -6,8 +6,10 @@ from agdomi.bench.schedule import matching_rail
 from agdomi.records import ROOT, load_corners
 from block.tagcmp16 import sta_path
 from block.tagcmp16.dp_wires import read_include, read_spef
+from agdomi.timing.reach import ReachError, table_reach
+from agdomi.timing.verilog_writer import VerilogError, read_library
 from block.tagcmp16.sta_path import (ARCS, INPUT_SLEW, Arc, PathError, Point, out_of_table, path_arcs, read_dcalc,
-                                     read_library, read_path, run_ngspice, run_sta, table_reach)
+                                     read_path, run_ngspice, run_sta)
 
 CASES = Path(__file__).parent / "cases" / "sta_path"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
@@ -218,14 +220,14 @@ def test_slew_or_load_just_past_the_last_index_fails():
 
 def test_arc_of_an_unknown_cell_or_pin_fails():
     library = read_library(CASES / "reach.lib")
-    with pytest.raises(PathError, match="0 cells agdomi__other_1"):
+    with pytest.raises(ReachError, match="0 cells agdomi__other_1"):
         table_reach(library, "agdomi__other_1", "A", "Y", "^")
-    with pytest.raises(PathError, match="no cell_rise or rise_transition table from B to Y"):
+    with pytest.raises(ReachError, match="no cell_rise or rise_transition table from B to Y"):
         table_reach(library, "agdomi__probe_1", "B", "Y", "^")
 
 
 def test_missing_liberty_fails(tmp_path):
-    with pytest.raises(PathError, match="cannot read"):
+    with pytest.raises(VerilogError, match="no Liberty file"):
         read_library(tmp_path / "absent.lib")
 
 

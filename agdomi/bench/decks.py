@@ -6,7 +6,7 @@ from pathlib import Path
 from agdomi.bench import schedule
 from agdomi.bench.schedule import BITS, EDGE, LEAVES
 from agdomi.records import ROOT, load_cell
-from agdomi.spice import NetlistError, subckt_devices
+from agdomi.spice import NetlistError, subckt_devices, subckt_ports
 
 WIRES = "$ROOT/build/block/tagcmp16/dp_wires.sp"
 LOAD = "sky130_fd_sc_hd__inv_1"
@@ -51,6 +51,16 @@ def leaf_nodes(leaf):
     return {"A0": f"A{low}", "A1": f"A{high}", "CLK": "PCLK",
             "D0": f"D{low}", "D0_N": f"D_N{low}", "D1": f"D{high}", "D1_N": f"D_N{high}",
             "VP": "VP", "E": "E"}
+
+
+def check_ports(netlists):
+    """The decks place cells in their records' port order, and the FO4 load in LOAD_PORTS;
+    each netlist of {cell: path} must define its cell with the same order."""
+    for cell, path in netlists.items():
+        expected = list(LOAD_PORTS) if cell == LOAD else load_cell(cell).ports
+        ports = subckt_ports(path, cell)
+        if ports != expected:
+            raise DeckError(f"{path}: {cell} has ports {ports}, not {expected}")
 
 
 def output_stage():

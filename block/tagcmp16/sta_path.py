@@ -5,13 +5,11 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from agdomi import ngspice
 from agdomi.bench import schedule
-from agdomi.bench.decks import LOAD, LOAD_PORTS, comparator, stimulus
-from agdomi.records import ROOT, load_cell
-from agdomi.spice import logical_lines
+from agdomi.bench.decks import LOAD, check_ports, comparator, stimulus
+from agdomi.records import ROOT
+from agdomi.timing.reach import table_reach
 from block.tagcmp16.dp_wires import read_include
 
 BLOCK = ROOT / "build" / "block" / "tagcmp16"
@@ -45,9 +43,6 @@ DCALC_ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
 
 # Rounding of three figures at four digits, when a line's time is checked.
 TIME_SLACK = 2e-4
-
-TABLES = {"^": ("cell_rise", "rise_transition"), "v": ("cell_fall", "fall_transition")}
-AXES = {"input_net_transition": "slew", "total_output_net_capacitance": "load"}
 
 
 class PathError(ValueError):
@@ -244,55 +239,6 @@ def read_dcalc(text):
 
 # Liberty tables
 
-def read_library(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise PathError(f"cannot read {path}: {error.strerror}") from None
-    return parse_liberty(text)
-
-
-def _text(value):
-    return str(value).strip('"')
-
-
-def _named(groups, name, what):
-    found = [group for group in groups if _text(group.args[0]) == name]
-    if len(found) != 1:
-        raise PathError(f"{len(found)} {what} {name}, expected one")
-    return found[0]
-
-
-def table_reach(library, cell, related, pin, edge):
-    """Last slew and last load index of each table that an arc reads, by table name."""
-    templates = {_text(group.args[0]): group for group in library.get_groups("lu_table_template")}
-    cell_group = _named(library.get_groups("cell"), cell, "cells")
-    pin_group = _named(cell_group.get_groups("pin"), pin, f"pins of {cell} named")
-
-    reach = {}
-    for timing in pin_group.get_groups("timing"):
-        if _text(timing["related_pin"]) != related:
-            continue
-        when = timing.get("when")
-        for name in TABLES[edge]:
-            for table in timing.get_groups(name):
-                template = templates.get(_text(table.args[0]))
-                if template is None:
-                    raise PathError(f"{cell} {related} to {pin} {name}: no template {table.args[0]}")
-                last = {}
-                for number in (1, 2):
-                    variable = _text(template.get(f"variable_{number}"))
-                    if variable not in AXES:
-                        raise PathError(f"template {table.args[0]}: variable_{number} is {variable}")
-                    source = table if table.get(f"index_{number}") is not None else template
-                    last[AXES[variable]] = float(source.get_array(f"index_{number}").max())
-                label = f"{name} when {_text(when)}" if when is not None else name
-                reach[label] = (last["slew"], last["load"])
-    if not reach:
-        raise PathError(f"{cell}: no {' or '.join(TABLES[edge])} table from {related} to {pin}")
-    return reach
-
-
 def out_of_table(arcs, library):
     """One line for each table whose last index a cell arc's slew or load passes."""
     found = []
@@ -309,24 +255,9 @@ def out_of_table(arcs, library):
 
 # ngspice
 
-def subckt_ports(path, name):
-    if not Path(path).is_file():
-        raise PathError(f"no netlist {path}")
-    for line in logical_lines(Path(path).read_text()):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            return words[2:]
-    raise PathError(f"{path}: no .subckt {name}")
-
-
 def deck(corner, netlists, load_netlist, wires):
     """The comparator of the benches through one cycle in which the leg of D_N[0] fires."""
-    for cell in CELLS:
-        ports = subckt_ports(netlists[cell], cell)
-        if ports != load_cell(cell).ports:
-            raise PathError(f"{netlists[cell]}: ports {ports} differ from cells/{cell}.toml")
-    if subckt_ports(load_netlist, LOAD) != list(LOAD_PORTS):
-        raise PathError(f"{load_netlist}: {LOAD} has other ports than {list(LOAD_PORTS)}")
+    check_ports({**{cell: netlists[cell] for cell in CELLS}, LOAD: load_netlist})
 
     vdd = corner.vdd
     rise = CYCLE.precharge + schedule.DATA_DELAY
