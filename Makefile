@@ -36,15 +36,17 @@ build/extracted/%.spice: mag/%.mag spice/%.spice
 include mk/layout.mk mk/timing.mk mk/block.mk
 
 # comparator bench decks
-BENCHES := iv isolation precharge keeper
+BENCHES := iv isolation precharge keeper noise sharing
 benches: $(BENCHES:%=build/benches/dp16/%.sp)
 $(BENCHES:%=build/benches/dp16/%.sp) &: $(wildcard agdomi/bench/*.py) agdomi/records.py spice/agdomi__dpleaf4_1.spice $(CELLS:%=cells/%.toml)
 	$(PYTHON) -m agdomi.bench.decks --out build/benches/dp16
 
-# datasheet tables
+# datasheet tables, with the kit's hd cells beside ours
+KIT_TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 datasheet: build/doc/cells.rst
-build/doc/cells.rst: agdomi/datasheet.py agdomi/trip.py $(CORNERS:%=lib/agdomi__%.lib) $(CELLS:%=build/extracted/%.spice)
-	$(PYTHON) -m agdomi.datasheet --out $@
+build/doc/cells.rst: agdomi/datasheet.py agdomi/trip.py agdomi/timing/grids.py agdomi/records.py \
+		$(CELLS:%=cells/%.toml) $(CORNERS:%=lib/agdomi__%.lib) $(CELLS:%=build/extracted/%.spice) $(KIT_TT_LIB)
+	$(PYTHON) -m agdomi.datasheet --kit $(KIT_TT_LIB) --out $@
 
 # committed views from the last build
 views: views-spice views-layout views-timing views-doc views-benches

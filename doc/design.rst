@@ -79,12 +79,12 @@ Partition leaf
      - 0.42/0.15
    * - keeper weak PMOS, gate on VGND
      - pfet_01v8_hvt
-     - 0.42/1.35
+     - 0.42/0.9
    * - feedback inverter of EP, and the A0 and A1 inverters
      - nfet_01v8, pfet_01v8_hvt
      - 0.42/0.15 each
 
-The leaf is 29 sites wide (13.34 um, 36.3 um2). The width is not free. tapcell places a tap every 30 sites in R0 rows (sites 30, 90) and in MX rows (site 60), so in any two adjacent rows only sites 31 to 59 and 61 to 89 are clear of taps. Four rows of two leaves therefore need a leaf of at most 29 sites, and site 60 becomes the channel between the two columns.
+The leaf is 28 sites wide (12.88 um, 35.0 um2). The width is not free. tapcell places a tap every 30 sites in R0 rows (sites 30, 90) and in MX rows (site 60), so in any two adjacent rows only sites 31 to 59 and 61 to 89 are clear of taps. Four rows of two leaves therefore need a leaf of at most 29 sites, and site 60 becomes the channel between the two columns. The leaf was 29 sites until the keeper's weak PMOS went from 1.35 um to 0.9 um long (see "Keeper ratio"), and the spare site now sits at the outer end of each column.
 
 The legs are folded about EP, with D on top: VGND, A, D, EP, D, A, VGND. Both D fingers share one poly contact at the EP column, which is also the D pin. The outer A fingers each have their own contact, tied on met1 above the channel, and neighbouring legs share their VGND columns. The A0 inverter sits at the left edge and the A1 inverter after the last leg, each sharing its gate poly with the nearest leg of the same polarity. EP runs on met1 just above the VGND rail.
 
@@ -149,7 +149,7 @@ A plain capacitor of -6.58 fF on E did that for our characteriser and for signof
 
 OpenSTA times a net with several plain output drivers as a set of parallel gates, which all switch together, and divides the load-dependent part of each driver's delay and slew among them. Only one leaf pulls E in a compare, so the leaf's E, a plain output in the first release, came out at 194 ps on the path against 287 ps from its own table at tt. The record now marks E as a wired output (``wired = true`` in ``cells/agdomi__dpleaf4_1.toml``). It stays an output for the characteriser and signoff's logic, and it is an ``inout`` in the Liberty, Verilog and LEF views, so OpenSTA times each leaf on its own with the whole load of E. signoff's liberty, lef, logic and arcs checks pass on that model. The merge's E, a three-state pin, needs no such mark.
 
-``tests/test_sta_path.py`` runs OpenSTA on the routed tagcmp16 (``6_final.v`` and ``6_final.spef``) with our Liberty and the kit's, D_N[0] rising with A[0] = 1 and a 30 ps input edge, and simulates the same cycle in ngspice on the extracted cells with ``dp_wires.sp`` and the FO4 load. It fails if the path is not the leaf's arc and then hsinv_4's, if any arc's input slew or load lies past the last index of its table, if an arc on the path differs from its own table (the parallel-gate division), or if STA's D to MISS is more than 10% from ngspice. In ngspice the leaf's part is 58 to 68% of the path, so a missing arc or a factor of 2 on either falls far outside. The table gives the figures of that test in the unit test run of this release.
+``tests/test_sta_path.py`` runs OpenSTA on the routed tagcmp16 (``6_final.v`` and ``6_final.spef``) with our Liberty and the kit's, D_N[0] rising with A[0] = 1 and a 30 ps input edge, and simulates the same cycle in ngspice on the extracted cells with ``dp_wires.sp`` and the FO4 load. It fails if the path is not the leaf's arc and then hsinv_4's, if any arc's input slew or load lies past the last index of its table, if an arc on the path differs from its own table (the parallel-gate division), or if STA's D to MISS is more than 10% from ngspice. In ngspice the leaf's part is 58 to 68% of the path, so a missing arc or a factor of 2 on either falls far outside. The table gives the figures of that test in a run (``pytest -s``) on the tree of issue 5, with the 28-site leaf and its route.
 
 .. list-table:: STA of the routed tagcmp16 against ngspice, D_N[0] to MISS (ps)
    :header-rows: 1
@@ -160,27 +160,27 @@ OpenSTA times a net with several plain output drivers as a set of parallel gates
      - ss_100C_1v60, STA
      - ss_100C_1v60, ngspice
    * - D_N[0] to E
-     - 212.2
-     - 208.4
-     - 383.3
-     - 379.9
+     - 211.2
+     - 207.2
+     - 381.7
+     - 378.1
    * - E to MISS
-     - 162.5
-     - 151.2
-     - 211.0
-     - 180.6
+     - 162.3
+     - 150.7
+     - 209.8
+     - 179.6
    * - E's 20-80% fall
-     - 865.8
-     - 898.7
-     - 1370.0
-     - 1418.7
+     - 888.3
+     - 939.6
+     - 1401.0
+     - 1480.6
    * - D_N[0] to MISS
-     - 374.7 (+4.2%)
-     - 359.5
-     - 594.3 (+6.0%)
-     - 560.6
+     - 373.5 (+4.3%)
+     - 358.0
+     - 591.5 (+6.1%)
+     - 557.7
 
-STA looks the leaf up at 15.9 fF on E at tt (the merge's pin, hsinv_4's pin and 3.42 fF of wire), and the leaf's arc is within 2% of ngspice at both corners. The rest of the error is hsinv_4's arc, 7.5% high at tt and 17% at ss. E's fall is fast at first and slow towards its low level, while the tables are characterised with a straight ramp of the same 20-80% time, and hsinv_4 trips above half of VDD, early in the fall, where the real E is ahead of the ramp. STA errs on the slow side there.
+STA looks the leaf up at 15.9 fF on E at tt (the merge's pin, hsinv_4's pin and 3.40 fF of wire), and the leaf's arc is within 2% of ngspice at both corners. The rest of the error is hsinv_4's arc, 7.7% high at tt and 17% at ss. E's fall is fast at first and slow towards its low level, while the tables are characterised with a straight ramp of the same 20-80% time, and hsinv_4 trips above half of VDD, early in the fall, where the real E is ahead of the ramp. STA errs on the slow side there.
 
 signoff does not simulate two kinds of table: the leaf's CLK arc, because no legal input sequence shows E rising on CLK, and the merge's disable arcs. ``tests/test_dynamic_arcs.py`` compares each with a plain ngspice bench at one point at tt and fails beyond 10% or on a wrong sense. A disable time runs from CLK at half swing until the precharge PMOS carries less than 1% of its current before the edge.
 
@@ -271,7 +271,7 @@ MISS's precharge
 
 In precharge hsinv_4's single NMOS alone pulls MISS down, once E has risen past the trip point, and MISS is the last node of the comparator to recover. The first release drew it at 0.42 um. With MISS's routed wire (3.76 fF in that route) in the precharge bench, precharge_time at ss_100C_1v60 came to 1021 ps against the specification's 1000 ps, and 1066 ps with 6 fF, the wire and one more gate input such as the completion gate (design review 19). The NMOS is now the widest single finger of the row, 0.65 um, which keeps the cell at 6 sites.
 
-``make block`` now writes MISS's routed wire into ``dp_wires.sp`` beside E, VP and PCLK, so every comparator bench carries it. The iv bench puts hsinv_4 and the FO4 load on its E source for the same reason, which changes none of its figures, because E is an ideal source there. The precharge deck also holds a spare capacitor on MISS, 0 by default, and ``tests/test_precharge_margin.py`` runs the deck through ``signoff sim --at spare_miss=2.4f`` at every corner (an hd inv_1 or nor2_1 input is 2.3 to 2.4 fF), so the row is kept with room for one more gate on MISS. In the unit test run of this release that gave 613.6, 909.9, 477.4 and 500.9 ps at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, with 4.15 + 2.4 fF of wire and spare on MISS. The same deck with the 0.42 um pull-down had given 1021 ps at ss with 3.76 fF in the review's run.
+``make block`` now writes MISS's routed wire into ``dp_wires.sp`` beside E, VP and PCLK, so every comparator bench carries it. The iv bench puts hsinv_4 and the FO4 load on its E source for the same reason, which changes none of its figures, because E is an ideal source there. The precharge deck also holds a spare capacitor on MISS, 0 by default, and ``tests/test_precharge_margin.py`` runs the deck through ``signoff sim --at spare_miss=2.4f`` at every corner (an hd inv_1 or nor2_1 input is 2.3 to 2.4 fF), so the row is kept with room for one more gate on MISS. In the unit test run of issue 16's release that gave 613.6, 909.9, 477.4 and 500.9 ps at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, with 4.15 + 2.4 fF of wire and spare on MISS. On the tree of issue 5 (the 28-site leaf, MISS 3.98 fF) a ``pytest -s`` run of the test gave 612.3, 908.0, 477.4 and 500.9 ps. The same deck with the 0.42 um pull-down had given 1021 ps at ss with 3.76 fF in the review's run.
 
 The wider NMOS lowers the trip point and adds to E's load. The trip points come from ``python -m agdomi.trip`` on the extracted netlists of both layouts, the input capacitance from the Liberty of each, and D to MISS from the deck of ``tests/test_dp_smoke.py`` at each corner with the routed wire of this release (MISS 4.15 fF) and only hsinv_4's netlist changed. D to MISS is the slowest of leaf 0's four legs.
 
@@ -299,7 +299,7 @@ The wider NMOS lowers the trip point and adds to E's load. The trip points come 
      - 5.99 / 6.31
      - 269.6 / 279.7
 
-The change costs 6 to 10 ps of D to MISS (1.5 to 3.7%) and 0.3 fF on E, and the trip point falls by 0.02 to 0.03 of VDD. At ff_n40C_1v95 it is now only just above half of VDD, which leaves less margin to charge sharing on E than the first release had. The noise and sharing benches of issue 5 judge that margin.
+The change costs 6 to 10 ps of D to MISS (1.5 to 3.7%) and 0.3 fF on E, and the trip point falls by 0.02 to 0.03 of VDD. At ff_n40C_1v95 it is now only just above half of VDD, which leaves less margin to charge sharing on E than the first release had. The noise and sharing benches judge that margin, and it holds: in the all-match cycle E stays above 99.8% of VDD at every corner, and MISS first flips when the noise on every data input reaches 0.35 of VDD at ff_100C_1v95 (doc/results.rst).
 
 Timed past E's slowest fall
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -369,8 +369,8 @@ The block holds the DP comparator: eight leaves (leaf k takes tag bits 2k and 2k
 
    * - Row
      - Orientation
-     - Sites 31 to 59
-     - Sites 61 to 89
+     - Sites 32 to 59
+     - Sites 61 to 88
    * - 12
      - R0
      - leaf6, R0
@@ -403,44 +403,44 @@ After routing, ``make block`` extracts the routed block with OpenRCX and the pla
      - Routed (fF)
      - Budget (fF)
    * - E
-     - 3.42
+     - 3.40
      - 5
    * - VP
-     - 3.56
+     - 3.72
      - 3
    * - PCLK
-     - 3.44
+     - 3.39
      - none
    * - MISS
-     - 4.15
+     - 3.98
      - none
 
-MISS was 3.76 fF in the first route. The wider NMOS moved hsinv_4's Y pin, and MISS now routes to 4.15 fF. VP is 0.56 fF over its budget. In an earlier route of the same placement, 1.22 fF of VP's 3.55 fF was coupling to PCLK, because CLK is the leaf's pin nearest the channel and every VP stub crosses the PCLK trunk. PCLK is steady in evaluate, so to VP it acts as ground. A route with wider spacing on VP and PCLK came out worse (VP 3.60 fF). The extra diode is sized against VP's whole capacitance, so the isolation bench of the next issue runs with the routed figure, and the diode is widened there if isolation needs it.
+MISS was 3.76 fF in the first route and 4.15 fF once the wider NMOS had moved hsinv_4's Y pin. With the 28-site leaf (issue 5) the left column moved one site towards the channel, and the route gave VP 3.72 fF (3.56 fF before) and MISS 3.98 fF. VP is 0.72 fF over its budget, and issue 17 turns E's and VP's wire into checked limits. In an earlier route of the same placement, 1.22 fF of VP's 3.55 fF was coupling to PCLK, because CLK is the leaf's pin nearest the channel and every VP stub crosses the PCLK trunk. PCLK is steady in evaluate, so to VP it acts as ground. A route with wider spacing on VP and PCLK came out worse (VP 3.60 fF). The extra diode is sized against VP's whole capacitance, so the isolation bench of the next issue runs with the routed figure, and the diode is widened there if isolation needs it.
 
 ``tests/test_dp_smoke.py`` simulates the assembled comparator at tt from the extracted cells, the routed wire above and the extracted kit inverters as the FO4 load. It precharges, then runs the all-match vector and each of leaf 0's four legs as a single-bit mismatch, one after another in one run.
 
-.. list-table:: Smoke test deck at tt_025C_1v80, with MISS's routed wire (the run of the pull-down's cost table)
+.. list-table:: Smoke test deck at tt_025C_1v80 with the routed wire, on the tree of issue 5 (``pytest -s``)
    :header-rows: 1
 
    * - Vector
      - D to MISS (ps)
    * - D0 rises, A0 = 0
-     - 370.8
+     - 368.6
    * - D0_N rises, A0 = 1
-     - 364.6
+     - 362.5
    * - D1 rises, A1 = 0
-     - 365.0
+     - 362.9
    * - D1_N rises, A1 = 1
-     - 365.9
+     - 363.8
 
-The first release gave 332.4 ps for D0 without MISS's wire. With the wire (4.15 fF) and the 0.42 um pull-down the same deck gave 365.1 ps, and the 0.65 um pull-down adds 5.7 ps to that. The plan's schematic study gave 251 ps with compact wires, so the drawn comparator is about 48% slower at tt. The delay bench and the sizing of the next issues start from here.
+The first release gave 332.4 ps for D0 without MISS's wire. With the wire (4.15 fF) and the 0.42 um pull-down the same deck gave 365.1 ps, and the 0.65 um pull-down added 5.7 ps to that (370.8 ps). The 0.9 um keeper and the new route (MISS 3.98 fF) took 2.2 ps off again. The plan's schematic study gave 251 ps with compact wires, so the drawn comparator is about 47% slower at tt. The delay bench and the sizing of the next issues start from here.
 
 The pre-placement in ``block/tagcmp16/place_group.tcl`` stops the flow (FLW 902) on any cell that would cover a tap column. The columns follow tapcell's own rule for the platform's ``-distance 14``: the bottom and top rows of the core carry a tap every 30 sites, and the other rows one every 60 sites, from site 30 in R0 rows and from site 60 in MX rows. ``tests/test_tap_guard.py`` checks those columns against the taps that tapcell places in the same floorplan, and runs cells that cover a column by one site and cells that end or start one site clear of it, in R0, MX and top rows. Rows beside a macro also get the full set of columns from tapcell, which the guard does not model, because the block has no macro.
 
 Comparator benches
 ------------------
 
-The specification's rows for the diode, the partitioning, the precharge and the keepers are measured by four ngspice decks in ``benches/dp16/``, written by ``agdomi/bench/decks.py`` from the cycle tables in ``agdomi/bench/schedule.py``. signoff runs each deck at every corner on the extracted RC netlists, with the routed wire of E, VP, PCLK and MISS from ``build/block/tagcmp16/dp_wires.sp``. The comparator decks assemble the DP comparator as tagcmp16 wires it, with the four kit inverters on MISS. A deck only simulates and writes its waveforms with ``wrdata``. ``agdomi/bench/post.py`` then reads every figure over fixed windows from the schedule (a level at a time, a minimum over a window, or the time from which a node stays past its threshold), so a node that never crosses gives a failing number and never a failed measure.
+The specification's rows for the diode, the partitioning, the precharge, the keepers, the DC noise tolerance and charge sharing are measured by six ngspice decks in ``benches/dp16/``, written by ``agdomi/bench/decks.py`` from the cycle tables in ``agdomi/bench/schedule.py``. signoff runs each deck at every corner on the extracted RC netlists, with the routed wire of E, VP, PCLK and MISS from ``build/block/tagcmp16/dp_wires.sp``. The comparator decks assemble the DP comparator as tagcmp16 wires it, with the four kit inverters on MISS. A deck only simulates and writes its waveforms with ``wrdata``. ``agdomi/bench/post.py`` then reads every figure over fixed windows from the schedule (a level at a time, a minimum over a window, or the time from which a node stays past its threshold), so a node that never crosses gives a failing number and never a failed measure.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -460,12 +460,33 @@ The specification's rows for the diode, the partitioning, the precharge and the 
    * - keeper
      - 1 us of evaluate with every D low, then 100 ns with one leg of leaf 0 on
      - ``hold_droop_pct``, the largest fall of any EP, E or VP below the level it holds 10 ns after CLK rises, and ``contention_low_pct``, leaf 0's EP at the end
+   * - noise
+     - every D and D_N on one node, NOISE, with A at the benches' address. CLK rises at 2 ns, and NOISE ramps from 0 V at 2.5 ns to VDD at 1002.5 ns and is held for 10 ns, with a maximum step of 2 ns (0.2% of VDD on the ramp)
+     - ``dp16_ratio``, NOISE's level as a share of VDD when MISS first rises past VDD/2, with ``dp16_level_v`` and ``dp16_flip_ns``. A MISS that never rises fails the bench
+   * - sharing
+     - one all-match cycle with 6 ns of evaluate and a maximum step of 5 ps, because the partition nodes are lowest about 200 ps after D rises (a 20 ps step read their dip 14% shallow)
+     - ``miss_max_pct``, MISS's highest level, and ``e_min_pct``, E's lowest, over the evaluate, with ``match_ep_min_pct``, the lowest EP
 
 The droop is read from the settled level because CLK's edge couples into the held nodes. As PCLK rises they first dip with pchbuf_8's undershoot, and then VP is lifted by about 100 mV and E by 50 mV. Read from VDD, the droop was that dip at the edge, whatever the keepers did. The contention figure sees the leg against the diode's current from E more than against the keeper, because the keeper's switch turns off once its own inverter sees EP fall, so that row catches a keeper that wins outright.
 
-Every cycle starts its precharge with the complement of the address and settles on the address at mid-precharge. A matching bit therefore turns on a D transistor whose address transistor has just discharged the leg's inner node, and the isolation bench sees that charge sharing on every inactive leaf (design review 13).
+Every cycle starts its precharge with the complement of the address and settles on the address at mid-precharge. A matching bit therefore turns on a D transistor whose address transistor has just discharged the leg's inner node, and the isolation and sharing benches see that charge sharing on every matching leg (design review 13). In the all-match cycle the lowest EP falls to between 95.7% and 96.5% of VDD over the corners, and the diodes keep that dip off E, which stays above 99.8%. ``tests/test_bench_crosscheck.py`` reads the same cycle at tt with ngspice's own measures at a 2 ps step, and runs it once more without the complement address, which must leave a smaller dip.
+
+The noise bench follows the paper's DC noise tolerance (Section IV): a slow ramp on every data input, and the input level at which the output flips. With both rails of every bit ramped, each bit has exactly one leg whose address transistor is on, so every leaf sees two legs against its keeper whatever the address. The first leaf whose EP gives way pulls E down through its diode, and MISS follows. ``tests/test_bench_crosscheck.py`` compares the level at tt with a DC sweep of the same circuit, and in a run on the tree of issue 5 the bench's 0.767 V was 13 mV (1.7%) above the sweep's 0.755 V. The ramp reads higher because VP keeps its precharge near 1.9 V there, while in DC leakage sets it at 0.62 V. So in the ramp the diodes conduct before the partition nodes give way, and Kw helps to hold them. The test allows the bench 0 to 25 mV above the DC level.
 
 With the routed wire, the starting sizes of the plan hold every one of these rows at all four corners (doc/results.rst), so this release keeps them. The tightest margins are isolation_min at ff_n40C_1v95 and precharge_time at ss_100C_1v60, where MISS falls last because E must first rise past hsinv_4's trip point.
+
+Keeper ratio
+~~~~~~~~~~~~
+
+The paper (Section IV) defines the keeper ratio as (W/L) of the keeper over (W/L) of the pull-down, and sizes the keepers so that the DC noise tolerance is VDD/4. Our keeper is a switch (0.42/0.15) in series with a weak PMOS, so its W/L is that of the series pair, 0.42/(0.15 + L). The pull-down is one leg's data transistor, two fingers of 0.42/0.15 (W/L = 5.6). The first release drew 0.42/1.35, which is ratio 0.050, the paper's 5%.
+
+``make keeper-sweep`` (``agdomi/bench/sweep.py``) runs the noise, isolation and keeper decks and a delay deck at ff_100C_1v95 for ten weak PMOS lengths, from 0.15 um to 16 um in pieces of at most 4 um. It takes the extracted leaf and replaces only its weak PMOS by the swept chain, so every other device and wire stays as extracted, and the keeper's own change of diffusion and wire is left out. The delay deck runs one mismatched bit (leaf 0's first leg) with the FO4 load, from D's 50% point to MISS at VDD/2. The sweep asks for a noise level of at least 0.30 of VDD, VDD/4 and a margin of 0.05 for mismatch, and takes the fastest keeper that meets it. The margin comes from the 30 mismatch samples of noise_dp16_mismatch at tt, whose lowest level was 0.043 of VDD under the nominal one (0.033 with the first release's keeper). We apply that margin to the ff_100C_1v95 figures, because signoff runs mismatch only at the typical corner.
+
+.. include:: keeper_sweep.rst
+
+The table is the sweep on this release's leaf, the 28-site layout with the 0.9 um weak PMOS. The delay has a flat bottom between 0.6 um and 1.35 um, because a stronger keeper fights the leg for longer while a weaker one adds the long PMOS's channel to EP. The first sweep, on the 29-site leaf of the last release, also found 0.9 um fastest (271.1 ps against 271.4 ps for 1.35 um), so the leaf now carries 0.42/0.9, ratio 0.071. The gain in delay is only 0.3 ps, but the shorter keeper also raises the noise level at ff_100C_1v95 from 0.334 to 0.347 of VDD and isolation_min there from 56.5% to 57.7%, and it took one site off the leaf. The merge's Kw is not swept and stays 0.42/1.35.
+
+Weaker keepers still pass VDD/4 down to ratio 0.005 (0.281 of VDD), which agrees with the review's "noise passes from 0.0025 up", but they are slower and leave no room for mismatch. The review (row 9) saw the inactive node fall to 41% with a weak keeper. In the extracted comparator isolation_min moves by less than 10 points over the whole sweep and stays above 55%, because the extra diode and VP hold the inactive leaves, so isolation does not bind the keeper here. With the new keeper signoff ran the iv, isolation, precharge and keeper rows again at all four corners, and they all hold (doc/results.rst).
 
 Faults
 ~~~~~~

@@ -62,7 +62,7 @@ Rows 19 to 21 come from a review of the comparator as built against the parts st
      - A keeper chosen by the noise bench alone leaves the inactive node at 41% once E and VP are wired.
      - medium
      - The keeper stays set by noise, isolation is closed by the extra diode and a short VP, and a raised keeper is written down with its reason.
-     - isolation bench at ff_100C_1v95 with the keepers as drawn; the noise bench that sets the keeper, issue 5 (pending: build:bench:noise)
+     - the keeper sweep at ff_100C_1v95 (``make keeper-sweep``, doc/keeper_sweep.rst), which runs isolation and noise for each of ten keepers; signoff's isolation and noise rows at every corner with the chosen 0.42/0.9 keeper
    * - 10
      - A 0.42 um hvt PMOS of 6.9 um or longer stops ngspice at ss 100 C ("Pclm is not positive").
      - medium
@@ -82,7 +82,7 @@ Rows 19 to 21 come from a review of the comparator as built against the parts st
      - The isolation bench fixes only how many partitions fire. Matching bits of an inactive partition share charge with internal nodes that an earlier A discharged, and a firing partition with two mismatched bits pulls E faster, so the worst inactive node can be missed.
      - high
      - The bench drives complete 16-bit words. Inactive bits match, with their internal nodes discharged beforehand by the opposite A, and firing partitions run with one and with two mismatched bits.
-     - isolation bench: eight cycles of whole words, each starting its precharge on the complement address
+     - isolation bench: eight cycles of whole words, each starting its precharge on the complement address; sharing bench: the all-match word, started the same way; ``tests/test_bench_crosscheck.py`` runs the all-match cycle without the complement address and checks that the partition node then dips less
    * - 14
      - The first release was characterised on capacitance-only extraction. With ``parasitics = "rc"`` the arcs check failed 37 of 90 items, and hsinv_4's rising output, the comparator's critical edge, was 24.9 ps in the Liberty against 31.5 ps on the RC netlist at tt.
      - high
@@ -106,7 +106,7 @@ Rows 19 to 21 come from a review of the comparator as built against the parts st
    * - 18
      - tapcell places a tap every 30 sites in alternate columns of R0 and MX rows, so two adjacent rows leave only 29 free sites between taps, and a 32-site leaf cannot stand in four rows of two without covering a tap column.
      - high
-     - The leaf is drawn in 29 sites, with its keeper and precharge PMOS over the diode, and the two columns sit at sites 31 to 59 and 61 to 89 around a channel at site 60.
+     - The leaf is drawn in 29 sites (28 since the 0.9 um keeper of issue 5), with its keeper and precharge PMOS over the diode, and the two columns sit against a channel at site 60, in sites 32 to 59 and 61 to 88.
      - ``make block`` with the tap guard of ``block/tagcmp16/place_group.tcl``; signoff's routed check
    * - 19
      - MISS's routed wire (3.76 fF) was in no bench. With it, precharge_time at ss_100C_1v60 was 1021 ps against 1000 ps, and 1066 ps with 6 fF, the wire and one more gate input, because hsinv_4 pulls MISS down through one 0.42 um NMOS.

@@ -48,3 +48,10 @@ build/doc/rc_compare.txt: $(TIMING_NETLISTS) $(TIMING_SOURCES)
 hsinv-study: build/doc/hsinv_vt.txt
 build/doc/hsinv_vt.txt: benches/hsinv_vt.sp agdomi/study.py agdomi/ngspice.py
 	$(PYTHON) -m agdomi.study --out $@
+
+# keeper ratio sweep of the DP comparator at ff_100C_1v95; not part of the build
+SWEEP_JOBS ?= 4
+.PHONY: keeper-sweep
+keeper-sweep: build/doc/keeper_sweep.rst
+build/doc/keeper_sweep.rst: agdomi/bench/sweep.py agdomi/bench/decks.py agdomi/bench/post.py agdomi/bench/schedule.py build/block/tagcmp16/dp_wires.sp $(CELLS:%=build/extracted/%.spice)
+	$(PYTHON) -m agdomi.bench.sweep --jobs $(SWEEP_JOBS) --out $@

@@ -67,16 +67,18 @@ def pchbuf_8():
 SMALL_N = (NMOS_1p8V_STD, 0.42, 0.15)
 SMALL_P = (PMOS_1p8V_HIGH, 0.42, 0.15)
 WEAK_P = (PMOS_1p8V_HIGH, 0.42, 1.35)
+# the leaf's keeper ratio, 0.071, is the fastest that the noise bench's sweep allows
+LEAF_WEAK_P = (PMOS_1p8V_HIGH, 0.42, 0.9)
 
 
-def keeper(module, name, node):
+def keeper(module, name, node, weak=WEAK_P):
     feedback = h.Signal()
     middle = h.Signal()
     setattr(module, f"{name}_fb", feedback)
     setattr(module, f"{name}_mid", middle)
     inverter(module, f"{name}_inv", node, feedback, mos(*SMALL_P), mos(*SMALL_N))
     setattr(module, f"{name}_switch", mos(*SMALL_P)(d=node, g=feedback, s=middle, b=module.VPB))
-    setattr(module, f"{name}_weak", mos(*WEAK_P)(d=middle, g=module.VGND, s=module.VPWR, b=module.VPB))
+    setattr(module, f"{name}_weak", mos(*weak)(d=middle, g=module.VGND, s=module.VPWR, b=module.VPB))
 
 
 # dpleaf4_1: each leg is two stacks of 0.42 um, D on top, so the folded layout
@@ -106,7 +108,7 @@ def dpleaf4_1():
                                                              b=m.VNB))
 
     m.precharge = mos(*SMALL_P)(d=m.EP, g=m.CLK, s=m.VPWR, b=m.VPB)
-    keeper(m, "keep", m.EP)
+    keeper(m, "keep", m.EP, LEAF_WEAK_P)
     m.diode = mos(NMOS_1p8V_LOW, 0.42, 0.15, 2)(d=m.E, g=m.VP, s=m.EP, b=m.VNB)
     return m
 

@@ -7,7 +7,7 @@ CELL = load_cell("agdomi__dpleaf4_1")
 
 SMALL_N = Device(NFET, 0.42)
 SMALL_P = Device(PFET_HVT, 0.42)
-WEAK_P = Device(PFET_HVT, 0.42, 1.35)
+WEAK_P = Device(PFET_HVT, 0.42, 0.9)
 DIODE = Device(NFET_LVT, 0.42)
 
 # met1 heights above the channel, in um: A nets of the near leg, A nets of the far leg

@@ -2,7 +2,7 @@ import csv
 import re
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -10,16 +10,19 @@ import pytest
 
 from agdomi import ngspice
 from agdomi.bench import decks, post
-from agdomi.bench.decks import LOAD, instance, leaf_nodes
+from agdomi.bench.decks import LOAD, NOISE, instance, leaf_nodes
 from agdomi.bench.post import WaveError
-from agdomi.bench.schedule import (ADDRESS, BITS, EDGE, HOLD_SETTLE, ISOLATION, IV_VAC, KEEPER, LEAVES,
-                                   matching_rail, mismatching_rail)
+from agdomi.bench.schedule import (ADDRESS, BITS, EDGE, HOLD_SETTLE, ISOLATION, IV_VAC, KEEPER, LEAVES, SHARING,
+                                   matching_rail, mismatching_rail, starts)
 from agdomi.records import LIMITS, ROOT, load_corners
 from agdomi.spice import NetlistError, logical_lines
 
 CORNER = "tt_025C_1v80"
-BENCHES = ("iv", "isolation", "precharge", "keeper")
+BENCHES = ("iv", "isolation", "precharge", "keeper", "noise", "sharing")
 CONFIG = "signoff/agdomi.toml"
+PENDING = ROOT / "signoff" / "pending"
+# Spec rows on these benches whose figure nothing prints yet; signoff sim exits 1 for them
+UNMEASURED = {"noise_ref16": "the reference comparator is not built yet"}
 EXTRACTED = ROOT / "build" / "extracted"
 WIRES = ROOT / "build" / "block" / "tagcmp16" / "dp_wires.sp"
 CELLS = ("agdomi__dpleaf4_1", "agdomi__dpmerge_1", "agdomi__hsinv_4", "agdomi__pchbuf_8")
@@ -76,6 +79,15 @@ def read_values(path, corner):
     if not found:
         raise CheckError(f"{path}: no rows at {corner}")
     return found
+
+
+def pending_rows(path=PENDING):
+    """Spec rows that signoff/pending lists."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no {path}")
+    return {line.split()[0].removeprefix("agdomi:spec:") for line in path.read_text().splitlines()
+            if line.startswith("agdomi:spec:")}
 
 
 def read_waves(path):
@@ -185,18 +197,20 @@ class Cells:
     def place(self, name, cell, nodes):
         return instance(name, cell, nodes, self.ports(cell))
 
-    def comparator(self, clock):
-        """The benches' DP comparator on these netlists; clock is CLK's source."""
+    def comparator(self, clock=None, data=None):
+        """The benches' DP comparator on these netlists; clock is CLK's source, None where the
+        body brings its own, and data one node for every D and D_N."""
         decks.check_ports(self.netlists)
-        return [f"vclk CLK 0 {clock}", *decks.comparator()]
+        return ([f"vclk CLK 0 {clock}"] if clock else []) + decks.comparator(data)
 
     def output_stage(self):
         """hsinv_4 and the FO4 load on E, as the iv bench has them, so MISS's wire is driven."""
         decks.check_ports(self.netlists)
         return decks.output_stage()
 
-    def nodeset(self, firing, vdd):
-        """E, each partition node and their keepers' gates on the side the bench leaves them."""
+    def nodeset(self, firing, vdd, vp=False):
+        """E, each partition node and their keepers' gates on the side the bench leaves them;
+        with vp, VP at VDD too, for a deck that leaves it free."""
         # An operating point lands on whichever side of each keeper it meets first unless
         # every RC piece of the node and of the keeper's gate is set; one piece per net is not enough.
         def inner(prefix, cell, net, low):
@@ -206,9 +220,13 @@ class Cells:
         discharged = bool(firing)
         values = [f"v(E)={0 if discharged else vdd:g}", *inner("xmerge", MERGE, "E", discharged),
                   *inner("xmerge", MERGE, "kw_fb", not discharged)]
+        if vp:
+            values += [f"v(VP)={vdd:g}", *inner("xmerge", MERGE, "VP", False)]
         lines = [".nodeset " + " ".join(values)]
         for leaf in range(LEAVES):
             values = inner(f"xleaf{leaf}", LEAF, "E", discharged)
+            if vp:
+                values += inner(f"xleaf{leaf}", LEAF, "VP", False)
             values += inner(f"xleaf{leaf}", LEAF, "ep", leaf in firing)
             values += inner(f"xleaf{leaf}", LEAF, "keep_fb", leaf not in firing)
             lines.append(".nodeset " + " ".join(values))
@@ -221,11 +239,16 @@ class Cells:
         return "\n".join(lines) + "\n"
 
 
+def address(vdd):
+    """A at the benches' address, held."""
+    return [f"va{bit} A{bit} 0 {vdd * (ADDRESS >> bit & 1):g}" for bit in range(BITS)]
+
+
 def inputs(rails, vdd):
     """A at the benches' address and the named D rails high, held."""
     lines = []
-    for bit in range(BITS):
-        lines.append(f"va{bit} A{bit} 0 {vdd * (ADDRESS >> bit & 1):g}")
+    for bit, source in enumerate(address(vdd)):
+        lines.append(source)
         for rail in ("D", "D_N"):
             lines.append(f"v{rail.lower()}{bit} {rail}{bit} 0 {vdd if rails.get(bit) == rail else 0:g}")
     return lines
@@ -283,10 +306,17 @@ class Bench:
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("crosscheck_signoff")
-    done = subprocess.run(["signoff", "sim", CONFIG, *BENCHES, "--corner", CORNER, "-j", "1",
+    # the mismatch samples run in signoff's own run, not here
+    done = subprocess.run(["signoff", "sim", CONFIG, *BENCHES, "--corner", CORNER, "-j", "1", "--samples", "0",
                            "--out", str(folder)],
                           cwd=ROOT, capture_output=True, text=True, timeout=1200)
-    assert done.returncode == 0, (done.stdout + done.stderr)[-4000:]
+    verdicts = dict(re.findall(r"^row (\w+), ([\w ]+):", done.stdout, re.MULTILINE))
+    unmeasured = {row for row, verdict in verdicts.items() if verdict == "not measured"}
+    stretch = {row["name"] for row in tomllib.loads(LIMITS.read_text())["spec"] if row.get("stretch")}
+    others = {row: verdict for row, verdict in verdicts.items()
+              if row not in UNMEASURED and row not in stretch and verdict != "met"}
+    expected = done.returncode == 0 or (done.returncode == 1 and unmeasured and unmeasured <= set(UNMEASURED))
+    assert expected and verdicts and not others, (done.stdout + done.stderr)[-4000:]
     return Bench(folder)
 
 
@@ -305,9 +335,17 @@ def test_spec_rows_carry_the_printed_figures(bench):
             if row["figure"].split(".")[0] in BENCHES]
     assert rows, f"{LIMITS}: no rows on {', '.join(BENCHES)}"
     for row in rows:
+        if row["name"] not in values and row["name"] in UNMEASURED:
+            continue
         assert row["name"] in values, f"values.csv has no row {row['name']}"
         printed = bench.figure(*row["figure"].split("."))
         assert values[row["name"]] == pytest.approx(printed, rel=1e-5), row["name"]
+
+
+def test_unmeasured_rows_are_pending():
+    listed = pending_rows()
+    for row, reason in UNMEASURED.items():
+        assert row in listed, f"{PENDING} does not list {row}, which is not measured: {reason}"
 
 
 # iv
@@ -545,6 +583,112 @@ def test_recovery_against_e_charged_by_its_precharge_device(bench, precharge_est
         f"falling to {weakest:.3g} uA")
 
 
+# noise
+
+# Under ngbehavior=hsa a DC point of the comparator takes about 30 Newton steps, not 3, so a
+# 1 mV sweep from 0 to VDD would run 13 minutes. A coarse sweep from 0 to VDD finds the step
+# in which MISS flips, and a 1 mV sweep across that step reads the level.
+NOISE_COARSE = 0.05
+NOISE_FINE = 0.001
+
+
+def noise_sweep(cells, corner, folder, start, stop, step):
+    """The level on every D and D_N, MISS and VP of a DC sweep from start to stop, from the precharged side."""
+    vdd = corner.vdd
+    body = [*cells.comparator(f"{vdd:g}", data=NOISE), *address(vdd), f"vnoise {NOISE} 0 0",
+            *cells.nodeset((), vdd, vp=True)]
+    control = [f"dc vnoise {start:.6g} {stop:.6g} {step:g}", "set wr_singlescale", "set wr_vecnames",
+               "option numdgt=8", "wrdata sweep.txt v(MISS) v(VP)"]
+    ngspice.execute(cells.deck("every D and D_N on one DC source", corner, body, control), folder)
+    waves = read_waves(Path(folder) / "sweep.txt")
+    swept, miss = column(waves, "v-sweep"), column(waves, "v(MISS)")
+    if not (swept[0] == pytest.approx(start, abs=1e-9) and swept[-1] == pytest.approx(stop, abs=1e-9)):
+        raise CheckError(f"the sweep ran {swept[0]:.6g} to {swept[-1]:.6g} V, not {start:.6g} to {stop:.6g} V")
+    high = miss > vdd / 2
+    if high[0] or not high[-1] or np.count_nonzero(high[1:] != high[:-1]) != 1:
+        raise CheckError(f"MISS does not rise past VDD/2 once from {start:.6g} to {stop:.6g} V: "
+                         f"{miss[0]:.3g} V at the start, {miss[-1]:.3g} V at the end")
+    return swept, miss, column(waves, "v(VP)")
+
+
+@pytest.fixture(scope="module")
+def noise_level(cells, corner, tmp_path_factory):
+    """Level on every D and D_N at which MISS passes VDD/2 in DC, and VP before it flips."""
+    vdd = corner.vdd
+    swept, miss, _ = noise_sweep(cells, corner, tmp_path_factory.mktemp("crosscheck_noise_coarse"),
+                                 0.0, vdd, NOISE_COARSE)
+    flip = int(np.argmax(miss > vdd / 2))
+    swept, miss, vp = noise_sweep(cells, corner, tmp_path_factory.mktemp("crosscheck_noise_fine"),
+                                  swept[flip - 1], swept[flip], NOISE_FINE)
+    return {"level": crossings(swept, miss, vdd / 2, rising=True)[0], "vp": vp[0]}
+
+
+# VP is held by charge near 1.9 V in the ramp and by leakage near 0.6 V in DC, so in the
+# ramp the diodes conduct before the partition nodes collapse and E's keeper helps hold
+# them up. That and MISS's lag behind the ramp put the bench 13 mV above DC at tt.
+def test_noise_level_matches_a_dc_sweep(bench, noise_level):
+    printed = bench.figure("noise", "dp16_level_v")
+    level = noise_level["level"]
+    assert 0 <= printed - level <= 0.025, (
+        f"dp16_level_v = {printed:.4g} V, DC sweep {level:.4g} V with VP at {noise_level['vp']:.3g} V")
+
+
+# sharing
+
+def sharing_extremes(cells, corner, folder, cycles, step):
+    """MISS's highest, E's lowest and each partition node's lowest over the first evaluate, in % of VDD."""
+    vdd = corner.vdd
+    _, end = starts(cycles)
+    body = [f".param vdd={vdd:g}", *cells.comparator(), *decks.stimulus(cycles)]
+    window = f"from=$&rise to={end:g}n"
+    names = {"miss": "miss_max", "e": "e_min"} | {f"ep{leaf}": f"ep{leaf}_min" for leaf in range(LEAVES)}
+    control = [f"tran {step} {end:g}n", f"meas tran rise when v(CLK)={vdd / 2:g} rise=1",
+               f"meas tran miss_max max v(MISS) {window}", f"meas tran e_min min v(E) {window}",
+               *(f"meas tran ep{leaf}_min min v(xleaf{leaf}.ep) {window}" for leaf in range(LEAVES)),
+               *echoes({f"{name}_v": vector for name, vector in names.items()})]
+    text = cells.deck("all-match cycle", corner, body, control)
+    found = ngspice.run(text, folder, [f"{name}_v" for name in names])
+    return {name: found[f"{name}_v"] / vdd * 100 for name in names}
+
+
+@pytest.fixture(scope="module")
+def sharing_second(cells, corner, tmp_path_factory):
+    assert [cycle.name for cycle in SHARING] == ["match"], "the sharing bench is no longer one all-match cycle"
+    return sharing_extremes(cells, corner, tmp_path_factory.mktemp("crosscheck_sharing"), SHARING, "2p")
+
+
+def partition_dip(extremes):
+    return 100 - min(extremes[f"ep{leaf}"] for leaf in range(LEAVES))
+
+
+# MISS's peak and E's dip come from CLK's edge, not from the inner nodes, and are 1.4 and
+# 2.8 mV at tt, so each is also allowed 0.005% of VDD. The bench's 5 ps step against 2 ps
+# here leaves E's dip 3% and the partition nodes' 0.6% apart.
+def test_sharing_matches_a_second_transient(bench, sharing_second):
+    miss = bench.figure("sharing", "miss_max_pct")
+    assert near(miss, sharing_second["miss"], 0.05, floor=0.005), (miss, sharing_second["miss"])
+    e_dip = 100 - bench.figure("sharing", "e_min_pct")
+    assert near(e_dip, 100 - sharing_second["e"], 0.1, floor=0.005), (e_dip, 100 - sharing_second["e"])
+    dip = 100 - bench.figure("sharing", f"{SHARING[0].name}_ep_min_pct")
+    assert near(dip, partition_dip(sharing_second), 0.02), (dip, partition_dip(sharing_second))
+
+
+# a swapped sense reads the rise over VDD; a missing flip is the next test's
+def test_partition_dip_is_a_dip_of_a_few_percent(bench):
+    dip = 100 - bench.figure("sharing", f"{SHARING[0].name}_ep_min_pct")
+    assert 0 < dip < 20, f"the partition nodes dip {dip:.3g}% of VDD under VDD"
+
+
+# at the bench's step, so that both dips carry the same step error
+def test_sharing_cycle_discharges_the_inner_nodes(bench, cells, corner, tmp_path_factory):
+    held = [replace(cycle, flip=False) for cycle in SHARING]
+    extremes = sharing_extremes(cells, corner, tmp_path_factory.mktemp("crosscheck_sharing_held"), held, "5p")
+    dip = 100 - bench.figure("sharing", f"{SHARING[0].name}_ep_min_pct")
+    assert partition_dip(extremes) < dip, (
+        f"without the complement address the partition nodes dip {partition_dip(extremes):.3g}%, "
+        f"with it {dip:.3g}%")
+
+
 # helpers
 
 def test_figures_read_and_refused(tmp_path):
@@ -558,6 +702,14 @@ def test_figures_read_and_refused(tmp_path):
             read_figures(path)
     with pytest.raises(CheckError, match="no "):
         read_figures(tmp_path / "absent.log")
+
+
+def test_pending_rows_read_and_refused(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("agdomi:spec:noise_ref16   not built\nbuild:bench:delay   not written\n")
+    assert pending_rows(path) == {"noise_ref16"}
+    with pytest.raises(CheckError, match="no "):
+        pending_rows(tmp_path / "absent")
 
 
 def test_values_read_and_refused(tmp_path):

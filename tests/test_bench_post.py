@@ -2,6 +2,7 @@ import pytest
 
 from agdomi.bench import post, schedule
 from agdomi.bench.post import WaveError
+from agdomi.bench.schedule import ADDRESS, Cycle, word
 
 VDD = 1.8
 NS = 1e-9
@@ -38,6 +39,13 @@ def held_dip(level, at):
 
 def write(path, header, rows):
     path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.8e}" for value in row) for row in rows) + "\n")
+
+
+def write_waves(path, waves, names):
+    """Waves on one time scale, as a bench's wrdata file with names in that order."""
+    times = sorted({time for name in names for time in waves[name][0]})
+    rows = [(time, *(post.value_at(waves[name], time) for name in names)) for time in times]
+    write(path, "time " + " ".join(f"v({name})" for name in names), rows)
 
 
 # reading wrdata files
@@ -89,6 +97,45 @@ def test_minimum_reads_the_window_edges():
     assert post.minimum(wave, 0.5, 2.0) == pytest.approx(0.2)
     with pytest.raises(WaveError, match="outside the run"):
         post.minimum(wave, -1.0, 1.0)
+
+
+def test_maximum_reads_the_window_edges():
+    wave = ([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.2, 2.0])
+    assert post.maximum(wave, 1.5, 2.5) == pytest.approx(1.1)
+    assert post.maximum(wave, 0.5, 2.0) == pytest.approx(1.0)
+    with pytest.raises(WaveError, match="outside the run"):
+        post.maximum(wave, 2.0, 3.5)
+
+
+def test_first_crossing_between_samples():
+    wave = ([0.0, 1.0, 2.0, 3.0], [0.0, 0.4, 1.2, 1.2])
+    assert post.first_crossing(wave, 0.0, 3.0, 0.8) == pytest.approx(1.5)
+    # from a window start between samples
+    assert post.first_crossing(wave, 0.5, 3.0, 0.8) == pytest.approx(1.5)
+
+
+def test_first_crossing_takes_the_first_of_two():
+    wave = ([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.0, 0.0, 1.0, 1.0])
+    assert post.first_crossing(wave, 0.0, 4.0, 0.5) == pytest.approx(0.5)
+    assert post.first_crossing(wave, 1.5, 4.0, 0.5) == pytest.approx(2.5)
+
+
+def test_first_crossing_already_above_gives_the_window_start():
+    wave = ([0.0, 1.0, 2.0], [0.0, 1.0, 1.0])
+    assert post.first_crossing(wave, 0.8, 2.0, 0.5) == 0.8
+
+
+def test_first_crossing_that_never_comes_is_none():
+    wave = ([0.0, 1.0, 2.0], [0.0, 0.49, 0.3])
+    assert post.first_crossing(wave, 0.0, 2.0, 0.5) is None
+    # a crossing after the window
+    assert post.first_crossing(([0.0, 1.0, 2.0], [0.0, 0.0, 1.0]), 0.0, 1.0, 0.5) is None
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 1.0), (1.0, 2.5), (2.5, 3.0)])
+def test_first_crossing_refuses_a_window_outside_the_run(start, stop):
+    with pytest.raises(WaveError, match="outside the run"):
+        post.first_crossing(([0.0, 1.0, 2.0], [0.0, 1.0, 1.0]), start, stop, 0.5)
 
 
 def test_settled_from_the_last_crossing():
@@ -230,6 +277,126 @@ def test_keeper_takes_the_largest_droop(first, second):
     assert post.keeper(waves, VDD)["hold_droop_pct"] == pytest.approx(5.0)
 
 
+# sharing
+
+def match(name="match"):
+    return Cycle(name, ADDRESS, word(ADDRESS, []), evaluate=20.0)
+
+
+def pulse(cycle_index, cycles, level, base, at):
+    """A 0.2 ns pulse to level `at` ns into a cycle, from and back to base."""
+    begins, _ = schedule.starts(cycles)
+    start = (begins[cycle_index] + at) * NS
+    return [(start - 0.1 * NS, base), (start, level), (start + 0.1 * NS, base)]
+
+
+def test_sharing_reads_the_evaluate_only():
+    cycles = schedule.SHARING
+    # in precharge
+    changes = {"MISS": pulse(0, cycles, VDD, 0.0, 1.0), "E": pulse(0, cycles, 0.0, VDD, 1.0),
+               "xleaf3.ep": pulse(0, cycles, 0.0, VDD, 1.0)}
+    figures = post.sharing(comparator_waves(cycles, changes), VDD)
+    assert figures["miss_max_pct"] == pytest.approx(0.0)
+    assert figures["e_min_pct"] == pytest.approx(100.0)
+    assert figures["match_ep_min_pct"] == pytest.approx(100.0)
+
+
+def test_sharing_just_past_each_bound():
+    cycles = schedule.SHARING
+    changes = {"MISS": [dip(0, cycles, 0.101 * VDD, at=2.0)], "E": [dip(0, cycles, 0.699 * VDD, at=2.0)]}
+    figures = post.sharing(comparator_waves(cycles, changes), VDD)
+    assert figures["miss_max_pct"] == pytest.approx(10.1)
+    assert figures["e_min_pct"] == pytest.approx(69.9)
+    assert figures["match_miss_max_pct"] == pytest.approx(10.1)
+
+
+def test_sharing_refuses_a_cycle_that_fires():
+    cycles = (Cycle("fire", ADDRESS, word(ADDRESS, [2]), evaluate=20.0),)
+    with pytest.raises(WaveError, match=r"fires leaves \[2\]"):
+        post.sharing(comparator_waves(cycles), VDD, cycles)
+
+
+@pytest.mark.parametrize("misses, lows", [((0.05, 0.08), (0.8, 0.75)), ((0.08, 0.05), (0.75, 0.8))])
+def test_sharing_takes_the_worst_cycle(misses, lows):
+    cycles = (match("first"), match("second"))
+    at = cycles[0].precharge + 10.0
+    changes = {"MISS": [], "E": []}
+    for index, (miss, low) in enumerate(zip(misses, lows)):
+        changes["MISS"] += pulse(index, cycles, miss * VDD, 0.0, at)
+        changes["E"] += pulse(index, cycles, low * VDD, VDD, at)
+    figures = post.sharing(comparator_waves(cycles, changes), VDD, cycles)
+    assert figures["miss_max_pct"] == pytest.approx(8.0)
+    assert figures["e_min_pct"] == pytest.approx(75.0)
+    assert figures["first_miss_max_pct"] == pytest.approx(misses[0] * 100)
+    assert figures["second_e_min_pct"] == pytest.approx(lows[1] * 100)
+
+
+@pytest.mark.parametrize("first, second", [("xleaf2.ep", "xleaf5.ep"), ("xleaf5.ep", "xleaf2.ep")])
+def test_sharing_takes_the_lowest_partition_node(first, second):
+    cycles = schedule.SHARING
+    changes = {first: [dip(0, cycles, 0.9 * VDD, at=2.0)], second: [dip(0, cycles, 0.95 * VDD, at=2.0)]}
+    assert post.sharing(comparator_waves(cycles, changes), VDD)["match_ep_min_pct"] == pytest.approx(90.0)
+
+
+# noise
+
+RAMP_START = schedule.NOISE_START * NS
+RAMP_STOP = (schedule.NOISE_START + schedule.NOISE_RAMP) * NS
+
+
+def through(points):
+    """Wave through (s, V) points as given."""
+    return [time for time, _ in points], [value for _, value in points]
+
+
+def noise_waves(ratio=None, miss=0.0, end=schedule.NOISE_END * NS):
+    """Every probe of the noise bench with the ramp on NOISE, and MISS at miss that rises
+    through VDD/2 as the ramp passes ratio of VDD."""
+    waves = {probe: flat(VDD, end) for probe in schedule.NOISE_PROBES}
+    waves["NOISE"] = through([(0.0, 0.0), (RAMP_START, 0.0), (RAMP_STOP, VDD), (end, VDD)])
+    waves["MISS"] = flat(miss, end)
+    if ratio is not None:
+        flip = RAMP_START + ratio * (RAMP_STOP - RAMP_START)
+        waves["MISS"] = through([(0.0, miss), (flip - 0.5 * NS, miss), (flip + 0.5 * NS, VDD), (end, VDD)])
+    return waves
+
+
+def test_noise_level_at_the_flip():
+    figures = post.noise(noise_waves(0.4), VDD)
+    assert figures["dp16_ratio"] == pytest.approx(0.4)
+    assert figures["dp16_level_v"] == pytest.approx(0.4 * VDD)
+    assert figures["dp16_flip_ns"] == pytest.approx(schedule.NOISE_START + 0.4 * schedule.NOISE_RAMP)
+
+
+@pytest.mark.parametrize("ratio", [0.249, 0.251])
+def test_noise_either_side_of_the_bound(ratio):
+    assert post.noise(noise_waves(ratio), VDD)["dp16_ratio"] == pytest.approx(ratio)
+
+
+def test_noise_with_miss_high_from_the_start_is_zero():
+    figures = post.noise(noise_waves(miss=VDD), VDD)
+    assert figures["dp16_ratio"] == 0.0
+    assert figures["dp16_flip_ns"] == pytest.approx(schedule.NOISE_START)
+
+
+def test_noise_ignores_miss_before_the_ramp():
+    waves = noise_waves(0.3)
+    times, values = waves["MISS"]
+    early = [(0.0, 0.0), (0.5 * NS, 0.0), (1.0 * NS, VDD), (1.5 * NS, 0.0)]
+    waves["MISS"] = through([*early, *zip(times[1:], values[1:])])
+    assert post.noise(waves, VDD)["dp16_ratio"] == pytest.approx(0.3)
+
+
+def test_noise_refuses_miss_that_never_flips():
+    with pytest.raises(WaveError, match="MISS stayed under VDD/2"):
+        post.noise(noise_waves(), VDD)
+
+
+def test_noise_refuses_a_run_that_stops_early():
+    with pytest.raises(WaveError, match="outside the run"):
+        post.noise(noise_waves(0.4, end=(schedule.NOISE_END - 1.0) * NS), VDD)
+
+
 # iv
 
 def write_iv(folder, enhanced, plain, skip=None):
@@ -276,12 +443,39 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "ratio = 3\n" in capsys.readouterr().out
 
 
+def test_main_prints_noise_and_sharing_figures(tmp_path, capsys):
+    write_waves(tmp_path / "noise.txt", noise_waves(0.4), schedule.NOISE_PROBES)
+    cycles = schedule.SHARING
+    write_waves(tmp_path / "sharing.txt", comparator_waves(cycles, {"MISS": [dip(0, cycles, 0.101 * VDD, at=2.0)]}),
+                schedule.PROBES)
+    assert post.main(["noise", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert "dp16_ratio = 0.4\n" in capsys.readouterr().out
+    assert post.main(["sharing", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert "miss_max_pct = 10.1\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("bench, probes, tail, says", [
+    ("noise", schedule.PROBES, "", "header is not"),
+    ("noise", schedule.NOISE_PROBES, "1e-6 oops\n", "not numbers"),
+    ("sharing", schedule.NOISE_PROBES, "", "header is not"),
+    ("sharing", schedule.PROBES, "1e-6 1.8\n", "2 fields"),
+])
+def test_main_fails_on_a_garbled_file(tmp_path, capsys, bench, probes, tail, says):
+    path = tmp_path / f"{bench}.txt"
+    write_waves(path, noise_waves(0.4), probes)
+    path.write_text(path.read_text() + tail)
+    assert post.main([bench, "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert says in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("args, says", [
     (["iv", "--vdd", "1.8"], "no run folder"),
     (["iv", "--vdd", "high"], "not a number"),
     (["iv", "--vdd", "0"], "supply 0"),
     (["nokit"], "no bench"),
     (["isolation"], "cannot read"),
+    (["noise"], "cannot read"),
+    (["sharing"], "cannot read"),
 ])
 def test_main_fails_on_bad_input(tmp_path, monkeypatch, capsys, args, says):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)

@@ -80,3 +80,299 @@ def test_dynamic_cell_missing_from_a_corner_fails(tmp_path):
         (tmp_path / f"agdomi__{corner.name}.lib").write_text("library (x) { cell (agdomi__hsinv_4) { area : 1; } }\n")
     with pytest.raises(VerilogError, match="not in every corner"):
         dynamic_rows(tmp_path)
+
+
+# Units, energy and the kit
+
+LEVELS = """
+  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+"""
+
+TEMPLATES = """
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2"); index_2 ("1, 2");
+  }
+  power_lut_template (energy_2x2) {
+    variable_1 : input_transition_time; variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2"); index_2 ("1, 2");
+  }
+  power_lut_template (energy_load_first) {
+    variable_1 : total_output_net_capacitance; variable_2 : input_transition_time;
+    index_1 ("1, 2"); index_2 ("1, 2");
+  }
+"""
+
+
+def header(time="1ns", capacitance="1, pf", voltage="1V", leakage="1nW"):
+    return (f'library (t) {{ time_unit : "{time}"; voltage_unit : "{voltage}"; leakage_power_unit : "{leakage}"; '
+            f"capacitive_load_unit ({capacitance}); " + LEVELS + TEMPLATES)
+
+
+def grid_table(kind, template, first, second, rows):
+    return (f'{kind} ({template}) {{ index_1 ("{", ".join(map(str, first))}"); '
+            f'index_2 ("{", ".join(map(str, second))}"); '
+            f'values ({", ".join(chr(34) + ", ".join(map(str, row)) + chr(34) for row in rows)}); }}')
+
+
+def one_input_cell(slews, loads, time_scale, cap_scale, energy_scale, leak_scale, power_template="energy_2x2"):
+    """Inverter c with fixed figures in ns, pF, pJ and nW, written in the library's units."""
+    delay = [[0.02, 0.05], [0.04, 0.09]]
+    energy = [[0.010, 0.012], [0.011, 0.016]]
+    scaled = [[value * time_scale for value in row] for row in delay]
+    rise = [[value * energy_scale for value in row] for row in energy]
+    fall = [[-value / 2 * energy_scale for value in row] for row in energy]
+    if power_template == "energy_load_first":
+        first, second = loads, slews
+        rise, fall = [list(row) for row in zip(*rise)], [list(row) for row in zip(*fall)]
+    else:
+        first, second = slews, loads
+    return (f"cell (c) {{ area : 2.5; cell_leakage_power : {2 * leak_scale}; "
+            f"pin (A) {{ direction : input; capacitance : {0.005 * cap_scale}; }} "
+            f'pin (Y) {{ direction : output; function : "!A"; '
+            f'timing () {{ related_pin : "A"; timing_type : combinational; '
+            + grid_table("cell_rise", "delay_2x2", slews, loads, scaled)
+            + grid_table("cell_fall", "delay_2x2", slews, loads, scaled)
+            + '} internal_power () { related_pin : "A"; '
+            + grid_table("rise_power", power_template, first, second, rise)
+            + grid_table("fall_power", power_template, first, second, fall)
+            + "} } }")
+
+
+def base_library(power_template="energy_2x2"):
+    return parse_liberty(header() + one_input_cell((0.01, 0.1), (0.001, 0.01), 1, 1, 1, 1, power_template) + "}")
+
+
+def figures_at(library, slew, load):
+    from agdomi.datasheet import library_units, point_figures
+    return point_figures(library, library_units(library, "t"), "c", "A", "Y", slew, load, "t")
+
+
+def test_energy_at_and_between_grid_points():
+    assert figures_at(base_library(), 0.01, 0.001)["rise_fj"] == pytest.approx(10.0)
+    assert figures_at(base_library(), 0.1, 0.01)["rise_fj"] == pytest.approx(16.0)
+    assert figures_at(base_library(), 0.1, 0.01)["fall_fj"] == pytest.approx(-8.0)
+    middle = figures_at(base_library(), 0.055, 0.0055)
+    assert middle["rise_fj"] == pytest.approx((10 + 12 + 11 + 16) / 4)
+    assert middle["cycle_fj"] == pytest.approx((10 + 12 + 11 + 16) / 8)
+
+
+def test_energy_table_indexed_load_first_reads_the_same():
+    ours, swapped = figures_at(base_library(), 0.03, 0.004), figures_at(base_library("energy_load_first"), 0.03, 0.004)
+    assert swapped["rise_fj"] == pytest.approx(ours["rise_fj"])
+    assert swapped["fall_fj"] == pytest.approx(ours["fall_fj"])
+    assert ours["rise_fj"] != pytest.approx(ours["fall_fj"])
+
+
+@pytest.mark.parametrize("slew, load", [(0.101, 0.005), (0.05, 0.0101), (0.0099, 0.005), (0.05, 0.00099)])
+def test_energy_just_outside_the_table_fails(slew, load):
+    with pytest.raises(VerilogError, match="outside"):
+        figures_at(base_library(), slew, load)
+
+
+def test_library_in_other_units_is_scaled():
+    # ps, fF, mV and pW: energy comes in fF times mV squared, 1e-6 fJ, so 1 pJ is 1e9 of them
+    scaled = parse_liberty(header("1ps", "1, ff", "1mV", "1pW")
+                           + one_input_cell((10, 100), (1, 10), 1000, 1000, 1e9, 1000) + "}")
+    ours, theirs = figures_at(base_library(), 0.055, 0.0055), figures_at(scaled, 0.055, 0.0055)
+    for key in ("cap_ff", "rise_ps", "fall_ps", "rise_fj", "fall_fj", "leak_nw"):
+        assert theirs[key] == pytest.approx(ours[key]), key
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(time="1us"), "time_unit 1us"),
+    (dict(capacitance="1, nf"), "capacitive_load_unit"),
+    (dict(voltage="1kV"), "voltage_unit 1kV"),
+    (dict(leakage="1W"), "leakage_power_unit 1W"),
+])
+def test_library_in_units_we_do_not_read_is_refused(change, message):
+    library = parse_liberty(header(**change) + one_input_cell((0.01, 0.1), (0.001, 0.01), 1, 1, 1, 1) + "}")
+    with pytest.raises(VerilogError, match=message):
+        figures_at(library, 0.05, 0.005)
+
+
+def test_library_without_a_unit_is_refused():
+    from agdomi.datasheet import library_units
+    library = parse_liberty('library (t) { time_unit : "1ns"; capacitive_load_unit (1, pf); '
+                            'leakage_power_unit : "1nW"; }')
+    with pytest.raises(VerilogError, match="no voltage_unit"):
+        library_units(library, "t")
+
+
+@pytest.mark.parametrize("values", ['"0.02, 0.05", "0.04, x"', '"0.02, 0.05", "0.04"', '"0.02, 0.05"'])
+def test_garbled_table_fails(values):
+    library = parse_liberty("library (t) {" + TABLE.replace('"0.02, 0.05", "0.04, 0.09"', values) + "}")
+    with pytest.raises(VerilogError):
+        interpolate(library.get_groups("cell_rise")[0], 0.05, 0.005)
+
+
+def test_missing_energy_table_fails():
+    text = header() + one_input_cell((0.01, 0.1), (0.001, 0.01), 1, 1, 1, 1) + "}"
+    start = text.index("fall_power")
+    library = parse_liberty(text[:start] + text[text.index("}", start) + 1:])
+    with pytest.raises(VerilogError, match="no fall_power"):
+        figures_at(library, 0.05, 0.005)
+
+
+@pytest.mark.parametrize("cut, message", [
+    ("capacitance : 0.005; ", "capacitance None, not a number"),
+    ("area : 2.5; ", "area None, not a number"),
+])
+def test_missing_cell_figure_fails(cut, message):
+    text = header() + one_input_cell((0.01, 0.1), (0.001, 0.01), 1, 1, 1, 1) + "}"
+    with pytest.raises(VerilogError, match=message):
+        figures_at(parse_liberty(text.replace(cut, "")), 0.05, 0.005)
+
+
+def test_hsinv_energy_at_tt_matches_the_table_by_hand():
+    # lib/agdomi__tt_025C_1v80.lib, hsinv_4 A to Y, third slew (0.05 ns) and third load (0.012 pF):
+    # rise_power 0.01735 pJ and fall_power -0.00484426 pJ. Both are far from C*VDD^2/2 = 19.4 fJ at 12 fF,
+    # because the characteriser takes the load's C*VDD^2 out of the rise.
+    path = "lib/agdomi__tt_025C_1v80.lib"
+    figures = cell_figures(read_library(path), path, "agdomi__hsinv_4")
+    assert figures["rise_fj"] == pytest.approx(17.35, rel=0.005)
+    assert figures["fall_fj"] == pytest.approx(-4.844, rel=0.005)
+    assert figures["cycle_fj"] == pytest.approx(12.51, rel=0.005)
+
+
+def kit_cells(*names):
+    from agdomi.datasheet import kit_liberty, read_cells
+    return read_cells(kit_liberty(), names)
+
+
+def test_kit_splits_the_load_energy_across_edges_and_ours_does_not():
+    # the premise for comparing energy per rise and fall: between the two largest loads the kit's
+    # rise_power grows by C*VDD^2/2 and its fall_power falls by as much, while ours stays flat
+    from agdomi.datasheet import named
+    vdd = 1.8
+    for library, cell, pin, share in ((kit_cells("sky130_fd_sc_hd__inv_4"), "sky130_fd_sc_hd__inv_4", "Y", 0.5),
+                                      (read_library("lib/agdomi__tt_025C_1v80.lib"), "agdomi__hsinv_4", "Y", 0.0)):
+        power = named(named(library.get_groups("cell"), cell, "cells").get_groups("pin"), pin, "pins") \
+            .get_groups("internal_power")[0]
+        for kind, sign in (("rise_power", 1), ("fall_power", -1)):
+            table = power.get_groups(kind)[0]
+            loads, values = table.get_array("index_2").ravel(), table.get_array("values")
+            slope = (values[2, -1] - values[2, -2]) / (loads[-1] - loads[-2])
+            assert slope == pytest.approx(sign * share * vdd ** 2, abs=0.05 * vdd ** 2), (cell, kind)
+
+
+def test_kit_cell_missing_fails(tmp_path):
+    from agdomi.datasheet import kit_figures
+    kit = tmp_path / "kit.lib"
+    kit.write_text(header() + 'cell ("sky130_fd_sc_hd__buf_8") { area : 1; } }\n')
+    with pytest.raises(VerilogError, match="no cell sky130_fd_sc_hd__inv_4"):
+        kit_figures("lib", kit)
+    with pytest.raises(VerilogError, match="no Liberty file"):
+        kit_figures("lib", tmp_path / "absent.lib")
+
+
+def test_kit_pin_missing_fails():
+    from agdomi.datasheet import library_units, named, point_figures
+    library = kit_cells("sky130_fd_sc_hd__inv_4")
+    cell = named(library.get_groups("cell"), "sky130_fd_sc_hd__inv_4", "cells")
+    cell.groups = [group for group in cell.groups if not (group.group_name == "pin" and "Y" in str(group.args[0]))]
+    with pytest.raises(VerilogError, match="pins of sky130_fd_sc_hd__inv_4: 0 named Y"):
+        point_figures(library, library_units(library, "kit"), "sky130_fd_sc_hd__inv_4", "A", "Y", 0.05, 0.012, "kit")
+
+
+def test_kit_without_pdk_root_fails(monkeypatch):
+    from agdomi.datasheet import kit_liberty
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(VerilogError, match="PDK_ROOT"):
+        kit_liberty()
+
+
+@pytest.mark.parametrize("text, message", [
+    (header() + 'cell ("sky130_fd_sc_hd__inv_4") { area : 1; pin ("A") { direction : input; }\n', "not closed"),
+    ('library (kit) { time_unit : ; cell ("sky130_fd_sc_hd__inv_4") { area : 1; } }\n', "kit.lib"),
+    ("library (kit) { time_unit : \"1ns\"; }\n", "no cell groups"),
+])
+def test_garbled_kit_liberty_fails(tmp_path, text, message):
+    from agdomi.datasheet import read_cells
+    kit = tmp_path / "kit.lib"
+    kit.write_text(text)
+    with pytest.raises(VerilogError, match=message):
+        read_cells(kit, ["sky130_fd_sc_hd__inv_4"])
+
+
+def test_kit_cells_are_cut_out_whole():
+    library = kit_cells("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__xor2_1")
+    assert [str(cell.args[0]).strip('"') for cell in library.get_groups("cell")] == [
+        "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__xor2_1"]
+    assert float(library.get_groups("cell")[0]["area"]) == pytest.approx(6.256)
+
+
+def test_kit_measured_at_other_levels_fails():
+    from agdomi.datasheet import same_levels, thresholds
+    ours = thresholds(base_library(), "ours")
+    other = parse_liberty(header().replace("slew_lower_threshold_pct_rise : 20", "slew_lower_threshold_pct_rise : 10")
+                          + "}")
+    with pytest.raises(VerilogError, match="slew_lower_threshold_pct_rise"):
+        same_levels(ours, thresholds(other, "kit"), "ours", "kit")
+    with pytest.raises(VerilogError, match="no slew_derate_from_library"):
+        thresholds(parse_liberty(header().replace("slew_derate_from_library : 1;", "") + "}"), "kit")
+
+
+# Picks of the slowest and the nearest
+
+def constant(kind, value):
+    return grid_table(kind, "delay_2x2", (0.01, 1), (0.0005, 0.1), [[value, value], [value, value]])
+
+
+def arc(related, rise, fall, slope=0.05):
+    return (f'timing () {{ related_pin : "{related}"; timing_type : combinational; '
+            + constant("cell_rise", rise) + constant("cell_fall", fall)
+            + constant("rise_transition", slope) + constant("fall_transition", slope) + "}")
+
+
+def group_library(xor_rise, nor_fall):
+    from agdomi.datasheet import NOR, XOR
+    return parse_liberty(
+        header()
+        + f'cell ("{XOR}") {{ area : 8; pin (A) {{ direction : input; capacitance : 0.004; }} '
+          f'pin (B) {{ direction : input; capacitance : 0.004; }} pin (X) {{ direction : output; '
+        + arc("A", xor_rise[0], 0.05) + arc("B", xor_rise[1], 0.05) + "} } "
+        + f'cell ("{NOR}") {{ area : 4; pin (A) {{ direction : input; capacitance : 0.002; }} '
+          f'pin (B) {{ direction : input; capacitance : 0.002; }} pin (Y) {{ direction : output; '
+        + arc("A", 0.3, nor_fall[0]) + arc("B", 0.3, nor_fall[1]) + "} } }")
+
+
+@pytest.mark.parametrize("xor_rise, nor_fall, path, total", [
+    ((0.2, 0.1), (0.03, 0.03), "xor2_1 A to X rise, nor2_1 A to Y fall", 230.0),
+    ((0.1, 0.2), (0.03, 0.03), "xor2_1 B to X rise, nor2_1 A to Y fall", 230.0),
+    ((0.1, 0.1), (0.03, 0.06), "xor2_1 A to X rise, nor2_1 B to Y fall", 160.0),
+    ((0.1, 0.1), (0.06, 0.03), "xor2_1 A to X rise, nor2_1 A to Y fall", 160.0),
+])
+def test_group_takes_its_slowest_path(xor_rise, nor_fall, path, total):
+    from agdomi.datasheet import compare_group, library_units
+    library = group_library(xor_rise, nor_fall)
+    area, slowest = compare_group(library, library_units(library, "kit"), 0.06, 0.016, "kit")
+    assert area == pytest.approx(20.0)
+    assert slowest["fall"] == (pytest.approx(total), path)
+    assert slowest["rise"][0] == pytest.approx(350.0)
+
+
+def test_slowest_data_arc_leaves_out_the_clock():
+    from agdomi.datasheet import slowest_data_arc
+    rows = [("D0 to E", "fall", 220.0, 800.0, None), ("D1 to E", "fall", 225.0, 800.0, None),
+            ("CLK to E", "rise", 300.0, 260.0, None)]
+    assert slowest_data_arc(rows) == (225.0, "D1 to E")
+    rows[0], rows[1] = ("D0 to E", "fall", 225.5, 800.0, None), ("D1 to E", "fall", 220.0, 800.0, None)
+    assert slowest_data_arc(rows) == (225.5, "D0 to E")
+    with pytest.raises(VerilogError, match="no data arc"):
+        slowest_data_arc(rows[2:])
+
+
+def test_nearer_in_both_orders():
+    from agdomi.datasheet import nearer
+    ours = {"area": 10.0, "cap_ff": 5.0, "rise_ps": 100.0, "fall_ps": 100.0, "cycle_fj": 50.0}
+    first = {"area": 10.0, "cap_ff": 4.0, "rise_ps": 120.0, "fall_ps": 101.0, "cycle_fj": 40.0}
+    second = {"area": 12.0, "cap_ff": 7.0, "rise_ps": 110.0, "fall_ps": 80.0, "cycle_fj": 51.0}
+    assert nearer(ours, first, second) == (["area", "input capacitance", "falling delay"],
+                                           ["rising delay", "energy"])
+    assert nearer(ours, second, first) == (["rising delay", "energy"],
+                                           ["area", "input capacitance", "falling delay"])

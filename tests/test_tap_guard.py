@@ -133,7 +133,7 @@ close $channel
 
 GROUP = ["leaf0", "leaf1", "leaf2", "leaf3", "leaf4", "leaf5", "leaf6", "leaf7", "merge",
          "pchbuf", "hsinv", "load0", "load1", "load2", "load3"]
-LEAF_WIDTH = 13.34
+LEAF_WIDTH = 12.88
 
 STOPS = {
     "row8_ends_on_30": "pchbuf at sites 20 to 30 of row 8",
@@ -142,9 +142,9 @@ STOPS = {
     "row9_starts_on_60": "hsinv at sites 60 to 65 of row 9",
     "row17_ends_on_30": "hsinv at sites 25 to 30 of row 17",
     "row10_fourth_load_on_30": "load3 at sites 30 to 32 of row 10",
-    "row9_mirrored_leaf_starts_on_60": "leaf1 at sites 60 to 88 of row 9",
-    "row10_leaf_ends_on_30": "leaf2 at sites 2 to 30 of row 10",
-    "row10_mirrored_leaf_ends_on_90": "leaf3 at sites 62 to 90 of row 10",
+    "row9_mirrored_leaf_starts_on_60": "leaf1 at sites 60 to 87 of row 9",
+    "row10_leaf_ends_on_30": "leaf2 at sites 3 to 30 of row 10",
+    "row10_mirrored_leaf_ends_on_90": "leaf3 at sites 63 to 90 of row 10",
     "row9_merge_over_60": "merge at sites 51 to 64 of row 9",
 }
 
@@ -157,20 +157,20 @@ PASSES = {
     "row8_over_60": ["pchbuf 55 R0"],
     "row9_over_30": ["hsinv 25 MX"],
     "row9_mirrored_leaf_starts_after_60": ["leaf1 61 R180"],
-    "row10_leaf_ends_short_of_30": ["leaf2 1 R0"],
-    "row10_mirrored_leaf_ends_short_of_90": ["leaf3 61 MY"],
-    "row10_plain_then_mirrored": ["leaf2 31 R0", "leaf3 60 MY"],
+    "row10_leaf_ends_short_of_30": ["leaf2 2 R0"],
+    "row10_mirrored_leaf_ends_short_of_90": ["leaf3 62 MY"],
+    "row10_plain_then_mirrored": ["leaf2 32 R0", "leaf3 60 MY"],
     "row8_merge_over_60": ["merge 51 R0"],
 }
 
 PRODUCT = [
-    "leaf0 row 9 site 31 MX",
+    "leaf0 row 9 site 32 MX",
     "leaf1 row 9 site 61 R180",
-    "leaf2 row 10 site 31 R0",
+    "leaf2 row 10 site 32 R0",
     "leaf3 row 10 site 61 MY",
-    "leaf4 row 11 site 31 MX",
+    "leaf4 row 11 site 32 MX",
     "leaf5 row 11 site 61 R180",
-    "leaf6 row 12 site 31 R0",
+    "leaf6 row 12 site 32 R0",
     "leaf7 row 12 site 61 MY",
     "merge row 8 site 51 R0",
     "pchbuf row 8 site 40 R0",

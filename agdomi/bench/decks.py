@@ -45,12 +45,15 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def leaf_nodes(leaf):
-    """A leaf's pins in the comparator; leaf k takes tag bits 2k and 2k + 1."""
+def leaf_nodes(leaf, data=None):
+    """A leaf's pins in the comparator; leaf k takes tag bits 2k and 2k + 1.
+
+    data names one node for every D and D_N, as the noise bench drives them."""
     low, high = 2 * leaf, 2 * leaf + 1
-    return {"A0": f"A{low}", "A1": f"A{high}", "CLK": "PCLK",
-            "D0": f"D{low}", "D0_N": f"D_N{low}", "D1": f"D{high}", "D1_N": f"D_N{high}",
-            "VP": "VP", "E": "E"}
+    rails = {"D0": f"D{low}", "D0_N": f"D_N{low}", "D1": f"D{high}", "D1_N": f"D_N{high}"}
+    if data:
+        rails = dict.fromkeys(rails, data)
+    return {"A0": f"A{low}", "A1": f"A{high}", "CLK": "PCLK", **rails, "VP": "VP", "E": "E"}
 
 
 def check_ports(netlists):
@@ -71,10 +74,10 @@ def output_stage():
     return lines
 
 
-def comparator():
+def comparator(data=None):
     """The DP comparator as block/tagcmp16/tagcmp16.v wires it, with the FO4 load on MISS."""
     lines = [instance("pchbuf", "agdomi__pchbuf_8", {"A": "CLK", "X": "PCLK"})]
-    lines += [instance(f"leaf{leaf}", "agdomi__dpleaf4_1", leaf_nodes(leaf)) for leaf in range(LEAVES)]
+    lines += [instance(f"leaf{leaf}", "agdomi__dpleaf4_1", leaf_nodes(leaf, data)) for leaf in range(LEAVES)]
     lines.append(instance("merge", "agdomi__dpmerge_1", {"CLK": "PCLK", "E": "E", "VP": "VP"}))
     return lines + output_stage()
 
@@ -131,6 +134,29 @@ def comparator_deck(name, title, cycles, step, spare=False):
     return "\n".join(lines) + "\n"
 
 
+NOISE = "NOISE"
+
+
+def noise_sources(vdd="{vdd}"):
+    """A held at the benches' address, and CLK and the ramp on every D and D_N as the noise bench runs them."""
+    lines = [f"va{bit} A{bit} 0 {vdd if schedule.ADDRESS >> bit & 1 else 0}" for bit in range(BITS)]
+    clock = schedule.NOISE_CLOCK
+    start, stop = schedule.NOISE_START, schedule.NOISE_START + schedule.NOISE_RAMP
+    lines += [f"vclk CLK 0 pwl(0 0 {ns(clock)} 0 {ns(clock + EDGE)} {vdd})",
+              f"vnoise {NOISE} 0 pwl(0 0 {ns(start)} 0 {ns(stop)} {vdd})"]
+    return lines
+
+
+def noise_deck():
+    probes = " ".join(f"v({probe})" for probe in schedule.NOISE_PROBES)
+    lines = [FIRST_LINE.format(title="noise: every D and D_N ramped together from 0 to VDD over 1 us"),
+             f".include {WIRES}", ".param vdd=1.8", "vdd VDD 0 {vdd}", *comparator(NOISE), *noise_sources(),
+             ".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+             # 2 ns is 0.2% of VDD on the ramp; 1 ns moved the level by 0.03% at tt
+             f"tran 2n {schedule.NOISE_END:g}n", f"wrdata noise.txt {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def diode_size(path=ROOT / "spice" / "agdomi__dpleaf4_1.spice"):
     """w, l and fingers of the leaf's diode, from its schematic."""
     diodes = [device for device in subckt_devices(path, "agdomi__dpleaf4_1") if device.name == "xdiode"]
@@ -178,6 +204,12 @@ def decks():
         "keeper": comparator_deck(
             "keeper", "keeper: every leg off for 1 us, then one leg against its keeper", schedule.KEEPER,
             "500p"),
+        "noise": noise_deck(),
+        # The partition nodes reach their lowest 200 ps after D's edge. At a 20 ps step their
+        # dip came out 14% shallower than at 2 ps, and at 5 ps within 1%.
+        "sharing": comparator_deck(
+            "sharing", "sharing: every bit matches, with the inner nodes of its legs discharged", schedule.SHARING,
+            "5p"),
     }
 
 

@@ -86,6 +86,28 @@ def minimum(wave, start, stop):
     return min([value_at(wave, start), value_at(wave, stop), *inside])
 
 
+def maximum(wave, start, stop):
+    times, values = wave
+    _check_window(times, start, stop)
+    inside = [value for time, value in zip(times, values) if start < time < stop]
+    return max([value_at(wave, start), value_at(wave, stop), *inside])
+
+
+def first_crossing(wave, start, stop, level):
+    """First time after start at which the wave rises past level; None if it stays under it until stop."""
+    times, values = wave
+    _check_window(times, start, stop)
+    points = [(start, value_at(wave, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, value_at(wave, stop)))
+    if points[0][1] > level:
+        return start
+    for (before, low), (after, high) in zip(points, points[1:]):
+        if high > level:
+            return before + (level - low) / (high - low) * (after - before)
+    return None
+
+
 def settled(wave, start, stop, level, above):
     """Time from which the wave stays on its side of level until stop; stop if it is not there at stop."""
     times, values = wave
@@ -169,6 +191,33 @@ def keeper(waves, vdd, cycles=schedule.KEEPER):
             "contention_low_pct": value_at(waves[contention[0]], contention_end) / vdd * 100}
 
 
+def sharing(waves, vdd, cycles=schedule.SHARING):
+    """MISS's highest and E's lowest level over each all-match evaluate."""
+    figures, worst_miss, worst_e = {}, [], []
+    for cycle, (_, rise, end) in zip(cycles, windows(cycles)):
+        if schedule.firing_leaves(cycle):
+            raise WaveError(f"cycle {cycle.name} fires leaves {schedule.firing_leaves(cycle)}; sharing needs a match")
+        miss = maximum(waves["MISS"], rise, end) / vdd * 100
+        e_low = minimum(waves["E"], rise, end) / vdd * 100
+        ep_low = min(minimum(waves[node], rise, end) for node in PARTITIONS) / vdd * 100
+        figures |= {f"{cycle.name}_miss_max_pct": miss, f"{cycle.name}_e_min_pct": e_low,
+                    f"{cycle.name}_ep_min_pct": ep_low}
+        worst_miss.append(miss)
+        worst_e.append(e_low)
+    return figures | {"miss_max_pct": max(worst_miss), "e_min_pct": min(worst_e)}
+
+
+def noise(waves, vdd, name="dp16"):
+    """Share of VDD on the ramped inputs when MISS first rises past VDD/2."""
+    start = schedule.NOISE_START * NS
+    stop = schedule.NOISE_END * NS
+    flip = first_crossing(waves["MISS"], start, stop, vdd / 2)
+    if flip is None:
+        raise WaveError(f"MISS stayed under VDD/2 with every input at VDD until {stop:.4g} s, so no noise level")
+    level = value_at(waves["NOISE"], flip)
+    return {f"{name}_flip_ns": flip / NS, f"{name}_level_v": level, f"{name}_ratio": level / vdd}
+
+
 def iv(folder):
     read_at = schedule.IV_READ * NS
     names = dict(zip(("enhanced", "plain", "vp"), schedule.IV_PROBES))
@@ -190,7 +239,9 @@ def iv(folder):
 def figures(bench, folder, vdd):
     if bench == "iv":
         return iv(folder)
-    measure = {"isolation": isolation, "precharge": precharge, "keeper": keeper}.get(bench)
+    if bench == "noise":
+        return noise(read(Path(folder) / "noise.txt", probes(schedule.NOISE_PROBES)), vdd)
+    measure = {"isolation": isolation, "precharge": precharge, "keeper": keeper, "sharing": sharing}.get(bench)
     if not measure:
         raise WaveError(f"no bench {bench!r}")
     return measure(read(Path(folder) / f"{bench}.txt", probes(schedule.PROBES)), vdd)

@@ -83,8 +83,22 @@ KEEPER = (
     Cycle("contention", ADDRESS, {0: mismatching_rail(ADDRESS, 0)}, evaluate=100.0),
 )
 
+# Sharing: every bit matches, with the inner node of each leg whose data transistor
+# turns on discharged by the complement address in precharge. The partition nodes are
+# lowest about 200 ps after D rises, and the keeper row covers the hold after that.
+SHARING = (Cycle("match", ADDRESS, word(ADDRESS, []), evaluate=6.0),)
+
+# Noise: CLK rises, then every D and D_N ramps from 0 to VDD together over
+# NOISE_RAMP ns from NOISE_START, and is held for NOISE_HOLD ns
+NOISE_CLOCK = 2.0
+NOISE_START = NOISE_CLOCK + DATA_DELAY
+NOISE_RAMP = 1000.0
+NOISE_HOLD = 10.0
+NOISE_END = NOISE_START + NOISE_RAMP + NOISE_HOLD
+
 # Waveforms that the comparator benches write, in this order after time
 PROBES = ("CLK", "E", "VP", "MISS", *(f"xleaf{leaf}.ep" for leaf in range(LEAVES)))
+NOISE_PROBES = ("NOISE", *PROBES)
 
 # iv: CLK releases VP at RELEASE, and the currents are read one ns later
 IV_RELEASE = 2.0

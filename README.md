@@ -33,7 +33,7 @@ make
 make test
 ```
 
-`make` first creates both venvs from `requirements/`, then writes every view into `build/` (schematics from `netlists/`, layouts from `sticks/`, GDS and LEF from Magic, the extraction from `signoff extract`, Liberty and Verilog from the characteriser, and the routed tagcmp16). `make test` runs the unit tests, one pytest worker per core, and then `signoff run signoff/agdomi.toml` whole. `.ci/run` installs the Debian packages that it needs (make), runs both commands and prints the wall time of each step and the pending list. The committed views in `spice/`, `mag/`, `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, and signoff's rebuilt check compares them with each new build. `make block` also writes `build/block/tagcmp16/dp_wires.sp`, the routed capacitance of E, VP, PCLK and MISS for the benches, and `tests/test_dp_smoke.py` simulates the assembled DP comparator from the extracted cells and that file. The comparator benches of the specification (iv, isolation, precharge, keeper) are ngspice decks in `benches/dp16/`, written by `agdomi/bench/decks.py` (`make benches`, committed by `make views`). signoff runs them at every corner on the extracted cells with the routed wire, and `agdomi/bench/post.py` reads their figures from the waveforms they write. The faults that they must catch are patches in `tests/faults/`, planted by signoff's faults check. Two studies behind doc/design.rst are rerun by `make rc-compare` (each cell's datasheet point on the capacitance-only and the RC extraction) and `make hsinv-study` (the inverter's PMOS choice, `benches/hsinv_vt.sp`).
+`make` first creates both venvs from `requirements/`, then writes every view into `build/` (schematics from `netlists/`, layouts from `sticks/`, GDS and LEF from Magic, the extraction from `signoff extract`, Liberty and Verilog from the characteriser, and the routed tagcmp16). `make test` runs the unit tests, one pytest worker per core, and then `signoff run signoff/agdomi.toml` whole. `.ci/run` installs the Debian packages that it needs (make), runs both commands and prints the wall time of each step and the pending list. The committed views in `spice/`, `mag/`, `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, and signoff's rebuilt check compares them with each new build. `make block` also writes `build/block/tagcmp16/dp_wires.sp`, the routed capacitance of E, VP, PCLK and MISS for the benches, and `tests/test_dp_smoke.py` simulates the assembled DP comparator from the extracted cells and that file. The comparator benches of the specification (iv, isolation, precharge, keeper, noise, sharing) are ngspice decks in `benches/dp16/`, written by `agdomi/bench/decks.py` (`make benches`, committed by `make views`). signoff runs them at every corner on the extracted cells with the routed wire, and `agdomi/bench/post.py` reads their figures from the waveforms they write. The faults that they must catch are patches in `tests/faults/`, planted by signoff's faults check. Three studies behind doc/design.rst are rerun by `make rc-compare` (each cell's datasheet point on the capacitance-only and the RC extraction), `make hsinv-study` (the inverter's PMOS choice, `benches/hsinv_vt.sp`) and `make keeper-sweep` (the leaf's keeper ratio at ff_100C_1v95, which writes `build/doc/keeper_sweep.rst`, committed as `doc/keeper_sweep.rst`). CI does not run the studies.
 
 ## Layout
 
