@@ -29,9 +29,9 @@ Budget
 Last runs
 ---------
 
-The last two-core figure is the clean clone of 5256365 (the landing of MISS's routed load, the 0.65 um pull-down, hsinv_4's longer tables and the leaf's new fixture), run as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``. The six-core run is the same commit on ``taskset -c 2-7``, at the same time on the other cores.
+The last two-core figure is the clean clone of d533253 (the landing of the noise and sharing benches, the noise row under 30 mismatch samples and the leaf's 0.9 um keeper), run as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``. The six-core run is the same commit on ``taskset -c 2-7``, started 45 s later on the other cores, so for most of the two-core run all eight cores were busy.
 
-.. list-table:: Clean clones of 5256365
+.. list-table:: Clean clones of d533253
    :header-rows: 1
 
    * - Step
@@ -39,27 +39,32 @@ The last two-core figure is the clean clone of 5256365 (the landing of MISS's ro
      - 6 cores (s)
    * - packages and tools
      - 4
-     - 5
+     - 4
    * - venvs
-     - 82
-     - 87
+     - 86
+     - 90
    * - build
-     - 972
-     - 375
+     - 1174
+     - 471
+   * - of which the characterisation
+     - 1154
+     - 459
    * - test
-     - 1643
-     - 755
+     - 2132
+     - 1240
    * - of which pytest (``-n`` cores)
-     - 386
-     - 261
+     - 618
+     - 546
    * - of which signoff's spec, arcs, faults (each from the run's start)
-     - 654, 713, 542
-     - 262, 298, 193
+     - 958, 679, 553
+     - 494, 485, 197
    * - total
-     - 2701 (45.0 min)
-     - 1222 (20.4 min)
+     - 3396 (56.6 min)
+     - 1805 (30.1 min)
 
-Both ended with 410 passed and 2 xfailed, and SIGNOFF OPEN with only spec open, on the pending list. The two-core run sits at the plan's 45 minutes and 15 minutes under the limit. The build step grew from the 610 s of the review's run, most of it in the characterisation: the leaf's deck takes about 330 s per corner on one core, and hsinv_4's 13 slews cost about 15 s per corner more than its 9. The test step grew too. pytest took 386 s on two workers with the STA comparison and the precharge margin at four corners added, and signoff's arcs check ran 713 s against the 360 s of the last landing's two-core run (436bebb), which we have not broken down by cell. The reference, the completion cells, hd16 and five benches still have to fit in the 15 minutes that are left, so the leaf's characterisation is the first place to cut.
+Both ended with 503 passed and 2 xfailed, and SIGNOFF OPEN with only spec open, on the pending list. The two-core run is 3.4 minutes under the limit and 11.6 minutes over the plan's 45. Against the run of 5256365 the build grew by 202 s, nearly all in the characterisation, whose decks took 2258 s of core time. The decks did not change in this landing apart from the leaf's shorter keeper, and the core time of the last run's decks is not on record here, so we cannot say how much of the growth is the busier machine. The test step grew by 489 s. signoff's spec check took 304 s more, for the noise bench at four corners (about 13 s each on one core), its 30 mismatch samples at tt (about 8 s each) and the sharing bench (about 30 s per corner at its 5 ps step). pytest took 232 s more. Most of the new tests are in ``tests/test_bench_crosscheck.py``, whose file runs on one worker: the two new benches in its ``signoff sim``, the noise DC sweep (about 55 s) and two sharing runs. That file alone took 399 s on one core in a run in the working tree, against about 305 s before.
+
+The reference, the completion cells, hd16 and three benches still have to fit, so the next landing that adds a cell or a bench must first cut the build. The leaf's characterisation is the first place, at about 330 s per corner on one core (see below).
 
 Earlier runs
 ------------

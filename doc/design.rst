@@ -480,7 +480,7 @@ Keeper ratio
 
 The paper (Section IV) defines the keeper ratio as (W/L) of the keeper over (W/L) of the pull-down, and sizes the keepers so that the DC noise tolerance is VDD/4. Our keeper is a switch (0.42/0.15) in series with a weak PMOS, so its W/L is that of the series pair, 0.42/(0.15 + L). The pull-down is one leg's data transistor, two fingers of 0.42/0.15 (W/L = 5.6). The first release drew 0.42/1.35, which is ratio 0.050, the paper's 5%.
 
-``make keeper-sweep`` (``agdomi/bench/sweep.py``) runs the noise, isolation and keeper decks and a delay deck at ff_100C_1v95 for ten weak PMOS lengths, from 0.15 um to 16 um in pieces of at most 4 um. It takes the extracted leaf and replaces only its weak PMOS by the swept chain, so every other device and wire stays as extracted, and the keeper's own change of diffusion and wire is left out. The delay deck runs one mismatched bit (leaf 0's first leg) with the FO4 load, from D's 50% point to MISS at VDD/2. The sweep asks for a noise level of at least 0.30 of VDD, VDD/4 and a margin of 0.05 for mismatch, and takes the fastest keeper that meets it. The margin comes from the 30 mismatch samples of noise_dp16_mismatch at tt, whose lowest level was 0.043 of VDD under the nominal one (0.033 with the first release's keeper). We apply that margin to the ff_100C_1v95 figures, because signoff runs mismatch only at the typical corner.
+``make keeper-sweep`` (``agdomi/bench/sweep.py``) runs the noise, isolation and keeper decks and a delay deck at ff_100C_1v95 for ten weak PMOS lengths, from 0.15 um to 16 um in pieces of at most 4 um. It takes the extracted leaf and replaces only its weak PMOS by the swept chain, so every other device and wire stays as extracted, and the keeper's own change of diffusion and wire is left out. The delay deck runs one mismatched bit (D0_N with A0 = 1) with the FO4 load, from D's 50% point to MISS at VDD/2. ``tests/test_dp_smoke.py`` runs that deck at tt on the extracted cells and compares it with the smoke deck's D0_N leg, measured by ngspice's own trig and targ. In a run on the tree of issue 5 they gave 357.9 ps and 362.5 ps (-1.3%, within the test's 3%). The sweep asks for a noise level of at least 0.30 of VDD, VDD/4 and a margin of 0.05 for mismatch, and takes the fastest keeper that meets it. The margin comes from the 30 mismatch samples of noise_dp16_mismatch at tt, whose lowest level was 0.043 of VDD under the nominal one (0.033 with the first release's keeper). We apply that margin to the ff_100C_1v95 figures, because signoff runs mismatch only at the typical corner.
 
 .. include:: keeper_sweep.rst
 

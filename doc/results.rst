@@ -1,7 +1,7 @@
 Results
 =======
 
-Every figure below comes from a whole ``signoff run signoff/agdomi.toml`` in the working tree of the landing that added the noise and sharing benches and the 0.42/0.9 keeper of the leaf (issue 5), before its commit, on the extracted RC netlists of the cells with the routed wire of that tree's ``make block`` (seed 1: E 3.40 fF, VP 3.72 fF, PCLK 3.39 fF, MISS 3.98 fF). The rows' figures are in that run's ``build/signoff/agdomi/spec/values.csv`` and the figures of each case in the bench's ``post.log`` beside its deck. The benches and the way their figures are read are described in doc/design.rst.
+Every figure below comes from the whole ``signoff run signoff/agdomi.toml`` in the clean-clone CI run (six cores) of d533253, the landing that added the noise and sharing benches and the 0.42/0.9 keeper of the leaf (issue 5), on the extracted RC netlists of the cells with the routed wire of that tree's ``make block`` (seed 1: E 3.40 fF, VP 3.72 fF, PCLK 3.39 fF, MISS 3.98 fF). The two-core CI run of the same commit and a run in the working tree before the commit wrote the same ``values.csv``. The rows' figures are in that run's ``build/signoff/agdomi/spec/values.csv`` and the figures of each case in the bench's ``post.log`` beside its deck. The benches and the way their figures are read are described in doc/design.rst.
 
 Specification rows
 ------------------
