@@ -64,6 +64,8 @@ The last two-core figure is the clean clone of d533253 (the landing of the noise
 
 Both ended with 503 passed and 2 xfailed, and SIGNOFF OPEN with only spec open, on the pending list. The two-core run is 3.4 minutes under the limit and 11.6 minutes over the plan's 45. Against the run of 5256365 the build grew by 202 s, nearly all in the characterisation, whose decks took 2258 s of core time. The decks did not change in this landing apart from the leaf's shorter keeper, and the core time of the last run's decks is not on record here, so we cannot say how much of the growth is the busier machine. The test step grew by 489 s. signoff's spec check took 304 s more, for the noise bench at four corners (about 13 s each on one core), its 30 mismatch samples at tt (about 8 s each) and the sharing bench (about 30 s per corner at its 5 ps step). pytest took 232 s more. Most of the new tests are in ``tests/test_bench_crosscheck.py``, whose file runs on one worker: the two new benches in its ``signoff sim``, the noise DC sweep (about 55 s) and two sharing runs. That file alone took 399 s on one core in a run in the working tree, against about 305 s before.
 
+A second two-core clean clone, of 6bfe37c (this landing with its documents and one more unit test), ran alone on the machine. It ended with 504 passed and 2 xfailed, SIGNOFF OPEN with only spec open, in 2873 s (47.9 min): venvs 78 s, build 1030 s (characterisation 1010 s, with 2011 s of core time in its decks), test 1761 s (pytest 498 s; signoff's spec, arcs and faults 798, 654 and 462 s from the run's start). So about 8.7 minutes of the first run were the busier machine, and the landing sits 2.9 minutes over the plan's 45 and 12.1 minutes under the limit.
+
 The reference, the completion cells, hd16 and three benches still have to fit, so the next landing that adds a cell or a bench must first cut the build. The leaf's characterisation is the first place, at about 330 s per corner on one core (see below).
 
 Earlier runs
