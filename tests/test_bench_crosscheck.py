@@ -241,7 +241,7 @@ class Cells:
 
 def address(vdd):
     """A at the benches' address, held."""
-    return [f"va{bit} A{bit} 0 {vdd * (ADDRESS >> bit & 1):g}" for bit in range(BITS)]
+    return decks.address_sources(f"{vdd:g}")
 
 
 def inputs(rails, vdd):

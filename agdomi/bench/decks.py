@@ -1,5 +1,6 @@
 """ngspice decks of the comparator benches, as signoff runs them (python -m agdomi.bench.decks)."""
 import argparse
+import subprocess
 import sys
 from pathlib import Path
 
@@ -54,6 +55,17 @@ def leaf_nodes(leaf, data=None):
     if data:
         rails = dict.fromkeys(rails, data)
     return {"A0": f"A{low}", "A1": f"A{high}", "CLK": "PCLK", **rails, "VP": "VP", "E": "E"}
+
+
+def extract_load(folder):
+    """The FO4 load cell, extracted by signoff as the benches get it."""
+    folder = Path(folder)
+    done = subprocess.run(["signoff", "extract", "signoff/agdomi.toml", LOAD, "--to", str(folder / "kit"),
+                           "--out", str(folder / "extract")], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    path = folder / "kit" / f"{LOAD}.spice"
+    if done.returncode != 0 or not path.is_file():
+        raise DeckError(f"signoff extract {LOAD} failed: {(done.stdout + done.stderr)[-500:]}")
+    return path
 
 
 def check_ports(netlists):
@@ -137,9 +149,14 @@ def comparator_deck(name, title, cycles, step, spare=False):
 NOISE = "NOISE"
 
 
+def address_sources(vdd="{vdd}"):
+    """A held at the benches' address."""
+    return [f"va{bit} A{bit} 0 {vdd if schedule.ADDRESS >> bit & 1 else 0}" for bit in range(BITS)]
+
+
 def noise_sources(vdd="{vdd}"):
     """A held at the benches' address, and CLK and the ramp on every D and D_N as the noise bench runs them."""
-    lines = [f"va{bit} A{bit} 0 {vdd if schedule.ADDRESS >> bit & 1 else 0}" for bit in range(BITS)]
+    lines = address_sources(vdd)
     clock = schedule.NOISE_CLOCK
     start, stop = schedule.NOISE_START, schedule.NOISE_START + schedule.NOISE_RAMP
     lines += [f"vclk CLK 0 pwl(0 0 {ns(clock)} 0 {ns(clock + EDGE)} {vdd})",

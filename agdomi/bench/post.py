@@ -79,27 +79,25 @@ def value_at(wave, when):
     return values[-1]
 
 
-def minimum(wave, start, stop):
+def window(wave, start, stop):
+    """(time, value) points of the wave from start to stop, both ends interpolated."""
     times, values = wave
     _check_window(times, start, stop)
-    inside = [value for time, value in zip(times, values) if start < time < stop]
-    return min([value_at(wave, start), value_at(wave, stop), *inside])
+    inside = [(time, value) for time, value in zip(times, values) if start < time < stop]
+    return [(start, value_at(wave, start)), *inside, (stop, value_at(wave, stop))]
+
+
+def minimum(wave, start, stop):
+    return min(value for _, value in window(wave, start, stop))
 
 
 def maximum(wave, start, stop):
-    times, values = wave
-    _check_window(times, start, stop)
-    inside = [value for time, value in zip(times, values) if start < time < stop]
-    return max([value_at(wave, start), value_at(wave, stop), *inside])
+    return max(value for _, value in window(wave, start, stop))
 
 
 def first_crossing(wave, start, stop, level):
     """First time after start at which the wave rises past level; None if it stays under it until stop."""
-    times, values = wave
-    _check_window(times, start, stop)
-    points = [(start, value_at(wave, start))]
-    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
-    points.append((stop, value_at(wave, stop)))
+    points = window(wave, start, stop)
     if points[0][1] > level:
         return start
     for (before, low), (after, high) in zip(points, points[1:]):
@@ -110,17 +108,12 @@ def first_crossing(wave, start, stop, level):
 
 def settled(wave, start, stop, level, above):
     """Time from which the wave stays on its side of level until stop; stop if it is not there at stop."""
-    times, values = wave
-    _check_window(times, start, stop)
-
     def good(value):
         return value > level if above else value < level
 
-    if not good(value_at(wave, stop)):
+    points = window(wave, start, stop)
+    if not good(points[-1][1]):
         return stop
-    points = [(start, value_at(wave, start))]
-    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
-    points.append((stop, value_at(wave, stop)))
     for index in range(len(points) - 1, 0, -1):
         (before, low), (after, high) = points[index - 1], points[index]
         if not good(low):

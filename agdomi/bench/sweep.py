@@ -2,7 +2,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -144,16 +143,6 @@ def figures(name, folder, vdd):
     return post.figures(name, folder, vdd)
 
 
-def kit_load(folder):
-    """The FO4 load cell, extracted by signoff as the benches get it."""
-    done = subprocess.run(["signoff", "extract", "signoff/agdomi.toml", decks.LOAD, "--to", str(folder / "kit"),
-                           "--out", str(folder / "extract")], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    path = folder / "kit" / f"{decks.LOAD}.spice"
-    if done.returncode != 0 or not path.is_file():
-        raise SweepError(f"signoff extract {decks.LOAD} failed: {(done.stdout + done.stderr)[-500:]}")
-    return path
-
-
 def run_size(keeper, corner, extracted, load, runs, texts):
     folder = runs / f"w{keeper.width:g}_l{keeper.length:g}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -175,7 +164,7 @@ def sweep(corner_name, extracted, runs, jobs, sizes=SIZES):
     corner = corners[corner_name]
     runs = Path(runs).resolve()
     runs.mkdir(parents=True, exist_ok=True)
-    load = kit_load(runs)
+    load = decks.extract_load(runs)
     extracted = Path(extracted).resolve()
     switch, weak, leg = drawn()
     texts = bench_decks()
@@ -231,7 +220,7 @@ def main(argv=None):
     try:
         corner, rows = sweep(args.corner, args.extracted, args.runs, args.jobs)
         text = document(corner, rows, NOISE_FLOOR + args.margin, args.margin)
-    except (SweepError, NetlistError, post.WaveError, ngspice.SimulationError, OSError) as error:
+    except (SweepError, decks.DeckError, NetlistError, post.WaveError, ngspice.SimulationError, OSError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
