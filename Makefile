@@ -2,7 +2,7 @@
 PYTHON311 ?= python3.11
 PYTHON := .venv/bin/python
 HDL21_PYTHON := .venv-hdl21/bin/python
-CELLS := agdomi__hsinv_4 agdomi__pchbuf_8 agdomi__dpleaf4_1 agdomi__dpmerge_1
+CELLS := agdomi__hsinv_4 agdomi__pchbuf_8 agdomi__dpleaf4_1 agdomi__dpmerge_1 agdomi__cdcmp4_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95
 SIGNOFF_CONFIG := signoff/agdomi.toml
 export PYTHONPATH := $(CURDIR)
@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)
 .PHONY: all build venvs spice extract benches datasheet views views-spice views-doc views-benches test unit signoff clean
 all: venvs
 	$(MAKE) build
-build: spice layout extract lib verilog check-lib datasheet block benches
+build: spice layout extract lib verilog check-lib datasheet block hd16 benches
 
 # Python environments, Hdl21 in one of its own
 venvs: $(PYTHON) $(HDL21_PYTHON)
@@ -33,10 +33,10 @@ extract: $(CELLS:%=build/extracted/%.spice)
 build/extracted/%.spice: mag/%.mag spice/%.spice
 	signoff extract $(SIGNOFF_CONFIG) $*
 
-include mk/layout.mk mk/timing.mk mk/block.mk
+include mk/layout.mk mk/timing.mk mk/block.mk mk/hd16.mk
 
 # comparator bench decks
-BENCHES := iv isolation precharge keeper noise sharing
+BENCHES := iv isolation precharge keeper noise sharing delay energy
 benches: $(BENCHES:%=build/benches/dp16/%.sp)
 $(BENCHES:%=build/benches/dp16/%.sp) &: $(wildcard agdomi/bench/*.py) agdomi/records.py spice/agdomi__dpleaf4_1.spice $(CELLS:%=cells/%.toml)
 	$(PYTHON) -m agdomi.bench.decks --out build/benches/dp16
@@ -59,9 +59,10 @@ views-doc: datasheet
 	cp build/doc/cells.rst doc/cells.rst
 
 # tests and sign-off
+# signoff runs first, and the unit tests that compare the benches with a second
+# simulation read its run rather than simulating the benches again
 test: venvs
-	$(MAKE) unit
-	$(MAKE) signoff
+	$(MAKE) signoff; status=$$?; AGDOMI_SIGNOFF_RUN=build/signoff/agdomi $(MAKE) unit && exit $$status
 # One worker per core of the affinity. A test file stays on one worker, so a module's
 # fixture (a signoff sim, an OpenROAD run) runs once.
 unit:

@@ -25,9 +25,13 @@ NEIGHBOURS = {
 }
 OTHER_BUFFER = ("sky130_fd_sc_hd__buf_8", "A", "X")
 
-# Static 2-bit compare set beside the leaf
+# Static compare groups beside the leaf and the reference, one xor2_1 per bit into a nor
 LEAF = "agdomi__dpleaf4_1"
+REFERENCE = "agdomi__cdcmp4_1"
 XOR, NOR = "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__nor2_1"
+NOR_PINS = ("A", "B")
+NOR4_DRIVES = ("sky130_fd_sc_hd__nor4_1", "sky130_fd_sc_hd__nor4_2", "sky130_fd_sc_hd__nor4_4")
+NOR4_PINS = ("A", "B", "C", "D")
 
 TIME_PS = {"1ps": 1.0, "10ps": 10.0, "100ps": 100.0, "1ns": 1000.0}
 VOLTAGE_V = {"1mV": 1e-3, "10mV": 1e-2, "100mV": 0.1, "1V": 1.0}
@@ -292,19 +296,24 @@ def cell_figures(library, source, name):
     return point_figures(library, library_units(library, source), name, inp, out, slew, load, source)
 
 
-def compare_group(library, units, slew, load, source):
-    """Area of two xor2_1 and a nor2_1, and the slowest path through them, in ps, by output edge."""
-    xor = named(library.get_groups("cell"), XOR, f"{source}: cells")
-    nor = named(library.get_groups("cell"), NOR, f"{source}: cells")
+def kit_name(name):
+    return name.removeprefix("sky130_fd_sc_hd__")
+
+
+def compare_group(library, units, slew, load, source, nor=NOR, nor_pins=NOR_PINS):
+    """Area of one xor2_1 per nor input and the nor, and the slowest path through them, in ps, by output edge."""
+    cells = library.get_groups("cell")
+    xor = named(cells, XOR, f"{source}: cells")
+    nor_cell = named(cells, nor, f"{source}: cells")
     xor_out = named(xor.get_groups("pin"), "X", f"{source}: pins of {XOR}")
+    nor_out = named(nor_cell.get_groups("pin"), "Y", f"{source}: pins of {nor}")
     slowest = {}
-    for nor_pin in ("A", "B"):
-        branch = named(nor.get_groups("pin"), nor_pin, f"{source}: pins of {NOR}")
+    for nor_pin in nor_pins:
+        branch = named(nor_cell.get_groups("pin"), nor_pin, f"{source}: pins of {nor}")
         branch_pf = value_of(branch, "capacitance", source) * units.ff / 1000
-        nor_timings = [group for group in named(nor.get_groups("pin"), "Y", f"{source}: pins of {NOR}")
-                       .get_groups("timing") if text(group["related_pin"]) == nor_pin]
+        nor_timings = [group for group in nor_out.get_groups("timing") if text(group["related_pin"]) == nor_pin]
         if len(nor_timings) != 1:
-            raise VerilogError(f"{source}: {NOR} has {len(nor_timings)} timing groups from {nor_pin}")
+            raise VerilogError(f"{source}: {nor} has {len(nor_timings)} timing groups from {nor_pin}")
         for xor_pin in ("A", "B"):
             xor_timings = [group for group in xor_out.get_groups("timing") if text(group["related_pin"]) == xor_pin]
             if not xor_timings:
@@ -319,8 +328,27 @@ def compare_group(library, units, slew, load, source):
                     ramp_ns = lookup(library, units, tables[1], slew, branch_pf, source) * units.ps / 1000
                     total = first + lookup(library, units, tables[2], ramp_ns, load, source) * units.ps
                     if total > slowest.get(edge, (-np.inf,))[0]:
-                        slowest[edge] = (total, f"xor2_1 {xor_pin} to X {middle}, nor2_1 {nor_pin} to Y {edge}")
-    return 2 * value_of(xor, "area", source) + value_of(nor, "area", source), slowest
+                        slowest[edge] = (total, f"{kit_name(XOR)} {xor_pin} to X {middle}, "
+                                                f"{kit_name(nor)} {nor_pin} to Y {edge}")
+    area = len(nor_pins) * value_of(xor, "area", source) + value_of(nor_cell, "area", source)
+    return area, slowest
+
+
+def input_capacitance(library, units, name, pins, source):
+    """The largest capacitance, in fF, of the named input pins of a cell."""
+    cell = named(library.get_groups("cell"), name, f"{source}: cells")
+    if not pins:
+        raise VerilogError(f"{source}: no input pins asked of {name}")
+    return max(value_of(named(cell.get_groups("pin"), pin, f"{source}: pins of {name}"), "capacitance", source)
+               for pin in pins) * units.ff
+
+
+def nearest_drive(library, units, target_ff, source, drives=NOR4_DRIVES, pins=NOR4_PINS):
+    """The drive whose largest input capacitance is nearest target_ff, the least drive on a tie,
+    and the input capacitance of every drive."""
+    loads = {drive: input_capacitance(library, units, drive, pins, source) for drive in drives}
+    ranked = sorted(drives, key=lambda drive: (abs(loads[drive] - target_ff), loads[drive]))
+    return ranked[0], loads
 
 
 # Per-cell tables at the point
@@ -547,7 +575,7 @@ def kit_figures(lib_folder, kit_path):
     path = Path(lib_folder) / f"agdomi__{POINT_CORNER}.lib"
     ours = read_library(path)
     units = library_units(ours, path)
-    names = [kit for kit, _, _ in NEIGHBOURS.values()] + [OTHER_BUFFER[0], XOR, NOR]
+    names = [kit for kit, _, _ in NEIGHBOURS.values()] + [OTHER_BUFFER[0], XOR, NOR, *NOR4_DRIVES]
     kit = read_cells(kit_path, names)
     kit_units = library_units(kit, kit_path)
     levels = thresholds(ours, path)
@@ -562,8 +590,16 @@ def kit_figures(lib_folder, kit_path):
     slew, load = POINTS["agdomi__pchbuf_8"]
     other = point_figures(kit, kit_units, *OTHER_BUFFER, slew, load, kit_path)
     slew, load = DYNAMIC_POINTS[LEAF]
-    return {"levels": levels, "pairs": pairs, "other": other,
-            "group": compare_group(kit, kit_units, slew, load, kit_path)}
+    group = compare_group(kit, kit_units, slew, load, kit_path)
+
+    # the reference's data pins, each the gate of one leg
+    data_pins = [pin for pin in load_cell(REFERENCE).inputs if pin.startswith("D")]
+    data_ff = input_capacitance(ours, units, REFERENCE, data_pins, path)
+    nor4, nor4_loads = nearest_drive(kit, kit_units, data_ff, kit_path)
+    slew, load = DYNAMIC_POINTS[REFERENCE]
+    reference = {"data_ff": data_ff, "nor": nor4, "loads": nor4_loads,
+                 "group": compare_group(kit, kit_units, slew, load, kit_path, nor4, NOR4_PINS)}
+    return {"levels": levels, "pairs": pairs, "other": other, "group": group, "reference": reference}
 
 
 QUANTITIES = (("area", "area"), ("cap_ff", "input capacitance"), ("rise_ps", "rising delay"),
@@ -591,7 +627,18 @@ def slowest_data_arc(arcs):
 
 
 def short(name):
-    return NEIGHBOURS[name][0].removeprefix("sky130_fd_sc_hd__")
+    return kit_name(NEIGHBOURS[name][0])
+
+
+def group_rows(entry, group, label):
+    """The cell's slowest data arc, then the group's slowest path to each edge of Y."""
+    delay, arc = slowest_data_arc(entry["arcs"])
+    area, slowest = group
+    body = [(entry["name"], f"{entry['area']:.3f}", f"{arc}, E falling", f"{delay:.1f}")]
+    for edge in ("fall", "rise"):
+        total, path = slowest[edge]
+        body.append((f"{label}, Y {edge}", f"{area:.3f}", path, f"{total:.1f}"))
+    return body
 
 
 def kit_section(kit, sections):
@@ -630,20 +677,31 @@ def kit_section(kit, sections):
              f"{other['cycle_fj']:.2f} fJ per rise and fall.")
     lines += [text, ""]
 
-    leaf = {entry["name"]: entry for entry in sections}[LEAF]
-    delay, arc = slowest_data_arc(leaf["arcs"])
-    area, slowest = kit["group"]
+    entries = {entry["name"]: entry for entry in sections}
     lines += ["No kit cell has the leaf's function. Its evaluation compares two address bits with two data bits "
               "and pulls E low on a mismatch, so the nearest static group is two xor2_1, one per bit on single-rail "
               "A and D, into a nor2_1 whose output is high when both bits match, as E is. The group has no "
               "precharge, clock or keeper, and each xor2_1 drives one nor2_1 input. The leaf has no energy table, "
               f"so the two are compared on area and on the slowest path at the leaf's point "
               f"({point_text(*DYNAMIC_POINTS[LEAF])}).", ""]
-    body = [(LEAF, f"{leaf['area']:.3f}", f"{arc}, E falling", f"{delay:.1f}")]
-    for edge in ("fall", "rise"):
-        total, path = slowest[edge]
-        body.append((f"2 xor2_1 and nor2_1, Y {edge}", f"{area:.3f}", path, f"{total:.1f}"))
-    lines += list_table(("Cell", "Area (um2)", "Slowest path", "Delay (ps)"), body) + [""]
+    header = ("Cell", "Area (um2)", "Slowest path", "Delay (ps)")
+    lines += list_table(header, group_rows(entries[LEAF], kit["group"], "2 xor2_1 and nor2_1")) + [""]
+
+    reference = kit["reference"]
+    chosen = reference["nor"]
+    nor4 = kit_name(chosen)
+    others = [f"{kit_name(drive)} takes {load:.2f} fF" for drive, load in reference["loads"].items() if drive != chosen]
+    lines += ["No kit cell has the reference's function either. It pulls E low when any of four address bits "
+              "differs from its data bit, so the nearest static group is four xor2_1, one per bit on single-rail A "
+              f"and D, into a {nor4} whose output is high when all four bits match. Each nor4 input is the load of "
+              "one xor2_1, as each data pin of the reference is the gate of one leg, so of the kit's nor4 drives we "
+              f"take the one whose input capacitance is nearest that of a data pin. {nor4} takes "
+              f"{reference['loads'][chosen]:.2f} fF on an input against {reference['data_ff']:.2f} fF on a data pin"
+              + (f", while {spoken(others)}." if others else ".")
+              + " The group has no precharge, clock or keeper. The reference has no energy table either, so the "
+              "two are again compared on area and on the slowest path, at the reference's point "
+              f"({point_text(*DYNAMIC_POINTS[REFERENCE])}).", ""]
+    lines += list_table(header, group_rows(entries[REFERENCE], reference["group"], f"4 xor2_1 and {nor4}")) + [""]
     lines += ["The merge has no kit counterpart. It holds only the precharge of E and VP, the keeper Kw and the "
               "extra diode, and has no logic function to set beside a static cell.", ""]
     return lines
@@ -651,10 +709,15 @@ def kit_section(kit, sections):
 
 def document(entries, dynamic=(), sections=(), units=None, kit=None):
     lines = [GENERATED, "", "Cell datasheet", "==============", "",
-             "The library's four cells build the 16-bit diode-partitioned domino tag comparator. Eight "
-             "agdomi__dpleaf4_1 leaves, each comparing two tag bits, share the node E through their diodes. "
-             "agdomi__dpmerge_1 precharges E and VP and keeps E high, agdomi__hsinv_4 turns E into MISS, and "
-             "agdomi__pchbuf_8 buffers CLK onto PCLK, the precharge clock of every leaf and the merge.", "",
+             "The library's five cells build the 16-bit diode-partitioned domino (DP) tag comparator and the "
+             "reference it is judged against. In the DP comparator, eight agdomi__dpleaf4_1 leaves, each comparing "
+             "two tag bits, share the node E through their diodes. agdomi__dpmerge_1 precharges E and VP and keeps "
+             "E high, agdomi__hsinv_4 turns E into MISS, and agdomi__pchbuf_8 buffers CLK onto PCLK, the precharge "
+             "clock of every leaf and the merge. agdomi__cdcmp4_1 is the reference comparator, a conventional "
+             "complex-domino gate whose eight footless legs compare four tag bits on a node E of its own, with "
+             "its own precharge and keeper. Four of them into a sky130_fd_sc_hd__nand4_2 make ref16, the domino "
+             "baseline for the DP comparator. The other baseline is hd16, the same compare synthesised to "
+             "sky130_fd_sc_hd cells alone.", "",
              "Figures come from the committed Liberty files, characterised on the netlists that ``signoff extract`` "
              "writes, and ``make datasheet`` writes this page. Each cell's section gives its pins and its arcs at "
              f"{POINT_CORNER}, interpolated in the tables at one input slew and load for the cell.", ""]

@@ -177,7 +177,27 @@ Each cut was compared with the leaf's deck as it stands, at tt_025C_1v80, agains
      - pchbuf_8 ran in 47 s instead of 63 s of one core; hsinv_4 did not change
      - none in delays and slews; leakage within 0.04%
      - yes
+   * - data and precharge runs that begin 0.1 ns before their edge, from the state of one start run per address state and load
+     - 37% of the deck at tt (362 s to 227 s) and 24% at ss_100C_1v60 (414 s to 313 s), on one core with other decks running beside it
+     - every delay and slew within 0.50 ps and 0.25% at tt and within 0.43 ps and 0.11% at ss_100C_1v60; leakage and pin capacitances unchanged. In the whole ``make lib`` of issue 6 the leaf's entries at the fast corners moved further, up to 0.98 ps (1.0%) at ff_n40C_1v95 and 0.72 ps (0.54%) at ff_100C_1v95
+     - yes, although the fast corners pass the bound by up to 0.5 ps, because with it the decks of all five cells took 1491 s of core time in a ``make lib`` of issue 6's tree, against 2011 s for the four cells of the last two-core CI run, and signoff's arcs check, which allows 5% or 2 ps, still passes on the leaf
+   * - maximum step of 10 ps for the data runs, D0 at the datasheet load
+     - nothing, more time points
+     - data to E 0.8 to 1.2 ps (up to 0.53%) faster
+     - no
+   * - on top of the runs from a start, a maximum step of 100 ps for the data runs with ``reltol=1e-4``
+     - half of the deck at tt (362 s to 181 s)
+     - data to E up to 7.4 ps (2.0%) slower at tt and 5.3 ps (1.4%) at ss_100C_1v60, at the fastest slews; 34 and 25 entries past the bound
+     - no
+   * - the same with ``trtol=1`` instead of the tighter ``reltol``, D0 at the datasheet load
+     - about half of the points after the edge
+     - data to E up to 1.9 ps (0.89%) slower
+     - no
 
 The data runs are as sensitive to the step as the first row shows, so the leaf's tables carry a step error of a few picoseconds today. The runs before the data edge are where the points go, but ngspice keeps one maximum step for a whole transient.
+
+So we keep the step and spend the time before the edge once. A start run takes CLK high with the addresses held, or the miss with E held at 0 V, up to 0.1 ns before the edge, at a step of 100 ps. Each node's voltage at its end goes into a ``.ic`` through ``alterparam`` and ``reset``, and the runs of that start begin there without ``uic``, so VP starts at the level the start left it. There are 17 starts for the 104 data and precharge runs. At tt, VP and E at the data edge came within 0.42 mV of a whole run at 25 ps, and the partition nodes within 0.01 mV. The wire pieces of the supply and input nets are left to the operating point, which takes the state from 1,149 nodes to 487.
+
+The runs after the edge now take most of the deck. At tt, 164 s of the 227 s went to the 105 runs and 48 s to the starts, which is their operating points, the state taken twice and two resets each. The step after the edge cannot grow within the bound, as the rows above show, so these runs set the floor of the deck near 180 s at tt.
 
 signoff notes that it does not simulate the leaf's CLK to E rise, because no allowed input sequence shows it. The 20 precharge runs are checked only by ``tests/test_dynamic_arcs.py``.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The comparator evaluates while CLK is high. Eight partition leaves pull the wired node E low through their diodes on a mismatch, and the high-skew inverter hsinv_4 turns the falling E into a rising MISS. The precharge driver pchbuf_8 buffers CLK to every precharge gate of one comparator. This release draws the leaf and the merge and places the whole DP comparator in tagcmp16. The circuit follows "Fast Tag Comparator Using Diode Partitioned Domino for 64b Microprocessors" (Suzuki, Kim and Roy), re-sized for SKY130 at 1.8 V.
+The comparator evaluates while CLK is high. Eight partition leaves pull the wired node E low through their diodes on a mismatch, and the high-skew inverter hsinv_4 turns the falling E into a rising MISS. The precharge driver pchbuf_8 buffers CLK to every precharge gate of one comparator. This release adds the reference comparator cdcmp4_1, places ref16 beside the DP comparator in tagcmp16, and builds hd16, the same compare synthesised from hd cells, so that the delay and energy benches judge all three in one run. The circuit follows "Fast Tag Comparator Using Diode Partitioned Domino for 64b Microprocessors" (Suzuki, Kim and Roy), re-sized for SKY130 at 1.8 V.
 
 Every cell sits in a 2.72 um row on the hd site (0.46 um), with met1 rails 0.48 um wide on the cell edges, signal pins on li1 and no taps of its own. Layouts are written by the stick compiler from ``sticks/CELL.py`` and signed off as the GDS that Magic writes from ``mag/CELL.mag``. Every extraction carries wire resistance as well as capacitance (``parasitics = "rc"`` in ``signoff/agdomi.toml``), and the Liberty tables are characterised on that netlist.
 
@@ -311,6 +311,21 @@ Precharge driver
 
 pchbuf_8 is two hvt inverters, as in hd: a first stage of two fingers (PMOS 1.0/0.15 um, NMOS 0.65/0.15 um) and an output stage of eight. It is 11 sites wide. The output stage drives the precharge gates of eight leaves and a merge, about 20 fF, so the output stage has a fanout of four from the first. Each stage has a single poly contact at one end of its gate row.
 
+Reference comparator
+--------------------
+
+The reference is the paper's conventional complex-domino comparator scaled to 16 bits: four agdomi__cdcmp4_1 gates, each with the eight legs of four bits on one node, feed a kit ``sky130_fd_sc_hd__nand4_2`` whose output is MISS_REF. The legs, the address inverters and the layout of each pair of bits are the leaf's, with D on top, and E replaces EP. E has a 0.84 um precharge PMOS, as the merge's E has, and a keeper built like the leaf's, a switch in series with a weak hvt PMOS, gated by E's own inverter. pchbuf_ref, a second pchbuf_8, drives the four CLK pins. The cell is 43 sites wide (19.78 um, 53.8 um2), so ref16 has 215 um2 in its four cells against dp16's 319 um2.
+
+The two comparators are compared at equal robustness, so the reference's keeper is sized for the DP comparator's DC noise tolerance. In the noise ramp every bit has one leg whose address transistor is on, so four legs pull each E against one keeper, where a leaf has two against its keeper, and the nand4 trips lower than hsinv_4. The leaf's 0.42/0.9 keeper therefore gave the reference only 0.308 of VDD at ff_100C_1v95 in a schematic run against the DP comparator's 0.347 after extraction, and even a 0.42/0.15 weak PMOS gave 0.342. A 0.6 um switch in series with a 0.6/0.3 weak PMOS gave 0.348 in the schematic run, and after extraction ref16_ratio is 0.348 against dp16_ratio's 0.347 at that corner (noise_ref16 and noise_dp16 in the whole signoff run of doc/results.rst). A 0.7 um keeper would have given 0.355, but it pulled its li1 into the poly contact beside it (li.3), and 0.6 um is the widest that the row leaves there. In the paper's terms the reference's keeper ratio is 0.6/0.45 over 5.6, or 0.24.
+
+The nand4 drive was chosen for speed in a schematic run of ref16 with 3 fF on each E and the FO4 load: D to MISS_REF was 247, 211 and 210 ps at tt and 401, 357 and 365 ps at ss_100C_1v60 for nand4_1, nand4_2 and nand4_4. nand4_2 is the fastest at ss and within 1 ps of nand4_4 at tt, with half its input load on E.
+
+cdcmp4_1 is modelled as the leaf is, with E as ``!(CLK & miss4)``, ``precharge = "!CLK"`` and a ``legal`` expression on the rails, and it is characterised by the leaf's plan with its eight legs and no fixture. E is precharged by the cell itself, so its load index is the load beyond the cell. A tag arrives as a whole word, so each data arc is taken with the other three bits' matching rails rising with the data pin, after a compare of the same word in the cycle before, which leaves the matching legs' inner nodes charged through their D transistors. Those nodes then add their capacitance to E with no charge to give back. The CLK arc is taken after a miss of the whole word, whose rails fall with CLK. signoff's arcs check drives its slowest side states that way, and the first tables, taken with the other rails low, were 5 to 15% fast in delay and up to 17% in slew against it. With the word they pass all 120 items at the four corners. signoff notes that it does not simulate the D0_N and D1_N arcs, since no allowed input sequence shows them, and they are the same kind of arc as D2_N and D3_N, which it does simulate. signoff's logic check first sampled 300 steps of its inputs and moved A up and down within one evaluate (A1 went 1, 0, 1 over steps 36 to 38 at every corner). A discharged E rightly stays low there until the next precharge, while the function says 1, so the model and the cell parted at 65 steps. A must hold still while CLK is high, which ``legal`` cannot say, so the cell's entry in ``signoff/agdomi.toml`` gives the logic check our own sequence: for each of the 16 addresses one all-match compare and one with bit (address mod 4) mismatched, each as the rails falling with CLK, then A, then CLK rising and the word's rails. Both legs of every bit fire twice in it, and the check passes on all 128 steps at every corner. The leaf's own sample is 9 steps, which has not yet drawn such a sequence. The leakage points with CLK high at first found E between the keeper's two stable states (7 uW at ff_n40C_1v95 against 28 pW with E held), so the characteriser sets every RC piece of E high and of the keeper's gate low with ``.nodeset`` before those points. The leaf's tables are unchanged by it.
+
+The router found no access point on one D pin of the first layout, D1_N, in the pocket that every D pad sits in between A's two leg contacts, A's met1 bar and the E bus. The same pocket served the other seven D pins, and moving the pad half a track, swapping the two pairs of bits or moving the keeper between them only moved the failure to another pin, so it is not a question of the pin's position against the tracks. Every D pad now carries a met1 landing of its own, which runs on over the next D finger to meet met1's minimum area (m1.6), and A's bar runs 20 nm higher than in the leaf to leave m1.2 to it. OpenROAD's ``pin_access`` then found every pin of the cell at several placements in both orientations.
+
+The first route with ref16 then failed signoff's routed check on mcon.1 and ct.1 at seven places, in the leaves as well as in ref16, where the router had dropped its own li1 to met1 contact on a pin beside one of ours. Magic 8.3.629 writes no contact layer into the LEF, so the router did not know our contacts were there. ``magic/lef.tcl`` now reads the cell's ``viali`` rectangles from the .mag and adds them to the LEF's obstruction on layer mcon, as the kit's own LEFs carry them.
+
 Wire resistance
 ---------------
 
@@ -394,28 +409,39 @@ The block holds the DP comparator: eight leaves (leaf k takes tag bits 2k and 2k
 
 Every leaf's E, VP and CLK pins lie within 1.6 um of site 60, the channel that carries the E, VP and PCLK trunks. In the MX rows the channel holds tapcell's taps. The merge straddles the channel, so its row must be an R0 row, which has no tap at site 60.
 
+ref16 sits below the DP group, in rows 2 to 6, with row 7 left empty between them. Its four cdcmp4_1 have their E and CLK pins at their right end, so each sits plain at sites 31 to 73 in the R0 rows 2 and 6 and mirrored at 61 to 103 in the MX rows 3 and 5, clear of the taps at sites 30, 60 and 90, and every E pin lies within sites 62 to 72. Row 4 holds pchbuf_ref, the nand4_2 and its four loads from site 51, so each E_REF reaches its nand input from the row above or below. The reference's instances and its E_REF, PCLK_REF and MISS_REF nets are ``dont_touch`` as the DP group is. With two dont_touch precharge buffers on CLK, clock tree synthesis stopped on ODB-0370 when it tried to put a buffer in front of them, so ``block/tagcmp16/pre_cts.tcl`` leaves CLK out of CTS, as it was while CLK had one load. ref16's nets go into ``dp_wires.sp`` inside a subcircuit, ``ref16_wires``, which only the decks that hold ref16 instantiate, because grounded capacitors on nodes that nothing else touches left the other decks without an operating point.
+
 After routing, ``make block`` extracts the routed block with OpenRCX and the platform's rules, and ``block/tagcmp16/dp_wires.py`` writes ``build/block/tagcmp16/dp_wires.sp``, one grounded capacitor per net for the benches, MISS included. Coupling to other nets is counted to ground. The figures below come from a clean ``make block`` (seed 1) of this release.
 
-.. list-table:: Routed wire of the DP nets
+.. list-table:: Routed wire of the DP and reference nets
    :header-rows: 1
 
    * - Net
      - Routed (fF)
      - Budget (fF)
    * - E
-     - 3.40
+     - 4.22
      - 5
    * - VP
-     - 3.72
+     - 3.95
      - 3
    * - PCLK
-     - 3.39
+     - 3.59
      - none
    * - MISS
-     - 3.98
+     - 3.89
+     - none
+   * - E_REF[0] to E_REF[3]
+     - 1.33, 1.11, 0.34, 0.56
+     - none
+   * - PCLK_REF
+     - 4.38
+     - none
+   * - MISS_REF
+     - 3.43
      - none
 
-MISS was 3.76 fF in the first route and 4.15 fF once the wider NMOS had moved hsinv_4's Y pin. With the 28-site leaf (issue 5) the left column moved one site towards the channel, and the route gave VP 3.72 fF (3.56 fF before) and MISS 3.98 fF. VP is 0.72 fF over its budget, and issue 17 turns E's and VP's wire into checked limits. In an earlier route of the same placement, 1.22 fF of VP's 3.55 fF was coupling to PCLK, because CLK is the leaf's pin nearest the channel and every VP stub crosses the PCLK trunk. PCLK is steady in evaluate, so to VP it acts as ground. A route with wider spacing on VP and PCLK came out worse (VP 3.60 fF). The extra diode is sized against VP's whole capacitance, so the isolation bench of the next issue runs with the routed figure, and the diode is widened there if isolation needs it.
+MISS was 3.76 fF in the first route and 4.15 fF once the wider NMOS had moved hsinv_4's Y pin. With the 28-site leaf (issue 5) the left column moved one site towards the channel, and the route gave VP 3.72 fF (3.56 fF before) and MISS 3.98 fF. With ref16 in the block the router took other tracks around the DP group, with the DP group's placement unchanged: E went from 3.40 to 4.22 fF and VP from 3.72 to 3.95 fF, while MISS fell from 3.98 to 3.89 fF. VP is 0.95 fF over its budget, and issue 17 turns E's and VP's wire into checked limits. In an earlier route of the same placement, 1.22 fF of VP's 3.55 fF was coupling to PCLK, because CLK is the leaf's pin nearest the channel and every VP stub crosses the PCLK trunk. PCLK is steady in evaluate, so to VP it acts as ground. A route with wider spacing on VP and PCLK came out worse (VP 3.60 fF). The extra diode is sized against VP's whole capacitance, so the isolation bench of the next issue runs with the routed figure, and the diode is widened there if isolation needs it.
 
 ``tests/test_dp_smoke.py`` simulates the assembled comparator at tt from the extracted cells, the routed wire above and the extracted kit inverters as the FO4 load. It precharges, then runs the all-match vector and each of leaf 0's four legs as a single-bit mismatch, one after another in one run.
 
@@ -466,12 +492,22 @@ The specification's rows for the diode, the partitioning, the precharge, the kee
    * - sharing
      - one all-match cycle with 6 ns of evaluate and a maximum step of 5 ps, because the partition nodes are lowest about 200 ps after D rises (a 20 ps step read their dip 14% shallow)
      - ``miss_max_pct``, MISS's highest level, and ``e_min_pct``, E's lowest, over the evaluate, with ``match_ep_min_pct``, the lowest EP
+   * - delay
+     - dp16, ref16 and hd16 side by side, each on its own supply with four inv_1 on its MISS. 36 compares of 1.5 ns precharge and 1.5 ns evaluate: every single-bit mismatch under the benches' address and again under its complement, so both legs of every bit fire, with all-match compares around each half. hd16 sees A and a single-rail copy of the word (DH), whose mismatched bit flips when the domino's rail rises and flips back as the cycle ends
+     - ``dp16_ps``, ``ref16_ps``, the slowest D to MISS over the 32 vectors; ``hd16_ps``, the slowest of hd16's MISS rising and falling; ``dp16_vs_hd16`` and ``dp16_vs_ref16``; and every vector's own figure
+   * - energy
+     - the same circuit and the first half of the compares (18 cycles)
+     - each compare's supply energy per comparator, from its CLK rise to the next one; ``dp16_worst_fj`` and ``ref16_worst_fj``, the largest single-bit compare of each, ``hd16_worst_fj``, hd16's energy in dp16's worst compare, the all-match compares (``*_match_fj``) and ``dp16_vs_ref16``
 
 The droop is read from the settled level because CLK's edge couples into the held nodes. As PCLK rises they first dip with pchbuf_8's undershoot, and then VP is lifted by about 100 mV and E by 50 mV. Read from VDD, the droop was that dip at the edge, whatever the keepers did. The contention figure sees the leg against the diode's current from E more than against the keeper, because the keeper's switch turns off once its own inverter sees EP fall, so that row catches a keeper that wins outright.
 
 Every cycle starts its precharge with the complement of the address and settles on the address at mid-precharge. A matching bit therefore turns on a D transistor whose address transistor has just discharged the leg's inner node, and the isolation and sharing benches see that charge sharing on every matching leg (design review 13). In the all-match cycle the lowest EP falls to between 95.7% and 96.5% of VDD over the corners, and the diodes keep that dip off E, which stays above 99.8%. ``tests/test_bench_crosscheck.py`` reads the same cycle at tt with ngspice's own measures at a 2 ps step, and runs it once more without the complement address, which must leave a smaller dip.
 
 The noise bench follows the paper's DC noise tolerance (Section IV): a slow ramp on every data input, and the input level at which the output flips. With both rails of every bit ramped, each bit has exactly one leg whose address transistor is on, so every leaf sees two legs against its keeper whatever the address. The first leaf whose EP gives way pulls E down through its diode, and MISS follows. ``tests/test_bench_crosscheck.py`` compares the level at tt with a DC sweep of the same circuit, and in a run on the tree of issue 5 the bench's 0.767 V was 13 mV (1.7%) above the sweep's 0.755 V. The ramp reads higher because VP keeps its precharge near 1.9 V there, while in DC leakage sets it at 0.62 V. So in the ramp the diodes conduct before the partition nodes give way, and Kw helps to hold them. The test allows the bench 0 to 25 mV above the DC level.
+
+The delay bench measures from the 50% point of the rising rail (or of DH's edge) to MISS at VDD/2, and fails when a MISS is high at a data edge, stays low through a mismatch, or rises in an all-match compare. A precharge of 1.5 ns leaves room for the slowest recovery (877 ps at ss_100C_1v60), and 1.5 ns of evaluate covers D at 0.5 ns plus the slowest MISS. The deck runs at a maximum step of 100 ps with ``trtol=1``, so that ngspice's own step control sets the step around each edge. On the first four vectors at tt every delay came within 1 ps (dp16, ref16) and 3 ps (hd16) of a 5 ps step, at a sixth of its time points, while a 50 ps step with the default ``trtol`` put hd16 12 ps off. The energy deck runs at 500 ps with the default control. The energy per compare is the integral of each supply's current over ngspice's own time points, and on the same four vectors it came within 1% (dp16, ref16) and 2% (hd16) of a 20 ps step. Both halves of the compares gave the same energies to 0.5% at tt, so the energy deck runs the first half alone. hd16 is static, so its energy in a compare is the switching of one bit to a mismatch and back, with A unchanged. Its all-match figure is leakage only.
+
+``tests/test_bench_crosscheck.py`` checks both benches against a second computation at tt. dp16's first vector (D_N[0], with A[0] = 1) must lie within 10% of OpenSTA's D_N[0] to MISS on the routed tagcmp16 with our Liberty. hd16's figures for OpenSTA's four slowest vectors (``build/block/hd16/worst_vectors.json``) must lie within 0.9 to 1.4 times OpenSTA's arrival, and the slower MISS edge must be the same in both. The energy of the first mismatch compare is run again at a 20 ps step with ngspice's own ``meas ... integ`` of each supply's current, and must agree within 3%. A mismatch must cost at least the C·VDD² of MISS's load and wire (44 fJ at 1.8 V) more than a match.
 
 With the routed wire, the starting sizes of the plan hold every one of these rows at all four corners (doc/results.rst), so this release keeps them. The tightest margins are isolation_min at ff_n40C_1v95 and precharge_time at ss_100C_1v60, where MISS falls last because E must first rise past hsinv_4's trip point.
 

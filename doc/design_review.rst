@@ -52,7 +52,7 @@ Rows 19 to 21 come from a review of the comparator as built against the parts st
      - With hvt PMOS, junction areas and wire, dp16 was 10 to 22% slower than hd16 in the same simulator.
      - high
      - hsinv_4 takes a low-Vt PMOS of 6.03/0.35 um in nine fingers of 0.67 um (wider low-Vt fingers break lvtn.9 against the row above), and the DP floorplan keeps E and VP short. hd16 is simulated in the same bench from extracted kit cells.
-     - hsinv_4 netlist and layout here; delay bench, issue 6 (pending: build:bench:delay)
+     - the delay bench (``benches/dp16/delay.sp``) runs dp16, ref16 and hd16 from extracted cells in one deck per corner; in the signoff run of doc/results.rst dp16 is 0.66 to 0.70 of hd16 (row dp16_vs_hd16)
    * - 8
      - One ngspice process per grid point and per delay vector does not fit CI's hour on two cores.
      - high
@@ -77,7 +77,7 @@ Rows 19 to 21 come from a review of the comparator as built against the parts st
      - The leaf's fixture carries one diode gate on VP where the block has eight and about 3 fF of wire, so the D to E table could be tens of picoseconds short, and signoff agrees with it because it simulates the same fixture.
      - high
      - The leaf's fixture loads VP with seven idle leaves and the budgeted wire, counting their E load once, and STA's D to MISS delay is compared with the delay bench at one point.
-     - signoff arcs on dpleaf4_1 in that fixture; ``tests/test_sta_path.py`` compares STA's D_N[0] to MISS on the routed tagcmp16 with ngspice at tt and ss; the worst-vector comparison waits for the delay bench, issue 6 (pending: build:bench:delay)
+     - signoff arcs on dpleaf4_1 in that fixture; ``tests/test_sta_path.py`` compares STA's D_N[0] to MISS on the routed tagcmp16 with ngspice at tt and ss; ``tests/test_bench_crosscheck.py`` compares the delay bench's D_N[0] vector with STA on the routed tagcmp16 at tt within 10%
    * - 13
      - The isolation bench fixes only how many partitions fire. Matching bits of an inactive partition share charge with internal nodes that an earlier A discharged, and a firing partition with two mismatched bits pulls E faster, so the worst inactive node can be missed.
      - high

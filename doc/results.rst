@@ -1,7 +1,7 @@
 Results
 =======
 
-Every figure below comes from the whole ``signoff run signoff/agdomi.toml`` in the clean-clone CI run (six cores) of d533253, the landing that added the noise and sharing benches and the 0.42/0.9 keeper of the leaf (issue 5), on the extracted RC netlists of the cells with the routed wire of that tree's ``make block`` (seed 1: E 3.40 fF, VP 3.72 fF, PCLK 3.39 fF, MISS 3.98 fF). The two-core CI run of the same commit and a run in the working tree before the commit wrote the same ``values.csv``. The rows' figures are in that run's ``build/signoff/agdomi/spec/values.csv`` and the figures of each case in the bench's ``post.log`` beside its deck. The benches and the way their figures are read are described in doc/design.rst.
+The figures of this page come from a whole ``signoff run signoff/agdomi.toml`` in the working tree of the landing that added the reference comparator, hd16 and the delay and energy benches (issue 6), started at 22:12 UTC on 2026-12-20, on the extracted RC netlists of the cells with the routed wire of that tree's ``make block`` (seed 1: E 4.22 fF, VP 3.95 fF, PCLK 3.59 fF, MISS 3.89 fF, and ref16's nets in doc/design.rst). The rows are that run's ``build/signoff/agdomi/spec/values.csv``, and the figures of each case are in the bench's ``post.log`` beside its deck. That run failed only signoff's arcs check, on cdcmp4_1's tables, which were then characterised again. The benches and their Liberty do not meet, so the rows below stand. doc/ci.rst gives the clean-clone CI runs of the landing.
 
 Specification rows
 ------------------
@@ -23,10 +23,10 @@ Specification rows
      - 2.85
    * - isolation_min (% of VDD)
      - at least 50
-     - 59.3
-     - 66.4
-     - 56.4
-     - 57.7
+     - 58.7
+     - 65.3
+     - 55.4
+     - 57.0
    * - isolation_end (% of VDD)
      - at least 90
      - 99.93
@@ -38,52 +38,208 @@ Specification rows
      - 7.45
      - 9.13
      - 5.62
-     - 7.70
+     - 7.71
    * - noise_dp16 (of VDD)
      - at least 0.25
      - 0.426
      - 0.471
      - 0.396
      - 0.347
+   * - noise_ref16 (of VDD)
+     - at least 0.25
+     - 0.433
+     - 0.486
+     - 0.398
+     - 0.348
    * - keeper_hold (% of VDD)
      - at most 10
-     - 0.023
-     - 0.040
-     - 0.027
-     - 0.632
+     - 0.025
+     - 0.041
+     - 0.026
+     - 0.601
    * - keeper_contention (% of VDD)
      - at most 10
      - 0.026
-     - 0.043
+     - 0.044
      - 0.013
      - 0.023
    * - sharing_miss (% of VDD)
      - at most 10
-     - 0.078
-     - 0.080
      - 0.074
-     - 0.123
+     - 0.076
+     - 0.071
+     - 0.119
    * - sharing_e (% of VDD)
      - at least 70
-     - 99.85
+     - 99.86
      - 99.82
-     - 99.87
-     - 99.89
+     - 99.88
+     - 99.90
    * - precharge_time (ps)
      - at most 1000
-     - 591
-     - 877
-     - 478
-     - 484
+     - 603
+     - 894
+     - 494
+     - 491
+   * - dp16_vs_hd16
+     - at most 1.0
+     - 0.680
+     - 0.669
+     - 0.696
+     - 0.660
 
-Every row holds at every corner. The stretch row isolation_min_stretch (at least 80%) is missed at all four corners, by 14 to 24 points.
+Every binding row holds at every corner. Against the run of d533253, isolation_min fell by 0.6 to 1.1 points and precharge_time rose by 7 to 17 ps with the new route. noise_ref16 is 0.348 of VDD at ff_100C_1v95 against noise_dp16's 0.347, so the two comparators are compared at equal robustness (doc/design.rst, "Reference comparator").
 
-noise_dp16_mismatch, a row of our own configuration, runs the noise bench on 30 mismatch samples at tt_025C_1v80 with signoff's fixed seeds, and every sample must reach VDD/4. The samples lie between 0.383 and 0.423 of VDD (mean 0.410, standard deviation 0.008), against 0.426 without mismatch. Every sample came out below the nominal figure, as MISS flips with the first of eight leaves to give way. The lowest sample, 0.043 of VDD under the nominal level, sets the mismatch margin of the keeper sweep (doc/design.rst).
+.. list-table:: Stretch rows
+   :header-rows: 1
 
-The tightest margin is diode_forward at ff_100C_1v95 (2.85 against 2.28). There the hot low-Vt extra diode pulls VP down fastest, to 1.47 V after 1 ns against 1.56 to 1.58 V at the other corners, while the plain diode carries nearly as much as at ff_n40C_1v95. A wider extra diode would help isolation but would pull VP down faster here too, so the two rows pull the extra diode in opposite directions. precharge_time at ss_100C_1v60 is 877 ps against 1000 ps, with MISS's routed wire on MISS. In both of its cycles MISS is still the last node back, 53 to 55 ps after the last partition node has passed 90% of VDD. The tree of issue 4 gave 944 ps there without MISS's wire and with the 0.42 um pull-down, and ``tests/test_precharge_margin.py`` adds 2.4 fF to MISS (doc/design.rst).
+   * - Row
+     - Limit
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+     - ff_100C_1v95
+   * - isolation_min_stretch (% of VDD)
+     - at least 80
+     - 58.7
+     - 65.3
+     - 55.4
+     - 57.0
+   * - dp16_vs_hd16_stretch
+     - at most 0.5
+     - 0.680
+     - 0.669
+     - 0.696
+     - 0.660
+   * - dp16_vs_ref16_stretch
+     - at most 1.0
+     - 1.298
+     - 1.213
+     - 1.316
+     - 1.228
+   * - energy_dp16_vs_ref16_stretch
+     - at most 1.0
+     - 1.324
+     - 1.117
+     - 1.461
+     - 1.434
+
+The stretch rows gate nothing and are all missed. At 16 bits the reference is faster than the DP comparator, as the plan expected, and it spends less energy per compare.
+
+noise_dp16_mismatch, a row of our own configuration, runs the noise bench on 30 mismatch samples at tt_025C_1v80 with signoff's fixed seeds, and every sample must reach VDD/4. In this run the samples lie between 0.384 and 0.424 of VDD, against 0.426 without mismatch.
+
+The three comparators
+---------------------
+
+The delay bench runs dp16, ref16 and hd16 side by side in one deck per corner, each with four kit inv_1 on its output and its routed wire. dp16 and ref16 see every single-bit mismatch on both legs, 32 vectors. hd16 sees the same bit turn to a mismatch and back in each, so its figure is the slower of MISS rising and falling over 64 edges, a superset of the vectors that OpenSTA ranks slowest (``build/block/hd16/worst_vectors.json``).
+
+.. list-table:: Slowest D to MISS over every single-bit mismatch
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+     - ff_100C_1v95
+   * - dp16 (ps)
+     - 377.9
+     - 586.6
+     - 281.7
+     - 284.8
+   * - ref16 (ps)
+     - 291.1
+     - 483.8
+     - 214.0
+     - 232.0
+   * - hd16 (ps)
+     - 555.9
+     - 876.6
+     - 404.9
+     - 431.8
+   * - dp16 over hd16
+     - 0.680
+     - 0.669
+     - 0.696
+     - 0.660
+   * - dp16 over ref16
+     - 1.298
+     - 1.213
+     - 1.316
+     - 1.228
+
+dp16 is 30 to 34% faster than hd16 at every corner. Its slowest vector is bit 9 (leaf 4) at tt and ss and bit 15 (leaf 7) at the fast corners, 1 to 3 ps ahead of the others, so the placement of the leaves along E barely matters. ref16's slowest is bit 12 at every corner. ref16 is 18 to 24% faster than dp16. The plan's schematic study gave dp16 251 ps and ref16 240 ps at tt with compact wires, and the drawn comparator is now 378 ps against 291 ps. The speed study of issue 18 starts from these figures.
+
+.. list-table:: hd16's slowest vector by MISS edge
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+     - ff_100C_1v95
+   * - hd16, MISS rising (ps)
+     - 469.2
+     - 703.0
+     - 374.6
+     - 380.2
+   * - hd16, MISS falling (ps)
+     - 555.9
+     - 876.6
+     - 404.9
+     - 431.8
+
+hd16's slowest vector is bit 5 with MISS falling at every corner, the same vector and edge that OpenSTA ranks first (470.2 ps at tt). ngspice on the extracted kit cells is 18% slower than OpenSTA at tt and 5% faster at ss_100C_1v60.
+
+.. list-table:: Energy per compare
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+     - ff_100C_1v95
+   * - dp16, worst single-bit compare (fJ)
+     - 411.2
+     - 280.8
+     - 525.9
+     - 587.7
+   * - ref16, worst single-bit compare (fJ)
+     - 310.7
+     - 251.2
+     - 359.8
+     - 409.9
+   * - hd16, in dp16's worst compare (fJ)
+     - 158.9
+     - 127.2
+     - 187.1
+     - 244.1
+   * - dp16, all-match compare (fJ)
+     - 157.5
+     - 125.2
+     - 183.8
+     - 204.1
+   * - ref16, all-match compare (fJ)
+     - 149.2
+     - 118.7
+     - 174.0
+     - 193.9
+   * - dp16 over ref16, worst compare
+     - 1.324
+     - 1.117
+     - 1.461
+     - 1.434
+
+Energy is the supply energy of each comparator from one CLK rise to the next, so it holds one evaluate and the precharge that restores it. dp16 spends 12 to 46% more than ref16 per worst compare. Its all-match compare alone is 125 to 204 fJ, most of it PCLK and the precharge gates of eight leaves and the merge, and a mismatch adds the discharge of E, one partition node and VP and the charge of MISS. hd16, static, spends energy only on the bit that changes, 127 to 244 fJ for one change to a mismatch and back.
+
+The paper's 180 nm figures, for context only: its 40-bit DP comparator was 273 ps against 405 ps for complex domino with a 4-input NAND (0.67), at 3.51 against 4.54 uW/MHz, both at a DC noise tolerance of VDD/4 ("Fast Tag Comparator Using Diode Partitioned Domino for 64b Microprocessors", Section IV, Table I). At 16 bits and in SKY130 the order of dp16 and ref16 is the other way round. The paper's gain comes at 40 bits, where the reference needs wider gates.
+
+The diode, isolation and keepers
+--------------------------------
+
+The tables below are still those of the run of d533253 (issue 5), with that tree's routed wire (E 3.40 fF, VP 3.72 fF, PCLK 3.39 fF, MISS 3.98 fF). This landing's rows above differ from them by at most 1.1 points (isolation) and 17 ps (precharge).
 
 Enhanced diode
---------------
+~~~~~~~~~~~~~~
 
 .. list-table:: iv at Vac = 0.9 V, 1 ns after CLK releases VP
    :header-rows: 1
@@ -169,7 +325,7 @@ The I-V curve at tt_025C_1v80 is read the same way at each anode voltage, with t
      - 1.885
 
 Isolation by case
------------------
+~~~~~~~~~~~~~~~~~
 
 The lowest inactive node falls as more partitions fire, because E falls faster than the extra diode pulls VP down, and a second mismatched bit per firing leaf costs another 1 to 4 points. E at the end of evaluate is highest with one leaf firing, since one diode and the merge's keeper Kw set its level. Every inactive node is back above 99.8% of VDD at the end of the 100 ns.
 
@@ -223,6 +379,6 @@ The lowest inactive node falls as more partitions fire, because E falls faster t
      - 57.7
 
 Keepers
--------
+~~~~~~~
 
 With every leg off for 1 us, VP droops most, because it has no keeper: 0.02 to 0.04% of VDD, and 0.63% at ff_100C_1v95, where the leakage is highest. E and the partition nodes, on their keepers, droop less than 0.02%. Both are read from the level the node holds 10 ns after CLK rises (doc/design.rst). With one leg on against its keeper, the partition node ends within 0.05% of ground, because the keeper's switch turns off as soon as its own inverter sees the node fall.

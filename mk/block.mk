@@ -32,10 +32,10 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(BLOCK_VIEWS)
 	rm -rf $(BLOCK_DIR)
 	$(BLOCK_FLOW)
 
-# Routed wire of E, VP and PCLK for the benches
+# Routed wire of the DP and reference nets for the benches
 $(BLOCK_DIR)/dp_wires.sp: $(BLOCK_DIR)/6_final.gds $(BLOCK_WIRES_SOURCES)
-	rm -f $@ $(BLOCK_DIR)/dp_wires.spef
-	WIRES_ODB=$(BLOCK_DIR)/6_final.odb WIRES_SPEF=$(BLOCK_DIR)/dp_wires.spef \
+	rm -f $@ $(BLOCK_DIR)/dp_wires.spef $(BLOCK_DIR)/routed.v
+	WIRES_ODB=$(BLOCK_DIR)/6_final.odb WIRES_SPEF=$(BLOCK_DIR)/dp_wires.spef WIRES_VERILOG=$(BLOCK_DIR)/routed.v \
 	RCX_RULES=$(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules \
 		openroad -no_init -no_splash -threads 1 -exit block/tagcmp16/dp_wires.tcl \
 		> $(BLOCK_DIR)/logs/dp_wires.log 2>&1 || { tail -5 $(BLOCK_DIR)/logs/dp_wires.log; exit 1; }

@@ -71,19 +71,31 @@ WEAK_P = (PMOS_1p8V_HIGH, 0.42, 1.35)
 LEAF_WEAK_P = (PMOS_1p8V_HIGH, 0.42, 0.9)
 
 
-def keeper(module, name, node, weak=WEAK_P):
+def keeper(module, name, node, weak=WEAK_P, switch=SMALL_P):
     feedback = h.Signal()
     middle = h.Signal()
     setattr(module, f"{name}_fb", feedback)
     setattr(module, f"{name}_mid", middle)
     inverter(module, f"{name}_inv", node, feedback, mos(*SMALL_P), mos(*SMALL_N))
-    setattr(module, f"{name}_switch", mos(*SMALL_P)(d=node, g=feedback, s=middle, b=module.VPB))
+    setattr(module, f"{name}_switch", mos(*switch)(d=node, g=feedback, s=middle, b=module.VPB))
     setattr(module, f"{name}_weak", mos(*weak)(d=middle, g=module.VGND, s=module.VPWR, b=module.VPB))
 
 
 # dpleaf4_1: each leg is two stacks of 0.42 um, D on top, so the folded layout
 # matches the schematic device for device
 LEGS = (("A0_N", "D0"), ("A0", "D0_N"), ("A1_N", "D1"), ("A1", "D1_N"))
+
+
+def legs(module, node, pairs):
+    """Footless legs on node, each two stacks of data over address."""
+    for leg, (address, data) in enumerate(pairs):
+        for stack in range(2):
+            middle = h.Signal()
+            setattr(module, f"leg{leg}_{stack}_mid", middle)
+            setattr(module, f"leg{leg}_{stack}_d",
+                    mos(*SMALL_N)(d=node, g=getattr(module, data), s=middle, b=module.VNB))
+            setattr(module, f"leg{leg}_{stack}_a",
+                    mos(*SMALL_N)(d=middle, g=getattr(module, address), s=module.VGND, b=module.VNB))
 
 
 def dpleaf4_1():
@@ -99,13 +111,7 @@ def dpleaf4_1():
 
     inverter(m, "a0", m.A0, m.A0_N, mos(*SMALL_P), mos(*SMALL_N))
     inverter(m, "a1", m.A1, m.A1_N, mos(*SMALL_P), mos(*SMALL_N))
-    for leg, (address, data) in enumerate(LEGS):
-        for stack in range(2):
-            middle = h.Signal()
-            setattr(m, f"leg{leg}_{stack}_mid", middle)
-            setattr(m, f"leg{leg}_{stack}_d", mos(*SMALL_N)(d=m.EP, g=getattr(m, data), s=middle, b=m.VNB))
-            setattr(m, f"leg{leg}_{stack}_a", mos(*SMALL_N)(d=middle, g=getattr(m, address), s=m.VGND,
-                                                             b=m.VNB))
+    legs(m, m.EP, LEGS)
 
     m.precharge = mos(*SMALL_P)(d=m.EP, g=m.CLK, s=m.VPWR, b=m.VPB)
     keeper(m, "keep", m.EP, LEAF_WEAK_P)
@@ -129,11 +135,42 @@ def dpmerge_1():
     return m
 
 
+# cdcmp4_1: the leaf's legs, all eight on E. Four legs pull against one keeper in the
+# noise ramp, and the nand4 trips lower than hsinv_4, so the keeper is much stronger than
+# the leaf's to give the DP comparator's noise tolerance (equal robustness).
+REF_LEGS = tuple(leg for bit in range(4) for leg in ((f"A{bit}_N", f"D{bit}"), (f"A{bit}", f"D{bit}_N")))
+REF_SWITCH_P = (PMOS_1p8V_HIGH, 0.6, 0.15)
+REF_WEAK_P = (PMOS_1p8V_HIGH, 0.6, 0.3)
+REF_PRECHARGE_P = (PMOS_1p8V_HIGH, 0.84, 0.15)
+
+
+def cdcmp4_1():
+    m = h.Module(name="agdomi__cdcmp4_1")
+    for bit in range(4):
+        setattr(m, f"A{bit}", h.Input())
+    m.CLK = h.Input()
+    for bit in range(4):
+        setattr(m, f"D{bit}", h.Input())
+        setattr(m, f"D{bit}_N", h.Input())
+    supplies(m)
+    m.E = h.Output()
+
+    for bit in range(4):
+        setattr(m, f"A{bit}_N", h.Signal())
+        inverter(m, f"a{bit}", getattr(m, f"A{bit}"), getattr(m, f"A{bit}_N"), mos(*SMALL_P), mos(*SMALL_N))
+    legs(m, m.E, REF_LEGS)
+
+    m.precharge = mos(*REF_PRECHARGE_P)(d=m.E, g=m.CLK, s=m.VPWR, b=m.VPB)
+    keeper(m, "keep", m.E, REF_WEAK_P, REF_SWITCH_P)
+    return m
+
+
 MODULES = {
     "agdomi__hsinv_4": hsinv_4,
     "agdomi__pchbuf_8": pchbuf_8,
     "agdomi__dpleaf4_1": dpleaf4_1,
     "agdomi__dpmerge_1": dpmerge_1,
+    "agdomi__cdcmp4_1": cdcmp4_1,
 }
 
 

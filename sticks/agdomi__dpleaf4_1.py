@@ -1,6 +1,6 @@
 """DP partition leaf: four folded legs on EP, the address inverters, keeper, precharge and the diode to E."""
 from agdomi.layout.stick import (NFET, NFET_LVT, PFET_HVT, Break, Device, Diffusion, Gate, Pin,
-                                 PolyContact, Stick, Wire)
+                                 PolyContact, Stick, Wire, folded_leg)
 from agdomi.records import load_cell
 
 CELL = load_cell("agdomi__dpleaf4_1")
@@ -21,12 +21,7 @@ FEEDBACK = 1.6
 
 
 def leg(address, data):
-    """Two stacks VGND-A-D-EP folded about EP; the D fingers share one poly contact."""
-    return [
-        PolyContact(address), Gate(address, n=SMALL_N), Gate(data, n=SMALL_N),
-        Diffusion("EP"), PolyContact(data),
-        Gate(data, n=SMALL_N), PolyContact(address), Gate(address, n=SMALL_N),
-    ]
+    return folded_leg(address, data, "EP", SMALL_N)
 
 
 SLOTS = [

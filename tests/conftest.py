@@ -1,9 +1,15 @@
 import pytest
 
-from agdomi.bench.decks import extract_load
+from agdomi.bench.decks import NAND, extract_load
 
 
 @pytest.fixture(scope="session")
 def kit_load(tmp_path_factory):
     """The FO4 load cell, extracted by signoff as the benches get it."""
     return extract_load(tmp_path_factory.mktemp("kit_load"))
+
+
+@pytest.fixture(scope="session")
+def kit_nand(tmp_path_factory):
+    """ref16's nand4, extracted by signoff as the benches get it."""
+    return extract_load(tmp_path_factory.mktemp("kit_nand"), NAND)

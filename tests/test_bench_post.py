@@ -349,15 +349,21 @@ def through(points):
     return [time for time, _ in points], [value for _, value in points]
 
 
-def noise_waves(ratio=None, miss=0.0, end=schedule.NOISE_END * NS):
-    """Every probe of the noise bench with the ramp on NOISE, and MISS at miss that rises
-    through VDD/2 as the ramp passes ratio of VDD."""
+def flipping(ratio, low, end):
+    """A MISS at low that rises through VDD/2 as the ramp passes ratio of VDD."""
+    if ratio is None:
+        return flat(low, end)
+    flip = RAMP_START + ratio * (RAMP_STOP - RAMP_START)
+    return through([(0.0, low), (flip - 0.5 * NS, low), (flip + 0.5 * NS, VDD), (end, VDD)])
+
+
+def noise_waves(ratio=None, miss=0.0, end=schedule.NOISE_END * NS, ref_ratio=0.35):
+    """Every probe of the noise bench with the ramp on NOISE, MISS flipping at ratio and
+    MISS_REF at ref_ratio."""
     waves = {probe: flat(VDD, end) for probe in schedule.NOISE_PROBES}
     waves["NOISE"] = through([(0.0, 0.0), (RAMP_START, 0.0), (RAMP_STOP, VDD), (end, VDD)])
-    waves["MISS"] = flat(miss, end)
-    if ratio is not None:
-        flip = RAMP_START + ratio * (RAMP_STOP - RAMP_START)
-        waves["MISS"] = through([(0.0, miss), (flip - 0.5 * NS, miss), (flip + 0.5 * NS, VDD), (end, VDD)])
+    waves["MISS"] = flipping(ratio, miss, end)
+    waves["MISS_REF"] = flipping(ref_ratio, 0.0, end)
     return waves
 
 
@@ -385,6 +391,23 @@ def test_noise_ignores_miss_before_the_ramp():
     early = [(0.0, 0.0), (0.5 * NS, 0.0), (1.0 * NS, VDD), (1.5 * NS, 0.0)]
     waves["MISS"] = through([*early, *zip(times[1:], values[1:])])
     assert post.noise(waves, VDD)["dp16_ratio"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("dp16, ref16", [(0.3, 0.4), (0.4, 0.3)])
+def test_noise_of_each_comparator_from_its_own_output(dp16, ref16):
+    figures = post.noise(noise_waves(dp16, ref_ratio=ref16), VDD)
+    assert figures["dp16_ratio"] == pytest.approx(dp16)
+    assert figures["ref16_ratio"] == pytest.approx(ref16)
+
+
+@pytest.mark.parametrize("ratio", [0.249, 0.251])
+def test_noise_ref16_either_side_of_the_bound(ratio):
+    assert post.noise(noise_waves(0.4, ref_ratio=ratio), VDD)["ref16_ratio"] == pytest.approx(ratio)
+
+
+def test_noise_refuses_miss_ref_that_never_flips():
+    with pytest.raises(WaveError, match="MISS_REF stayed under VDD/2"):
+        post.noise(noise_waves(0.4, ref_ratio=None), VDD)
 
 
 def test_noise_refuses_miss_that_never_flips():
@@ -486,3 +509,208 @@ def test_main_fails_on_bad_input(tmp_path, monkeypatch, capsys, args, says):
         args = [*args, "--dir", str(tmp_path)]
     assert post.main(args) == 1
     assert says in capsys.readouterr().err
+
+
+# delay
+
+COMPARES = schedule.COMPARES
+BEGINS, COMPARES_END = schedule.starts(COMPARES)
+
+
+def data_edge(index):
+    return (BEGINS[index] + COMPARES[index].precharge + schedule.DATA_DELAY + schedule.EDGE / 2) * NS
+
+
+def restore_edge(index):
+    return (BEGINS[index] + schedule.EDGE / 2) * NS
+
+
+def pulses(times_ps):
+    """A MISS that rises times_ps[index] after each listed cycle's data edge, as a 1 ps ramp
+    centred there, and is low again 1 ns later."""
+    points = [(0.0, 0.0)]
+    for index, delay_ps in sorted(times_ps.items()):
+        middle = data_edge(index) + delay_ps * 1e-12
+        points += [(middle - 0.5e-12, 0.0), (middle + 0.5e-12, VDD), (middle + 1 * NS, VDD),
+                   (middle + 1 * NS + 1e-12, 0.0)]
+    points.append((COMPARES_END * NS, 0.0))
+    return through(points)
+
+
+def hd_pulses(rise_ps, fall_ps):
+    points = [(0.0, 0.0)]
+    for index, delay_ps in sorted(rise_ps.items()):
+        up = data_edge(index) + delay_ps * 1e-12
+        down = restore_edge(index + 1) + fall_ps.get(index, 100.0) * 1e-12
+        points += [(up - 0.5e-12, 0.0), (up + 0.5e-12, VDD), (down - 0.5e-12, VDD), (down + 0.5e-12, 0.0)]
+    points.append((COMPARES_END * NS, 0.0))
+    return through(points)
+
+
+MISMATCHES = [index for index, cycle in enumerate(COMPARES) if schedule.mismatched_bits(cycle)]
+
+
+def compare_waves(dp=None, ref=None, hd=None, hd_fall=None):
+    """Delay bench waves with every mismatch at 300, 200 and 250 ps unless given."""
+    def each(value, given):
+        return {index: value for index in MISMATCHES} | (given or {})
+
+    return {"CLK": flat(VDD, COMPARES_END * NS), "MISS": pulses(each(300.0, dp)),
+            "MISS_REF": pulses(each(200.0, ref)), "MISS_HD": hd_pulses(each(250.0, hd), hd_fall or {})}
+
+
+def test_compares_cover_both_legs_of_every_bit():
+    legs = {(bit, cycle.rails[bit]) for cycle in COMPARES for bit in schedule.mismatched_bits(cycle)}
+    assert legs == {(bit, rail) for bit in range(schedule.BITS) for rail in ("D", "D_N")}
+    assert all(len(schedule.mismatched_bits(cycle)) <= 1 for cycle in COMPARES)
+
+
+def test_delay_figures():
+    figures = post.delay(compare_waves(), VDD)
+    assert figures["dp16_ps"] == pytest.approx(300.0, abs=0.01)
+    assert figures["ref16_ps"] == pytest.approx(200.0, abs=0.01)
+    assert figures["hd16_ps"] == pytest.approx(250.0, abs=0.01)
+    assert figures["dp16_vs_hd16"] == pytest.approx(1.2, abs=1e-4)
+    assert figures["dp16_vs_ref16"] == pytest.approx(1.5, abs=1e-4)
+    assert figures["a_bit03_hd16_fall_ps"] == pytest.approx(100.0, abs=0.01)
+
+
+@pytest.mark.parametrize("slow", [MISMATCHES[0], MISMATCHES[-1]])
+def test_delay_takes_the_slowest_vector_wherever_it_is(slow):
+    figures = post.delay(compare_waves(dp={slow: 320.0}, ref={slow: 210.0}, hd={slow: 260.0}), VDD)
+    assert figures["dp16_ps"] == pytest.approx(320.0, abs=0.01)
+    assert figures["ref16_ps"] == pytest.approx(210.0, abs=0.01)
+    assert figures["hd16_ps"] == pytest.approx(260.0, abs=0.01)
+
+
+def test_delay_hd16_counts_its_falling_miss():
+    figures = post.delay(compare_waves(hd_fall={MISMATCHES[5]: 400.0}), VDD)
+    assert figures["hd16_ps"] == pytest.approx(400.0, abs=0.01)
+    assert figures["dp16_vs_hd16"] == pytest.approx(0.75, abs=1e-4)
+
+
+@pytest.mark.parametrize("dp, ratio", [(250.5, 1.002), (249.5, 0.998)])
+def test_delay_ratio_either_side_of_one(dp, ratio):
+    waves = compare_waves(dp={index: dp for index in MISMATCHES})
+    assert post.delay(waves, VDD)["dp16_vs_hd16"] == pytest.approx(ratio, abs=1e-4)
+
+
+def test_delay_refuses_a_miss_in_an_all_match_cycle():
+    waves = compare_waves()
+    waves["MISS_REF"] = pulses({index: 200.0 for index in MISMATCHES} | {0: 200.0})
+    with pytest.raises(WaveError, match="MISS_REF rises in a_match"):
+        post.delay(waves, VDD)
+
+
+def test_delay_refuses_a_mismatch_that_never_rises():
+    waves = compare_waves()
+    waves["MISS"] = pulses({index: 300.0 for index in MISMATCHES[1:]})
+    with pytest.raises(WaveError, match="MISS stays under VDD/2 in a_bit00"):
+        post.delay(waves, VDD)
+
+
+def test_delay_refuses_miss_high_at_the_data_edge():
+    waves = compare_waves()
+    waves["MISS_HD"] = flat(VDD, COMPARES_END * NS)
+    with pytest.raises(WaveError, match="MISS_HD is above VDD/2 at the data edge of a_match"):
+        post.delay(waves, VDD)
+
+
+def test_delay_refuses_hd16_that_stays_high():
+    waves = compare_waves(hd_fall={MISMATCHES[2]: 2100.0})
+    with pytest.raises(WaveError, match="does not fall between a_bit02"):
+        post.delay(waves, VDD)
+
+
+# energy
+
+def energy_waves(charges_fc):
+    """Supply currents as one 100 ps pulse per cycle, 0.5 ns into its evaluate, carrying
+    charges_fc[supply][index] fC out of the supply (1 fC where none is given)."""
+    waves = {}
+    for _, supply in post.ENERGY_SUPPLIES:
+        points = [(0.0, 0.0)]
+        for index, begin in enumerate(BEGINS):
+            charge = charges_fc.get(supply, {}).get(index, 1.0) * 1e-15
+            start = (begin + COMPARES[index].precharge + 0.5) * NS
+            points += [(start, 0.0), (start + 1e-12, -charge / 100e-12), (start + 101e-12, -charge / 100e-12),
+                       (start + 102e-12, 0.0)]
+        points.append((COMPARES_END * NS, 0.0))
+        waves[supply] = through(points)
+    return waves
+
+
+def cycle_index(name):
+    return [cycle.name for cycle in COMPARES].index(name)
+
+
+def test_energy_is_charge_times_supply():
+    figures = post.energy(energy_waves({"VDD_DP": {cycle_index("a_bit04"): 50.0}}), VDD)
+    assert figures["a_bit04_dp16_fj"] == pytest.approx(50.0 * VDD * 1.0101, rel=0.01)
+    assert figures["dp16_worst_fj"] == figures["a_bit04_dp16_fj"]
+    assert figures["dp16_worst_bit"] == 4
+
+
+@pytest.mark.parametrize("first, second", [("a_bit01", "a_bit14"), ("a_bit14", "a_bit01")])
+def test_energy_worst_vector_in_either_order(first, second):
+    charges = {"VDD_DP": {cycle_index(first): 30.0, cycle_index(second): 20.0},
+               "VDD_REF": {cycle_index(first): 10.0, cycle_index(second): 40.0},
+               "VDD_HD": {cycle_index(first): 7.0, cycle_index(second): 9.0}}
+    figures = post.energy(energy_waves(charges), VDD)
+    assert figures["dp16_worst_fj"] == pytest.approx(figures[f"{first}_dp16_fj"])
+    assert figures["ref16_worst_fj"] == pytest.approx(figures[f"{second}_ref16_fj"])
+    assert figures["hd16_worst_fj"] == pytest.approx(figures[f"{first}_hd16_fj"])
+    assert figures["dp16_vs_ref16"] == pytest.approx(30.0 / 40.0, rel=1e-3)
+
+
+def test_energy_runs_the_first_half_of_the_compares():
+    assert [cycle.name for cycle in schedule.ENERGY_COMPARES] == [
+        "a_match", *(f"a_bit{bit:02d}" for bit in range(schedule.BITS)), "a_close"]
+    figures = post.energy(energy_waves({"VDD_DP": {cycle_index("b_bit03"): 900.0}}), VDD)
+    assert "b_bit03_dp16_fj" not in figures and figures["dp16_worst_fj"] < 5.0
+
+
+def test_energy_leaves_out_the_closing_cycles():
+    figures = post.energy(energy_waves({"VDD_DP": {cycle_index("a_close"): 500.0}}), VDD)
+    assert "a_close_dp16_fj" not in figures
+    assert figures["dp16_worst_fj"] < 5.0
+    assert figures["dp16_match_fj"] == pytest.approx(VDD, rel=0.02)
+
+
+def test_energy_ratio_either_side_of_one():
+    for dp, ratio in ((40.1, 1.0025), (39.9, 0.9975)):
+        charges = {"VDD_DP": {cycle_index("a_bit07"): dp}, "VDD_REF": {cycle_index("a_bit09"): 40.0}}
+        assert post.energy(energy_waves(charges), VDD)["dp16_vs_ref16"] == pytest.approx(ratio, rel=1e-3)
+
+
+def write_currents(path, waves):
+    names = [supply for _, supply in post.ENERGY_SUPPLIES]
+    times = sorted({time for name in names for time in waves[name][0]})
+    rows = [(time, *(post.value_at(waves[name], time) for name in names)) for time in times]
+    write(path, "time " + " ".join(f"i(v{name.lower()})" for name in names), rows)
+
+
+def test_main_prints_delay_and_energy(tmp_path, capsys):
+    write_waves(tmp_path / "delay.txt", compare_waves(), schedule.DELAY_PROBES)
+    write_currents(tmp_path / "energy.txt", energy_waves({}))
+    assert post.main(["delay", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert "dp16_vs_ref16 = 1.5\n" in capsys.readouterr().out
+    assert post.main(["energy", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert "dp16_vs_ref16 = 1\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("bench, tail, says", [
+    ("delay", "1e-6 oops 1 1 1\n", "not numbers"),
+    ("delay", "", "no such file"),
+    ("energy", "1e-6 1 1\n", "3 fields"),
+])
+def test_main_fails_on_a_garbled_compare_file(tmp_path, capsys, bench, tail, says):
+    if says != "no such file":
+        path = tmp_path / f"{bench}.txt"
+        if bench == "delay":
+            write_waves(path, compare_waves(), schedule.DELAY_PROBES)
+        else:
+            write_currents(path, energy_waves({}))
+        path.write_text(path.read_text() + tail)
+    assert post.main([bench, "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert says in capsys.readouterr().err.lower()

@@ -329,16 +329,19 @@ def arc(related, rise, fall, slope=0.05):
             + constant("rise_transition", slope) + constant("fall_transition", slope) + "}")
 
 
-def group_library(xor_rise, nor_fall):
+def group_library(xor_rise, nor_fall, nor=None, slope=0.05, nor_capacitance=0.002):
+    """xor2_1 and a nor with one input per entry of nor_fall, in ns and pF of constant tables."""
     from agdomi.datasheet import NOR, XOR
+    pins = "ABCD"[:len(nor_fall)]
     return parse_liberty(
         header()
         + f'cell ("{XOR}") {{ area : 8; pin (A) {{ direction : input; capacitance : 0.004; }} '
           f'pin (B) {{ direction : input; capacitance : 0.004; }} pin (X) {{ direction : output; '
-        + arc("A", xor_rise[0], 0.05) + arc("B", xor_rise[1], 0.05) + "} } "
-        + f'cell ("{NOR}") {{ area : 4; pin (A) {{ direction : input; capacitance : 0.002; }} '
-          f'pin (B) {{ direction : input; capacitance : 0.002; }} pin (Y) {{ direction : output; '
-        + arc("A", 0.3, nor_fall[0]) + arc("B", 0.3, nor_fall[1]) + "} } }")
+        + arc("A", xor_rise[0], 0.05, slope) + arc("B", xor_rise[1], 0.05, slope) + "} } "
+        + f'cell ("{nor or NOR}") {{ area : 4; '
+        + "".join(f"pin ({pin}) {{ direction : input; capacitance : {nor_capacitance}; }} " for pin in pins)
+        + "pin (Y) { direction : output; "
+        + "".join(arc(pin, 0.3, fall) for pin, fall in zip(pins, nor_fall)) + "} } }")
 
 
 @pytest.mark.parametrize("xor_rise, nor_fall, path, total", [
@@ -354,6 +357,136 @@ def test_group_takes_its_slowest_path(xor_rise, nor_fall, path, total):
     assert area == pytest.approx(20.0)
     assert slowest["fall"] == (pytest.approx(total), path)
     assert slowest["rise"][0] == pytest.approx(350.0)
+
+
+# The reference beside four xor2_1 and a nor4
+
+def four_bit_group(xor_rise=(0.1, 0.1), nor_fall=(0.03, 0.03, 0.03, 0.03), **change):
+    from agdomi.datasheet import NOR4_DRIVES
+    return group_library(xor_rise, nor_fall, NOR4_DRIVES[0], **change)
+
+
+def four_bit_slowest(library, slew=0.06, load=0.006):
+    from agdomi.datasheet import NOR4_DRIVES, NOR4_PINS, compare_group, library_units
+    return compare_group(library, library_units(library, "kit"), slew, load, "kit", NOR4_DRIVES[0], NOR4_PINS)
+
+
+@pytest.mark.parametrize("xor_rise, nor_fall, path, total", [
+    ((0.2, 0.1), (0.03, 0.03, 0.03, 0.03), "xor2_1 A to X rise, nor4_1 A to Y fall", 230.0),
+    ((0.1, 0.2), (0.03, 0.03, 0.03, 0.03), "xor2_1 B to X rise, nor4_1 A to Y fall", 230.0),
+    ((0.1, 0.1), (0.03, 0.03, 0.03, 0.06), "xor2_1 A to X rise, nor4_1 D to Y fall", 160.0),
+    ((0.1, 0.1), (0.06, 0.03, 0.03, 0.03), "xor2_1 A to X rise, nor4_1 A to Y fall", 160.0),
+    ((0.1, 0.1), (0.03, 0.03, 0.06, 0.03), "xor2_1 A to X rise, nor4_1 C to Y fall", 160.0),
+])
+def test_four_bit_group_takes_its_slowest_path(xor_rise, nor_fall, path, total):
+    area, slowest = four_bit_slowest(four_bit_group(xor_rise, nor_fall))
+    assert area == pytest.approx(4 * 8 + 4)
+    assert slowest["fall"] == (pytest.approx(total), path)
+    assert slowest["rise"][0] == pytest.approx(350.0)
+
+
+@pytest.mark.parametrize("change, point", [
+    ({}, dict(load=0.1001)),
+    (dict(slope=1.001), {}),
+])
+def test_four_bit_group_just_past_the_nor_table_fails(change, point):
+    # The tables reach 0.1 pF and 1 ns, and the xor2_1's transition is the nor4's input slew.
+    assert four_bit_slowest(four_bit_group(slope=1.0), load=0.1)[1]["fall"][0] == pytest.approx(130.0)
+    with pytest.raises(VerilogError, match="outside"):
+        four_bit_slowest(four_bit_group(**change), **point)
+
+
+def test_four_bit_group_with_a_nor_arc_missing_fails():
+    library = four_bit_group()
+    nor = library.get_groups("cell")[1]
+    (out,) = [pin for pin in nor.get_groups("pin") if str(pin.args[0]) == "Y"]
+    out.groups = [group for group in out.groups if str(group.get("related_pin")).strip('"') != "C"]
+    with pytest.raises(VerilogError, match="0 timing groups from C"):
+        four_bit_slowest(library)
+
+
+def test_four_bit_group_with_a_table_missing_fails():
+    library = four_bit_group()
+    timing = library.get_groups("cell")[1].get_groups("pin")[-1].get_groups("timing")[2]
+    timing.groups = [group for group in timing.groups if group.group_name != "cell_fall"]
+    with pytest.raises(VerilogError, match="cell_fall table is missing"):
+        four_bit_slowest(library)
+
+
+def test_four_bit_group_with_a_garbled_nor_capacitance_fails():
+    with pytest.raises(VerilogError, match="capacitance x, not a number"):
+        four_bit_slowest(four_bit_group(nor_capacitance="x"))
+
+
+def drives_library(capacitances, first_pin="A"):
+    """The kit's nor4 drives with the given input capacitance in pF on all four pins."""
+    from agdomi.datasheet import NOR4_DRIVES
+    cells = ""
+    for drive, capacitance in zip(NOR4_DRIVES, capacitances):
+        pins = "".join(f"pin ({pin}) {{ direction : input; capacitance : {capacitance}; }} "
+                       for pin in first_pin + "BCD")
+        cells += f'cell ("{drive}") {{ area : 1; {pins}}} '
+    return parse_liberty(header() + cells + "}")
+
+
+@pytest.mark.parametrize("target_ff, pick", [(2.99, 0), (3.0, 0), (3.01, 1), (5.99, 1), (6.01, 2), (0.5, 0),
+                                             (20.0, 2)])
+def test_nearest_nor4_drive_in_both_orders(target_ff, pick):
+    from agdomi.datasheet import NOR4_DRIVES, library_units, nearest_drive
+    library = drives_library((0.002, 0.004, 0.008))
+    units = library_units(library, "kit")
+    for drives in (NOR4_DRIVES, NOR4_DRIVES[::-1]):
+        chosen, loads = nearest_drive(library, units, target_ff, "kit", drives)
+        assert chosen == NOR4_DRIVES[pick], drives
+        assert loads == {drive: pytest.approx(value) for drive, value in zip(NOR4_DRIVES, (2.0, 4.0, 8.0))}
+
+
+@pytest.mark.parametrize("library, message", [
+    (lambda: drives_library((0.002, 0.004)), "0 named sky130_fd_sc_hd__nor4_4"),
+    (lambda: drives_library((0.002, "x", 0.008)), "capacitance x, not a number"),
+    (lambda: drives_library((0.002, 0.004, 0.008), first_pin="E"), "0 named A"),
+])
+def test_nearest_nor4_drive_with_a_drive_missing_or_garbled_fails(library, message):
+    from agdomi.datasheet import library_units, nearest_drive
+    library = library()
+    with pytest.raises(VerilogError, match=message):
+        nearest_drive(library, library_units(library, "kit"), 1.0, "kit")
+
+
+def test_reference_data_pins_missing_or_garbled_fail():
+    from agdomi.datasheet import REFERENCE, input_capacitance, library_units
+    library = parse_liberty(header() + f'cell ({REFERENCE}) {{ pin (D0) {{ direction : input; capacitance : ; }} '
+                            "pin (D1) { direction : input; capacitance : 0.001; } } }")
+    units = library_units(library, "ours")
+    assert input_capacitance(library, units, REFERENCE, ["D1"], "ours") == pytest.approx(1.0)
+    with pytest.raises(VerilogError, match="not a number"):
+        input_capacitance(library, units, REFERENCE, ["D0", "D1"], "ours")
+    with pytest.raises(VerilogError, match="0 named D2"):
+        input_capacitance(library, units, REFERENCE, ["D1", "D2"], "ours")
+    with pytest.raises(VerilogError, match="no input pins"):
+        input_capacitance(library, units, REFERENCE, [], "ours")
+
+
+def test_kit_four_bit_group_is_four_xor2_1_and_nor4_1():
+    # the reference's data pins take about 1.1 fF, and the kit's nor4_1 2.4 fF, nor4_2 4.4 fF, nor4_4 8.6 fF
+    from agdomi.datasheet import NOR4_DRIVES, NOR4_PINS, XOR, compare_group, library_units, nearest_drive
+    library = kit_cells(XOR, *NOR4_DRIVES)
+    units = library_units(library, "kit")
+    chosen, loads = nearest_drive(library, units, 1.09, "kit")
+    assert chosen == "sky130_fd_sc_hd__nor4_1"
+    assert loads["sky130_fd_sc_hd__nor4_1"] == pytest.approx(2.412)
+    area, slowest = compare_group(library, units, 0.06, 0.006, "kit", chosen, NOR4_PINS)
+    assert area == pytest.approx(4 * 8.7584 + 6.256)
+    assert slowest["rise"][0] > slowest["fall"][0] > 0
+
+
+def test_kit_without_a_nor4_drive_fails(tmp_path):
+    from agdomi.datasheet import kit_figures, kit_liberty
+    kit = tmp_path / "kit.lib"
+    kit.write_text(kit_liberty().read_text().replace('cell ("sky130_fd_sc_hd__nor4_2")',
+                                                     'cell ("sky130_fd_sc_hd__nor4_2_gone")'))
+    with pytest.raises(VerilogError, match="no cell sky130_fd_sc_hd__nor4_2"):
+        kit_figures("lib", kit)
 
 
 def test_slowest_data_arc_leaves_out_the_clock():

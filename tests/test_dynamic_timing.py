@@ -110,6 +110,46 @@ def test_deck_with_missing_netlist_wave_or_state_fails(tmp_path):
         runs.deck(probe_cell(), load_corners()[0], [netlist], [], [probe_run()], [{}], models=netlist)
 
 
+PROBE_NETLIST = """.subckt agdomi__probe_1 CLK VGND VPWR E
+R0 CLK CLK__a_1 10
+C0 CLK__a_1 VGND 1f
+R1 E E__a_2 10
+C1 E__a_2 VGND 1f
+X0 E__a_2 CLK__a_1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends agdomi__probe_1
+"""
+
+
+def test_state_is_every_node_but_those_sources_drive(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(PROBE_NETLIST)
+    fixture = ["cwire_e E VGND 5f", "esense sense VGND E VGND 1", "rsense sense filtered 1k"]
+    nodes = runs.state_nodes(probe_cell(), [netlist], fixture)
+    assert nodes == ["e", "xcell.e__a_2", "filtered"]
+
+
+def test_runs_from_one_start_share_its_transient(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(PROBE_NETLIST)
+    start = runs.Start("up", {"CLK": runs.wave(False, [Edge(0.1, 0.05, True)])}, 0.002, 2.0, 0.1)
+    waves = {"CLK": runs.wave(True, [Edge(0.1, 0.05, False)])}
+    plan = [probe_run(name="first", waves=waves, start=start), probe_run(),
+            probe_run(name="second", waves=waves, start=start)]
+    text = runs.deck(probe_cell(), load_corners()[0], [netlist], [], plan, [], models=netlist)
+    assert ".ic v(xcell.e__a_2)={state_1}" in text
+    assert text.count("alterparam state_1 = $&xcell.e__a_2") == 3
+    assert text.count("\nreset\n") == 3
+    lines = text.splitlines()
+    trans = [line for line in lines if line.startswith("tran ")]
+    assert trans == ["tran 0.01n 1n 0 0.01n", "tran 0.1n 2n 1.99999n 0.1n", "tran 0.01n 1n 0 0.01n",
+                     "tran 0.01n 1n 0 0.01n"]
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["one.txt", "first.txt", "second.txt"]
+    other = runs.Start("up", start.waves, 0.004, 2.0, 0.1)
+    with pytest.raises(runs.RunError, match="another start is named up"):
+        runs.deck(probe_cell(), load_corners()[0], [netlist], [],
+                  [probe_run(start=start), probe_run(name="two", start=other)], [], models=netlist)
+
+
 # Measures on made-up waveforms
 
 def falling_output(delay_s, slew_s):
@@ -322,22 +362,44 @@ def test_leaf_plan_against_its_record():
 def test_leaf_data_run_rises_after_the_clock_with_its_leg_enabled():
     leaf = dynamic.plan_for(load_cell("agdomi__dpleaf4_1"), CASES / "timing_merge.spice")
     run = leaf.data_run("probe", "D0_N", "A0", 1, "A1", 0, 2, 1)
-    assert run.waves["A0"] == ((0.0, 1.0),)
-    clock_high = run.waves["CLK"][2][0]
-    assert run.waves["D0_N"][1][0] > clock_high
+    start = run.start
+    assert run.waves["A0"] == start.waves["A0"] == ((0.0, 1.0),)
+    assert run.waves["CLK"] == ((0.0, 1.0),)
+    assert start.load_pf == run.load_pf
+    clock_high = start.waves["CLK"][2][0]
+    edge = run.waves["D0_N"][1][0]
+    assert start.stop_ns + edge == pytest.approx(clock_high + leaf.DATA_WAIT_NS, abs=1e-4)
+    assert start.waves["D0_N"] == ((0.0, 0.0),)
     ramp = grid_for("agdomi__dpleaf4_1").slews_ns[2] / 0.6
-    assert run.waves["D0_N"][2][0] - run.waves["D0_N"][1][0] == pytest.approx(ramp, abs=1e-4)
+    assert run.waves["D0_N"][2][0] - edge == pytest.approx(ramp, abs=1e-4)
     assert run.until[:3] == ("E", False, 0.15)
-    assert run.until[3] == pytest.approx(run.waves["D0_N"][1][0], abs=1e-4)
+    assert run.until[3] == pytest.approx(edge, abs=1e-4)
+
+
+def test_leaf_data_runs_share_a_start_by_address_state_and_load():
+    leaf = dynamic.plan_for(load_cell("agdomi__dpleaf4_1"), CASES / "timing_merge.spice")
+    starts = {}
+    for run in leaf.runs():
+        if run.start is not None:
+            assert starts.setdefault(run.start.name, run.start) == run.start
+    loads = len(grid_for("agdomi__dpleaf4_1").loads_pf)
+    # three address states over the grid, both addresses high at the datasheet load,
+    # and the miss before each precharge run
+    assert len(starts) == 3 * loads + 1 + loads
+    assert leaf.data_run("a", "D0", "A0", 0, "A1", 0, 0, 1).start == leaf.data_run("b", "D1", "A1", 0, "A0", 0, 4, 1).start
 
 
 def test_leaf_precharge_run_holds_e_until_the_clock_falls():
     leaf = dynamic.plan_for(load_cell("agdomi__dpleaf4_1"), CASES / "timing_merge.spice")
     run = leaf.precharge_run(1, 1)
-    clock_falls = run.waves["CLK"][3][0]
-    data_falls = run.waves["D0"][3][0]
+    start = run.start
+    clock_falls = run.waves["CLK"][1][0]
+    assert run.pulls["E"].siemens[0] == (0.0, leaf.HOLD_SIEMENS)
     assert run.pulls["E"].siemens[-1] == (clock_falls, 0.0)
-    assert data_falls < clock_falls
+    assert run.waves["D0"] == ((0.0, 0.0),)
+    data_falls = start.waves["D0"][3][0]
+    assert data_falls < start.stop_ns
+    assert start.pulls["E"].siemens[-1] == (pytest.approx(start.pulls["E"].siemens[1][0] + 0.03), leaf.HOLD_SIEMENS)
 
 
 def test_leaf_with_a_swapped_leg_fails():
@@ -541,3 +603,37 @@ def test_datasheet_point_off_the_grid_fails():
     grid = Grid((0.02, 0.061), (0.0005, 0.006), 1.0, 0.0)
     with pytest.raises(KeyError, match="not a grid point"):
         point_index("agdomi__dpmerge_1", grid)
+
+
+# reference comparator
+
+REFERENCE_NETLIST = """.subckt agdomi__cdcmp4_1 A0 A1 A2 A3 CLK D0 D0_N D1 D1_N D2 D2_N D3 D3_N VGND VNB VPB VPWR E
+R0 E E__a1 1.0
+R1 keep_fb keep_fb__b2 2.0
+X0 E__a1 keep_fb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+"""
+
+
+def test_reference_holds_every_piece_of_e_high_and_its_keeper_gate_low(tmp_path):
+    path = tmp_path / "agdomi__cdcmp4_1.spice"
+    path.write_text(REFERENCE_NETLIST)
+    cell = load_cell("agdomi__cdcmp4_1")
+    plan = dynamic.plan_for(cell, path, grid_for(cell.name))
+    (line,) = plan.nodeset(path, 1.8)
+    assert line.split()[1:] == ["v(e)=1.8", "v(xcell.E__a1)=1.8", "v(xcell.keep_fb)=0", "v(xcell.keep_fb__b2)=0"]
+
+
+def test_reference_without_its_keeper_gate_fails(tmp_path):
+    path = tmp_path / "agdomi__cdcmp4_1.spice"
+    path.write_text(REFERENCE_NETLIST.replace("keep_fb", "kfb"))
+    cell = load_cell("agdomi__cdcmp4_1")
+    plan = dynamic.plan_for(cell, path, grid_for(cell.name))
+    with pytest.raises(dynamic.DynamicError, match="no net keep_fb"):
+        plan.nodeset(path, 1.8)
+
+
+def test_reference_legs_match_its_function():
+    cell = load_cell("agdomi__cdcmp4_1")
+    plan = dynamic.plan_for(cell, Path("unused"), grid_for(cell.name))
+    assert [leg[0] for leg in plan.LEGS] == [f"D{bit}{rail}" for bit in range(4) for rail in ("", "_N")]

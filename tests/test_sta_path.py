@@ -5,7 +5,7 @@ import pytest
 from agdomi.bench.schedule import matching_rail
 from agdomi.records import ROOT, load_corners
 from block.tagcmp16 import sta_path
-from block.tagcmp16.dp_wires import read_include, read_spef
+from block.tagcmp16.dp_wires import NETS, REF_NETS, read_include, read_spef
 from agdomi.timing.reach import ReachError, table_reach
 from agdomi.timing.verilog_writer import VerilogError, read_library
 from block.tagcmp16.sta_path import (ARCS, INPUT_SLEW, Arc, PathError, Point, out_of_table, path_arcs, read_dcalc,
@@ -109,8 +109,9 @@ def test_wire_include_matches_the_spef():
     # STA reads 6_final.spef and ngspice the include, which is extracted apart
     # from it; the include rounds to 1 aF.
     include = read_include(sta_path.WIRES)
-    spef = read_spef(sta_path.SPEF, list(include))
-    assert include == pytest.approx({node: spef[node] for node in include}, abs=1e-3)
+    nets = {node: net for net, node, _ in NETS + REF_NETS}
+    spef = read_spef(sta_path.SPEF, [nets[node] for node in include])
+    assert include == pytest.approx({node: spef[nets[node]] for node in include}, abs=1e-3)
 
 
 def test_sta_within_tolerance_of_ngspice(corner, sta, simulated):

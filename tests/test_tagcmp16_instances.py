@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ CASES = Path(__file__).parent / "cases" / "tagcmp16"
 NETLIST = CASES / "netlist.v"
 PLACED = CASES / "placed.txt"
 BLOCK_NETLIST = ROOT / "block" / "tagcmp16" / "tagcmp16.v"
+GROUP = ROOT / "block" / "tagcmp16" / "group.tcl"
 
 
 def placed_with(tmp_path, *lines, drop=()):
@@ -31,7 +33,7 @@ def test_netlist_instances():
     }
 
 
-def test_block_netlist_holds_the_dp_comparator():
+def test_block_netlist_holds_both_comparators():
     instances = read_netlist(BLOCK_NETLIST)
     assert instances == {
         **{f"leaf{k}": "agdomi__dpleaf4_1" for k in range(8)},
@@ -39,7 +41,26 @@ def test_block_netlist_holds_the_dp_comparator():
         "hsinv": "agdomi__hsinv_4",
         "pchbuf": "agdomi__pchbuf_8",
         **{f"load{i}": "sky130_fd_sc_hd__inv_1" for i in range(4)},
+        **{f"ref{k}": "agdomi__cdcmp4_1" for k in range(4)},
+        "nand_ref": "sky130_fd_sc_hd__nand4_2",
+        "pchbuf_ref": "agdomi__pchbuf_8",
+        **{f"ref_load{i}": "sky130_fd_sc_hd__inv_1" for i in range(4)},
     }
+
+
+def group_list(name):
+    match = re.search(rf"^set ::{name} \{{(.*?)\}}$", GROUP.read_text(), re.M | re.S)
+    assert match, f"no {name} in {GROUP}"
+    return match.group(1).split()
+
+
+def test_every_block_instance_is_protected():
+    assert sorted(group_list("group_insts")) == sorted(read_netlist(BLOCK_NETLIST))
+
+
+def test_dynamic_nets_are_protected():
+    assert sorted(group_list("group_nets")) == sorted(
+        ["CLK", "PCLK", "E", "VP", "PCLK_REF", "MISS_REF", *(f"E_REF[{k}]" for k in range(4))])
 
 
 def test_exact_match_passes(capsys):

@@ -132,7 +132,9 @@ close $channel
 """
 
 GROUP = ["leaf0", "leaf1", "leaf2", "leaf3", "leaf4", "leaf5", "leaf6", "leaf7", "merge",
-         "pchbuf", "hsinv", "load0", "load1", "load2", "load3"]
+         "pchbuf", "hsinv", "load0", "load1", "load2", "load3",
+         "ref0", "ref1", "ref2", "ref3", "nand_ref", "pchbuf_ref",
+         "ref_load0", "ref_load1", "ref_load2", "ref_load3"]
 LEAF_WIDTH = 12.88
 
 STOPS = {
@@ -146,6 +148,11 @@ STOPS = {
     "row10_leaf_ends_on_30": "leaf2 at sites 3 to 30 of row 10",
     "row10_mirrored_leaf_ends_on_90": "leaf3 at sites 63 to 90 of row 10",
     "row9_merge_over_60": "merge at sites 51 to 64 of row 9",
+    "row5_mirrored_ref_starts_on_60": "ref2 at sites 60 to 102 of row 5",
+    "row6_ref_starts_on_30": "ref0 at sites 30 to 72 of row 6",
+    "row6_ref_ends_on_90": "ref0 at sites 48 to 90 of row 6",
+    "row0_ref_between_edge_taps": "ref1 at sites 31 to 73 of row 0",
+    "row4_nand_ends_on_30": "nand_ref at sites 21 to 30 of row 4",
 }
 
 # placed instances: name, first site, orientation
@@ -161,6 +168,10 @@ PASSES = {
     "row10_mirrored_leaf_ends_short_of_90": ["leaf3 62 MY"],
     "row10_plain_then_mirrored": ["leaf2 32 R0", "leaf3 60 MY"],
     "row8_merge_over_60": ["merge 51 R0"],
+    "row5_mirrored_ref_starts_after_60": ["ref2 61 R180"],
+    "row6_ref_ends_short_of_90": ["ref0 47 R0"],
+    "row3_mirrored_ref_left_of_60": ["ref3 17 R180"],
+    "row4_nand_over_60": ["nand_ref 55 R0"],
 }
 
 PRODUCT = [
@@ -179,6 +190,16 @@ PRODUCT = [
     "load1 row 8 site 74 R0",
     "load2 row 8 site 77 R0",
     "load3 row 8 site 80 R0",
+    "ref0 row 6 site 31 R0",
+    "ref1 row 2 site 31 R0",
+    "ref2 row 5 site 61 R180",
+    "ref3 row 3 site 61 R180",
+    "nand_ref row 4 site 62 R0",
+    "pchbuf_ref row 4 site 51 R0",
+    "ref_load0 row 4 site 72 R0",
+    "ref_load1 row 4 site 75 R0",
+    "ref_load2 row 4 site 78 R0",
+    "ref_load3 row 4 site 81 R0",
 ]
 
 

@@ -7,9 +7,13 @@ from pathlib import Path
 from agdomi.bench import schedule
 from agdomi.bench.schedule import BITS, EDGE, LEAVES
 from agdomi.records import ROOT, load_cell
+from block.tagcmp16.dp_wires import REF_PORTS, REF_SUBCKT
 from agdomi.spice import NetlistError, subckt_devices, subckt_ports
 
 WIRES = "$ROOT/build/block/tagcmp16/dp_wires.sp"
+# hd16 as a subcircuit of kit cells with its routed wire, from make hd16
+HD16 = "$ROOT/build/block/hd16/hd16.sp"
+HD16_PORTS = (*(f"A{bit}" for bit in range(16)), *(f"D{bit}" for bit in range(16)), "MISS", "VDD", "VSS")
 LOAD = "sky130_fd_sc_hd__inv_1"
 LOAD_PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "0", "VNB": "0"}
@@ -20,9 +24,9 @@ class DeckError(ValueError):
     pass
 
 
-def instance(name, cell, nodes, ports=None):
+def instance(name, cell, nodes, ports=None, supply="VDD"):
     ports = ports or load_cell(cell).ports
-    nodes = SUPPLIES | nodes
+    nodes = SUPPLIES | {"VPWR": supply, "VPB": supply} | nodes
     unknown = sorted(set(nodes) - set(ports) - set(SUPPLIES))
     missing = [port for port in ports if port not in nodes]
     if unknown or missing:
@@ -57,41 +61,71 @@ def leaf_nodes(leaf, data=None):
     return {"A0": f"A{low}", "A1": f"A{high}", "CLK": "PCLK", **rails, "VP": "VP", "E": "E"}
 
 
-def extract_load(folder):
-    """The FO4 load cell, extracted by signoff as the benches get it."""
+def extract_load(folder, cell=LOAD):
+    """A kit cell of the benches (the FO4 load by default), extracted by signoff as the benches get it."""
     folder = Path(folder)
-    done = subprocess.run(["signoff", "extract", "signoff/agdomi.toml", LOAD, "--to", str(folder / "kit"),
+    done = subprocess.run(["signoff", "extract", "signoff/agdomi.toml", cell, "--to", str(folder / "kit"),
                            "--out", str(folder / "extract")], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    path = folder / "kit" / f"{LOAD}.spice"
+    path = folder / "kit" / f"{cell}.spice"
     if done.returncode != 0 or not path.is_file():
-        raise DeckError(f"signoff extract {LOAD} failed: {(done.stdout + done.stderr)[-500:]}")
+        raise DeckError(f"signoff extract {cell} failed: {(done.stdout + done.stderr)[-500:]}")
     return path
 
 
 def check_ports(netlists):
-    """The decks place cells in their records' port order, and the FO4 load in LOAD_PORTS;
+    """The decks place cells in their records' port order, and kit cells in their own;
     each netlist of {cell: path} must define its cell with the same order."""
+    kit = {LOAD: LOAD_PORTS, NAND: NAND_PORTS}
     for cell, path in netlists.items():
-        expected = list(LOAD_PORTS) if cell == LOAD else load_cell(cell).ports
+        expected = list(kit[cell]) if cell in kit else load_cell(cell).ports
         ports = subckt_ports(path, cell)
         if ports != expected:
             raise DeckError(f"{path}: {cell} has ports {ports}, not {expected}")
 
 
-def output_stage():
+def fo4(prefix, node, supply="VDD"):
+    """Four hd inv_1 on a comparator's output, the load of every bench."""
+    return [instance(f"{prefix}{load}", LOAD, {"A": node, "Y": f"{node}_N{load}"}, LOAD_PORTS, supply)
+            for load in range(4)]
+
+
+def output_stage(supply="VDD"):
     """hsinv_4 on E and the FO4 load on MISS, which also carries MISS's routed wire."""
-    lines = [instance("hsinv", "agdomi__hsinv_4", {"A": "E", "Y": "MISS"})]
-    for load in range(4):
-        lines.append(instance(f"load{load}", LOAD, {"A": "MISS", "Y": f"MISS_N{load}"}, LOAD_PORTS))
-    return lines
+    return [instance("hsinv", "agdomi__hsinv_4", {"A": "E", "Y": "MISS"}, supply=supply), *fo4("load", "MISS", supply)]
 
 
-def comparator(data=None):
+def comparator(data=None, supply="VDD"):
     """The DP comparator as block/tagcmp16/tagcmp16.v wires it, with the FO4 load on MISS."""
-    lines = [instance("pchbuf", "agdomi__pchbuf_8", {"A": "CLK", "X": "PCLK"})]
-    lines += [instance(f"leaf{leaf}", "agdomi__dpleaf4_1", leaf_nodes(leaf, data)) for leaf in range(LEAVES)]
-    lines.append(instance("merge", "agdomi__dpmerge_1", {"CLK": "PCLK", "E": "E", "VP": "VP"}))
-    return lines + output_stage()
+    lines = [instance("pchbuf", "agdomi__pchbuf_8", {"A": "CLK", "X": "PCLK"}, supply=supply)]
+    lines += [instance(f"leaf{leaf}", "agdomi__dpleaf4_1", leaf_nodes(leaf, data), supply=supply)
+              for leaf in range(LEAVES)]
+    lines.append(instance("merge", "agdomi__dpmerge_1", {"CLK": "PCLK", "E": "E", "VP": "VP"}, supply=supply))
+    return lines + output_stage(supply)
+
+
+REFERENCE = "agdomi__cdcmp4_1"
+NAND = "sky130_fd_sc_hd__nand4_2"
+NAND_PORTS = ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y")
+GROUPS = BITS // 4
+
+
+def group_nodes(group, data=None):
+    """A cdcmp4_1's pins in ref16; group k takes tag bits 4k to 4k + 3."""
+    nodes = {"CLK": "PCLK_REF", "E": f"E_REF{group}"}
+    for index in range(4):
+        bit = 4 * group + index
+        nodes |= {f"A{index}": f"A{bit}", f"D{index}": data or f"D{bit}", f"D{index}_N": data or f"D_N{bit}"}
+    return nodes
+
+
+def reference(data=None, supply="VDD"):
+    """ref16 as tagcmp16 wires it: four cdcmp4_1 on a nand4_2, with the FO4 load on MISS_REF."""
+    lines = [instance("pchbuf_ref", "agdomi__pchbuf_8", {"A": "CLK", "X": "PCLK_REF"}, supply=supply)]
+    lines += [instance(f"ref{group}", REFERENCE, group_nodes(group, data), supply=supply) for group in range(GROUPS)]
+    inputs = dict(zip("ABCD", (f"E_REF{group}" for group in range(GROUPS))))
+    lines.append(instance("nand", NAND, inputs | {"Y": "MISS_REF"}, NAND_PORTS, supply))
+    lines.append("xref16_wires " + " ".join(REF_PORTS) + f" {REF_SUBCKT}")
+    return lines + fo4("ref_load", "MISS_REF", supply)
 
 
 def stimulus(cycles):
@@ -146,6 +180,52 @@ def comparator_deck(name, title, cycles, step, spare=False):
     return "\n".join(lines) + "\n"
 
 
+def hd16(supply):
+    """hd16 on A and its own single-rail data DH, with the FO4 load on MISS_HD."""
+    nodes = [*(f"A{bit}" for bit in range(BITS)), *(f"DH{bit}" for bit in range(BITS)), "MISS_HD", supply, "0"]
+    return [f"xhd16 {' '.join(nodes)} hd16_block", *fo4("hd_load", "MISS_HD", supply)]
+
+
+# Both decks let ngspice's own step control set the step at each edge. The delay
+# deck's tighter trtol kept every delay of the first four vectors within 1 ps (dp16,
+# ref16) and 3 ps (hd16) of a 5 ps maximum step at tt, at a sixth of its time points.
+# Energy is the integral of the supply current over ngspice's time points, and came
+# within 1% (dp16, ref16) and 2% (hd16) of a 20 ps step.
+DELAY_STEP = "100p"
+DELAY_TRTOL = 1
+ENERGY_STEP = "500p"
+
+
+def hd_sources(cycles):
+    """Single-rail data of hd16: each cycle's address in its precharge, with the address
+    bits on A, and the mismatched bit flipped when the domino's rail rises and matched
+    again as the cycle ends, when the domino's rails fall."""
+    begins, _ = schedule.starts(cycles)
+    data = {bit: [(0, cycles[0].address >> bit & 1)] for bit in range(BITS)}
+    for begin, cycle in zip(begins, cycles):
+        for bit in range(BITS):
+            data[bit].append((begin + cycle.precharge / 2, cycle.address >> bit & 1))
+        for bit in schedule.mismatched_bits(cycle):
+            data[bit].append((begin + cycle.precharge + schedule.DATA_DELAY, ~cycle.address >> bit & 1))
+            data[bit].append((begin + cycle.length, cycle.address >> bit & 1))
+    return [f"vdh{bit} DH{bit} 0 {pwl(data[bit])}" for bit in range(BITS)]
+
+
+# Each comparator has a supply of its own, so the energy deck reads its current alone
+COMPARATOR_SUPPLIES = ("VDD_DP", "VDD_REF", "VDD_HD")
+
+
+def compare_deck(name, title, step, probes, options="", cycles=schedule.COMPARES):
+    _, end = schedule.starts(cycles)
+    supplies = [f"v{supply.lower()} {supply} 0 {{vdd}}" for supply in COMPARATOR_SUPPLIES]
+    lines = [FIRST_LINE.format(title=title), f".include {WIRES}", f".include {HD16}", ".param vdd=1.8",
+             *supplies, *comparator(supply="VDD_DP"), *reference(supply="VDD_REF"), *hd16("VDD_HD"),
+             *stimulus(cycles), *hd_sources(cycles),
+             f".option klu{options}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+             f"tran {step} {end:g}n", f"wrdata {name}.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 NOISE = "NOISE"
 
 
@@ -167,7 +247,8 @@ def noise_sources(vdd="{vdd}"):
 def noise_deck():
     probes = " ".join(f"v({probe})" for probe in schedule.NOISE_PROBES)
     lines = [FIRST_LINE.format(title="noise: every D and D_N ramped together from 0 to VDD over 1 us"),
-             f".include {WIRES}", ".param vdd=1.8", "vdd VDD 0 {vdd}", *comparator(NOISE), *noise_sources(),
+             f".include {WIRES}", ".param vdd=1.8", "vdd VDD 0 {vdd}", *comparator(NOISE), *reference(NOISE),
+             *noise_sources(),
              ".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
              # 2 ns is 0.2% of VDD on the ramp; 1 ns moved the level by 0.03% at tt
              f"tran 2n {schedule.NOISE_END:g}n", f"wrdata noise.txt {probes}", ".endc", ".end"]
@@ -227,6 +308,12 @@ def decks():
         "sharing": comparator_deck(
             "sharing", "sharing: every bit matches, with the inner nodes of its legs discharged", schedule.SHARING,
             "5p"),
+        "delay": compare_deck(
+            "delay", "delay: every single-bit mismatch on both legs, dp16, ref16 and hd16", DELAY_STEP,
+            [f"v({probe})" for probe in schedule.DELAY_PROBES], f" trtol={DELAY_TRTOL}"),
+        "energy": compare_deck(
+            "energy", "energy: supply energy of each compare under the address, dp16, ref16 and hd16", ENERGY_STEP,
+            [f"i(v{supply.lower()})" for supply in COMPARATOR_SUPPLIES], cycles=schedule.ENERGY_COMPARES),
     }
 
 

@@ -200,15 +200,113 @@ def sharing(waves, vdd, cycles=schedule.SHARING):
     return figures | {"miss_max_pct": max(worst_miss), "e_min_pct": min(worst_e)}
 
 
-def noise(waves, vdd, name="dp16"):
-    """Share of VDD on the ramped inputs when MISS first rises past VDD/2."""
+NOISE_OUTPUTS = (("dp16", "MISS"), ("ref16", "MISS_REF"))
+
+
+def noise(waves, vdd):
+    """Share of VDD on the ramped inputs when each comparator's MISS first rises past VDD/2."""
     start = schedule.NOISE_START * NS
     stop = schedule.NOISE_END * NS
-    flip = first_crossing(waves["MISS"], start, stop, vdd / 2)
-    if flip is None:
-        raise WaveError(f"MISS stayed under VDD/2 with every input at VDD until {stop:.4g} s, so no noise level")
-    level = value_at(waves["NOISE"], flip)
-    return {f"{name}_flip_ns": flip / NS, f"{name}_level_v": level, f"{name}_ratio": level / vdd}
+    figures = {}
+    for name, output in NOISE_OUTPUTS:
+        flip = first_crossing(waves[output], start, stop, vdd / 2)
+        if flip is None:
+            raise WaveError(f"{output} stayed under VDD/2 with every input at VDD until {stop:.4g} s, "
+                            "so no noise level")
+        level = value_at(waves["NOISE"], flip)
+        figures |= {f"{name}_flip_ns": flip / NS, f"{name}_level_v": level, f"{name}_ratio": level / vdd}
+    return figures
+
+
+DELAY_OUTPUTS = (("dp16", "MISS"), ("ref16", "MISS_REF"), ("hd16", "MISS_HD"))
+
+
+def falling(wave):
+    times, values = wave
+    return times, [-value for value in values]
+
+
+def delay(waves, vdd, cycles=schedule.COMPARES):
+    """D to MISS of every single-bit mismatch, and hd16's MISS falling as the bit matches again.
+
+    Every MISS must be low at the data edge and rise past VDD/2 within the evaluate, and
+    none may rise in an all-match evaluate."""
+    figures, worst = {}, {"dp16": [], "ref16": [], "hd16": []}
+    begins, _ = schedule.starts(cycles)
+    for index, (begin, cycle) in enumerate(zip(begins, cycles)):
+        edge = (begin + cycle.precharge + schedule.DATA_DELAY + EDGE / 2) * NS
+        end = (begin + cycle.length) * NS
+        bits = schedule.mismatched_bits(cycle)
+        for name, output in DELAY_OUTPUTS:
+            if value_at(waves[output], edge) > vdd / 2:
+                raise WaveError(f"{output} is above VDD/2 at the data edge of {cycle.name}")
+            crossing = first_crossing(waves[output], edge, end, vdd / 2)
+            if not bits:
+                if crossing is not None:
+                    raise WaveError(f"{output} rises in {cycle.name}, where every bit matches")
+                continue
+            if crossing is None:
+                raise WaveError(f"{output} stays under VDD/2 in {cycle.name}, a mismatch")
+            figures[f"{cycle.name}_{name}_ps"] = (crossing - edge) * 1e12
+            worst[name].append(figures[f"{cycle.name}_{name}_ps"])
+        if not bits:
+            continue
+        if index + 1 == len(cycles):
+            raise WaveError(f"{cycle.name} mismatches and is the last cycle, so hd16 never matches again")
+        after = cycles[index + 1]
+        restore = (begins[index + 1] + EDGE / 2) * NS
+        settle = (begins[index + 1] + after.precharge + schedule.DATA_DELAY + EDGE / 2) * NS
+        crossing = first_crossing(falling(waves["MISS_HD"]), restore, settle, -vdd / 2)
+        if crossing is None or crossing == restore:
+            raise WaveError(f"MISS_HD does not fall between {cycle.name} and the next data edge")
+        figures[f"{cycle.name}_hd16_fall_ps"] = (crossing - restore) * 1e12
+        worst["hd16"].append(figures[f"{cycle.name}_hd16_fall_ps"])
+    if not all(worst.values()):
+        raise WaveError("no mismatch cycle among the compares")
+    slowest = {name: max(values) for name, values in worst.items()}
+    return figures | {f"{name}_ps": value for name, value in slowest.items()} | {
+        "dp16_vs_hd16": slowest["dp16"] / slowest["hd16"], "dp16_vs_ref16": slowest["dp16"] / slowest["ref16"]}
+
+
+ENERGY_SUPPLIES = (("dp16", "VDD_DP"), ("ref16", "VDD_REF"), ("hd16", "VDD_HD"))
+
+
+def integral(wave, start, stop):
+    points = window(wave, start, stop)
+    return sum((after - before) * (low + high) / 2 for (before, low), (after, high) in zip(points, points[1:]))
+
+
+def energy(waves, vdd, cycles=schedule.ENERGY_COMPARES):
+    """Supply energy of each compare, from its CLK rise to the next: an evaluate and the
+    precharge that restores it. The closing cycles hold the address change, and are left out."""
+    begins, _ = schedule.starts(cycles)
+    figures, matches, vectors = {}, {name: [] for name, _ in ENERGY_SUPPLIES}, {}
+    for index, (begin, cycle) in enumerate(zip(begins, cycles)):
+        if cycle.name.endswith("_close"):
+            continue
+        if index + 1 == len(cycles):
+            raise WaveError(f"{cycle.name} is the last cycle, so its precharge is not in the run")
+        start = (begin + cycle.precharge + EDGE / 2) * NS
+        stop = (begins[index + 1] + cycles[index + 1].precharge + EDGE / 2) * NS
+        for name, supply in ENERGY_SUPPLIES:
+            # a source's current flows into its positive node, so a supply's is negative
+            spent = -vdd * integral(waves[supply], start, stop) * 1e15
+            figures[f"{cycle.name}_{name}_fj"] = spent
+            if schedule.mismatched_bits(cycle):
+                vectors.setdefault(cycle.name, {})[name] = spent
+            else:
+                matches[name].append(spent)
+    if not vectors or not all(matches.values()):
+        raise WaveError("the compares need both all-match and mismatch cycles")
+    for name, _ in ENERGY_SUPPLIES:
+        figures[f"{name}_match_fj"] = max(matches[name])
+    for name in ("dp16", "ref16"):
+        worst = max(vectors, key=lambda vector: vectors[vector][name])
+        figures[f"{name}_worst_fj"] = vectors[worst][name]
+        figures[f"{name}_worst_bit"] = schedule.mismatched_bits(cycles[[c.name for c in cycles].index(worst)])[0]
+        if name == "dp16":
+            figures["hd16_worst_fj"] = vectors[worst]["hd16"]
+    return figures | {"dp16_vs_ref16": figures["dp16_worst_fj"] / figures["ref16_worst_fj"]}
 
 
 def iv(folder):
@@ -234,6 +332,11 @@ def figures(bench, folder, vdd):
         return iv(folder)
     if bench == "noise":
         return noise(read(Path(folder) / "noise.txt", probes(schedule.NOISE_PROBES)), vdd)
+    if bench == "delay":
+        return delay(read(Path(folder) / "delay.txt", probes(schedule.DELAY_PROBES)), vdd)
+    if bench == "energy":
+        names = {supply: f"i(v{supply.lower()})" for _, supply in ENERGY_SUPPLIES}
+        return energy(read(Path(folder) / "energy.txt", names), vdd)
     measure = {"isolation": isolation, "precharge": precharge, "keeper": keeper, "sharing": sharing}.get(bench)
     if not measure:
         raise WaveError(f"no bench {bench!r}")

@@ -96,9 +96,47 @@ NOISE_RAMP = 1000.0
 NOISE_HOLD = 10.0
 NOISE_END = NOISE_START + NOISE_RAMP + NOISE_HOLD
 
+# Delay and energy: every single-bit mismatch on both legs. The first half runs
+# under ADDRESS and the second under its complement, so each bit's other leg fires
+# there. Each half opens and closes with an all-match cycle, and the complement
+# address is set in the precharge of the second half's first cycle. A compare's
+# energy is spent from its CLK rise to the next one, so the closing cycles keep the
+# address change out of every other cycle's energy. The address is not flipped
+# before each cycle, as it is in the benches above.
+COMPARE_PRECHARGE = 1.5
+COMPARE_EVALUATE = 1.5
+COMPLEMENT = ~ADDRESS & (1 << BITS) - 1
+
+
+def compares():
+    def cycle(name, address, mismatched=None):
+        rails = {bit: matching_rail(address, bit) for bit in range(BITS)}
+        if mismatched is not None:
+            rails[mismatched] = mismatching_rail(address, mismatched)
+        return Cycle(name, address, rails, COMPARE_PRECHARGE, COMPARE_EVALUATE, flip=False)
+
+    cycles = []
+    for half, address in (("a", ADDRESS), ("b", COMPLEMENT)):
+        cycles.append(cycle(f"{half}_match", address))
+        cycles += [cycle(f"{half}_bit{bit:02d}", address, bit) for bit in range(BITS)]
+        cycles.append(cycle(f"{half}_close", address))
+    return tuple(cycles)
+
+
+COMPARES = compares()
+# Both halves gave the same energy per compare to 0.5% at tt, so the energy deck runs
+# the first half alone
+ENERGY_COMPARES = COMPARES[:BITS + 2]
+
+
+def mismatched_bits(cycle):
+    return [bit for bit, rail in cycle.rails.items() if rail == mismatching_rail(cycle.address, bit)]
+
+
 # Waveforms that the comparator benches write, in this order after time
 PROBES = ("CLK", "E", "VP", "MISS", *(f"xleaf{leaf}.ep" for leaf in range(LEAVES)))
-NOISE_PROBES = ("NOISE", *PROBES)
+NOISE_PROBES = ("NOISE", *PROBES, "MISS_REF")
+DELAY_PROBES = ("CLK", "MISS", "MISS_REF", "MISS_HD")
 
 # iv: CLK releases VP at RELEASE, and the currents are read one ns later
 IV_RELEASE = 2.0

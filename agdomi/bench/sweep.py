@@ -143,12 +143,13 @@ def figures(name, folder, vdd):
     return post.figures(name, folder, vdd)
 
 
-def run_size(keeper, corner, extracted, load, runs, texts):
+def run_size(keeper, corner, extracted, kit, runs, texts):
     folder = runs / f"w{keeper.width:g}_l{keeper.length:g}"
     folder.mkdir(parents=True, exist_ok=True)
     leaf = folder / f"{LEAF}.spice"
     leaf.write_text(resized((extracted / f"{LEAF}.spice").read_text(), keeper))
-    netlists = [leaf, *(extracted / f"{cell}.spice" for cell in CELLS[1:]), load]
+    # the noise deck holds ref16 beside the DP comparator
+    netlists = [leaf, *(extracted / f"{cell}.spice" for cell in (*CELLS[1:], decks.REFERENCE)), *kit]
     found = {}
     for name in BENCHES:
         run = folder / name
@@ -164,13 +165,13 @@ def sweep(corner_name, extracted, runs, jobs, sizes=SIZES):
     corner = corners[corner_name]
     runs = Path(runs).resolve()
     runs.mkdir(parents=True, exist_ok=True)
-    load = decks.extract_load(runs)
+    kit = [decks.extract_load(runs), decks.extract_load(runs / "nand", decks.NAND)]
     extracted = Path(extracted).resolve()
     switch, weak, leg = drawn()
     texts = bench_decks()
     keepers = [Keeper(*size) for size in sizes]
     with ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(lambda keeper: run_size(keeper, corner, extracted, load, runs, texts), keepers))
+        results = list(pool.map(lambda keeper: run_size(keeper, corner, extracted, kit, runs, texts), keepers))
     rows = []
     for keeper, found in zip(keepers, results):
         rows.append({"width": keeper.width, "length": keeper.length, "pieces": len(keeper.pieces),

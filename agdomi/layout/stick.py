@@ -78,6 +78,15 @@ def fingers(gate, count, inner, outer):
     return slots
 
 
+def folded_leg(address, data, node, device):
+    """A footless leg as two stacks VGND-A-D-node folded about node; the D fingers share one poly contact."""
+    return [
+        PolyContact(address), Gate(address, n=device), Gate(data, n=device),
+        Diffusion(node), PolyContact(data),
+        Gate(data, n=device), PolyContact(address), Gate(address, n=device),
+    ]
+
+
 def index_of(slots, predicate, start=0):
     for index in range(start, len(slots)):
         if predicate(slots[index]):

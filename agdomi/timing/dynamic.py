@@ -1,6 +1,8 @@
 """Characterisation of the dynamic cells, the leaf in its fixture and the merge, arc by arc."""
+import re
 import time
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 from liberty.boolean_functions import parse_boolean_function
@@ -10,7 +12,7 @@ from agdomi.records import ROOT
 from agdomi.timing import measure, runs
 from agdomi.timing.decks import ramp_for
 from agdomi.timing.grids import grid_for, point_index
-from agdomi.timing.runs import Charge, Delay, Edge, Level, Pull, PullCharge, Release, Run, Slew, hold, tidy, wave
+from agdomi.timing.runs import Charge, Delay, Edge, Level, Pull, PullCharge, Release, Run, Slew, Start, hold, tidy, wave
 
 CONFIG = ROOT / "signoff" / "agdomi.toml"
 TIMEOUT_S = 1800
@@ -188,6 +190,11 @@ class Leaf:
     # Each run ends once E is past its far slew level, 15% of VDD from the rail it goes
     # to; the settle times of the grid only bound it.
     UNTIL_SHARE = 0.15
+    # The data and precharge runs begin this long before their edge, from the state that
+    # one start run per address state and load reaches there. The starts take a step of
+    # 100 ps, and at tt VP and E came within 0.42 mV of a whole run at 25 ps at the edge.
+    LEAD_NS = 0.1
+    START_STEP_NS = 0.1
 
     def __init__(self, cell, grid, netlist):
         self.cell, self.grid = cell, grid
@@ -224,19 +231,23 @@ class Leaf:
         levels.update(given)
         return levels
 
+    def data_start(self, levels, j):
+        """CLK rising with the addresses held and the data low, up to just before the edge."""
+        load = self.grid.loads_pf[j]
+        edge = START_NS + setup_ramp() + self.DATA_WAIT_NS
+        waves = {pin: steady(levels.get(pin, 0)) for pin in self.cell.inputs}
+        waves[self.CLOCK] = wave(False, [Edge(START_NS, setup_ramp(), True)])
+        name = "evaluate_" + "".join(f"{pin.lower()}{levels.get(pin, 0)}" for pin in self.addresses())
+        return Start(f"{name}_{j}", waves, load, tidy(edge - self.LEAD_NS), self.START_STEP_NS)
+
     def data_run(self, name, data, address, level, side, side_level, i, j, keyed=True):
         slew, load = self.grid.slews_ns[i], self.grid.loads_pf[j]
-        clock_up = START_NS
-        edge = clock_up + setup_ramp() + self.DATA_WAIT_NS
+        levels = {address: level, side: side_level}
+        edge = self.LEAD_NS
         ramp = ramp_for(slew)
         stop = edge + ramp + settle_ns(self.grid, load)
-        waves = {pin: steady(0) for pin in self.cell.inputs}
-        waves.update({
-            address: steady(level),
-            side: steady(side_level),
-            self.CLOCK: wave(False, [Edge(clock_up, setup_ramp(), True)]),
-            data: wave(False, [Edge(edge, ramp, True)]),
-        })
+        waves = {pin: steady(levels.get(pin, 0)) for pin in self.cell.inputs}
+        waves.update({self.CLOCK: steady(1), data: wave(False, [Edge(edge, ramp, True)])})
         out = self.OUTPUT
         if keyed:
             measures = (
@@ -246,35 +257,46 @@ class Leaf:
             )
         else:
             measures = (Delay(("side", data, f"{side}={side_level}"), data, True, out, False, edge),)
-        return Run(name, waves, load, stop, self.FALL_STEP_NS, measures, until=(out, False, self.UNTIL_SHARE, edge))
+        return Run(name, waves, load, stop, self.FALL_STEP_NS, measures, until=(out, False, self.UNTIL_SHARE, edge),
+                   start=self.data_start(levels, j))
 
-    def precharge_run(self, i, j):
-        """A miss, the data back low, and CLK falling. E is held at 0 V from the miss until
-        CLK starts to fall, as a long evaluate leaves it. Left alone after the data falls,
+    def precharge_start(self, j):
+        """A miss, the data back low, and E held at 0 V, up to just before CLK falls. E is
+        held from the miss on, as a long evaluate leaves it. Left alone after the data falls,
         E rises through the idle leaves' diodes (by 47 mV in 50 ps on the schematic at tt)."""
-        slew, load = self.grid.slews_ns[i], self.grid.loads_pf[j]
         data, address, level = self.MISS
-        clock_up = START_NS
-        miss = clock_up + setup_ramp() + GAP_NS
+        miss = START_NS + setup_ramp() + GAP_NS
         held = miss + setup_ramp() + GAP_NS
         drop = held + self.HOLD_NS
         edge = drop + setup_ramp() + GAP_NS
-        ramp = ramp_for(slew)
-        stop = edge + ramp + settle_ns(self.grid, load)
         waves = {pin: steady(0) for pin in self.cell.inputs}
         waves.update({
             address: steady(level),
-            self.CLOCK: wave(False, [Edge(clock_up, setup_ramp(), True), Edge(edge, ramp, False)]),
+            self.CLOCK: wave(False, [Edge(START_NS, setup_ramp(), True)]),
             data: wave(False, [Edge(miss, setup_ramp(), True), Edge(drop, setup_ramp(), False)]),
         })
+        stop = tidy(edge - self.LEAD_NS)
+        pull = Pull(((0.0, 0.0), (tidy(held), 0.0), (tidy(held + 0.03), self.HOLD_SIEMENS)))
+        return Start(f"miss_{j}", waves, self.grid.loads_pf[j], stop, self.START_STEP_NS, {self.OUTPUT: pull})
+
+    def precharge_run(self, i, j):
+        """CLK falling after a miss, with E held at 0 V until it starts to fall."""
+        slew, load = self.grid.slews_ns[i], self.grid.loads_pf[j]
+        data, address, level = self.MISS
+        edge = self.LEAD_NS
+        ramp = ramp_for(slew)
+        stop = edge + ramp + settle_ns(self.grid, load)
+        waves = {pin: steady(0) for pin in self.cell.inputs}
+        waves.update({address: steady(level), self.CLOCK: wave(True, [Edge(edge, ramp, False)])})
         out = self.OUTPUT
         measures = (
             Level(out, 0.0, 0.02, edge, f"{out} at 0 V before {self.CLOCK} falls"),
             Delay((out, self.CLOCK, "cell_rise", i, j), self.CLOCK, False, out, True, edge),
             Slew((out, self.CLOCK, "rise_transition", i, j), out, True, edge),
         )
-        return Run(f"precharge_{i}_{j}", waves, load, stop, self.RISE_STEP_NS, measures,
-                   {out: hold(held, edge, self.HOLD_SIEMENS)}, until=(out, True, 1 - self.UNTIL_SHARE, edge))
+        pull = Pull(((0.0, self.HOLD_SIEMENS), (tidy(edge - 0.03), self.HOLD_SIEMENS), (edge, 0.0)))
+        return Run(f"precharge_{i}_{j}", waves, load, stop, self.RISE_STEP_NS, measures, {out: pull},
+                   until=(out, True, 1 - self.UNTIL_SHARE, edge), start=self.precharge_start(j))
 
     def pins_run(self):
         """Every input's edges in two cycles with no miss, for their capacitance. Each data
@@ -497,7 +519,113 @@ def arc(pin, related, kind, sense, when, grid, tables):
             "slews_ns": list(grid.slews_ns), "loads_pf": list(grid.loads_pf), "tables": tables}
 
 
-PLANS = {"agdomi__dpleaf4_1": Leaf, "agdomi__dpmerge_1": Merge}
+class Reference(Leaf):
+    """The complex-domino reference: eight legs of the leaf's kind on its own E, no fixture."""
+    fixture_needed = False
+    LEGS = tuple((data, f"A{bit}", level, f"A{bit ^ 1}")
+                 for bit in range(4) for data, level in ((f"D{bit}", 0), (f"D{bit}_N", 1)))
+    # The leakage points with CLK high found E between its keeper's two stable states
+    # (7 uW at ff_n40C_1v95, against 28 pW held high) unless every RC piece of E and of
+    # the keeper's gate is set, as the precharge leaves them.
+    HELD = {"E": 1, "keep_fb": 0}
+    BITS = 4
+
+    # A tag arrives as a whole word, so the other bits' matching rails rise with the data
+    # pin. Their legs' inner nodes were charged through D by the same word in the compare
+    # before, which adds their capacitance to E without any charge to share. signoff's arcs
+    # check drives its slowest side state that way, and with the other rails low, or with
+    # the inner nodes discharged by the complement address, the tables came out up to 17%
+    # fast.
+    @staticmethod
+    def matching_rail(bit, level):
+        return f"D{bit}" if level else f"D{bit}_N"
+
+    def word_levels(self, address, level, side, side_level):
+        return {f"A{bit}": 0 for bit in range(self.BITS)} | {address: level, side: side_level}
+
+    def other_rails(self, levels, data):
+        firing = int(data[1:].removesuffix("_N"))
+        return [self.matching_rail(bit, levels.get(f"A{bit}", 0)) for bit in range(self.BITS) if bit != firing]
+
+    def data_start(self, levels, j, data=None):
+        """One compare of the word with the data pin low, its precharge, and CLK rising again,
+        up to just before the edge."""
+        load = self.grid.loads_pf[j]
+        rails = START_NS + setup_ramp() + GAP_NS
+        drop = rails + setup_ramp() + GAP_NS
+        clock = drop + setup_ramp() + GAP_NS
+        edge = clock + setup_ramp() + self.DATA_WAIT_NS
+        waves = {pin: steady(levels.get(pin, 0)) for pin in self.cell.inputs}
+        waves[self.CLOCK] = wave(False, [Edge(START_NS, setup_ramp(), True), Edge(drop, setup_ramp(), False),
+                                         Edge(clock, setup_ramp(), True)])
+        for rail in self.other_rails(levels, data) if data else ():
+            waves[rail] = wave(False, [Edge(rails, setup_ramp(), True), Edge(drop, setup_ramp(), False)])
+        name = "word_" + "".join(f"{pin.lower()}{levels.get(pin, 0)}" for pin in self.addresses())
+        name += f"_{data.lower()}" if data else ""
+        return Start(f"{name}_{j}", waves, load, tidy(edge - self.LEAD_NS), self.START_STEP_NS)
+
+    def data_run(self, name, data, address, level, side, side_level, i, j, keyed=True):
+        run = super().data_run(name, data, address, level, side, side_level, i, j, keyed)
+        levels = self.word_levels(address, level, side, side_level)
+        waves = dict(run.waves)
+        for bit in range(self.BITS):
+            waves[f"A{bit}"] = steady(levels[f"A{bit}"])
+        for rail in self.other_rails(levels, data):
+            waves[rail] = waves[data]
+        return replace(run, waves=waves, start=self.data_start(levels, j, data))
+
+    # After a miss the whole word is high, and its rails fall with CLK, so E recharges the
+    # matching legs' inner nodes while their D transistors are still on.
+    def precharge_start(self, j):
+        """A miss of the whole word, with E held at 0 V, up to just before CLK falls."""
+        data, address, level = self.MISS
+        levels = self.word_levels(address, level, address, level)
+        miss = START_NS + setup_ramp() + GAP_NS
+        held = miss + setup_ramp() + GAP_NS
+        edge = held + self.HOLD_NS + setup_ramp() + GAP_NS
+        waves = {pin: steady(levels.get(pin, 0)) for pin in self.cell.inputs}
+        waves[self.CLOCK] = wave(False, [Edge(START_NS, setup_ramp(), True)])
+        for rail in (data, *self.other_rails(levels, data)):
+            waves[rail] = wave(False, [Edge(miss, setup_ramp(), True)])
+        pull = Pull(((0.0, 0.0), (tidy(held), 0.0), (tidy(held + 0.03), self.HOLD_SIEMENS)))
+        return Start(f"word_miss_{j}", waves, self.grid.loads_pf[j], tidy(edge - self.LEAD_NS), self.START_STEP_NS,
+                     {self.OUTPUT: pull})
+
+    def precharge_run(self, i, j):
+        run = super().precharge_run(i, j)
+        data, address, level = self.MISS
+        levels = self.word_levels(address, level, address, level)
+        waves = dict(run.waves)
+        for pin, value in levels.items():
+            waves[pin] = steady(value)
+        for rail in (data, *self.other_rails(levels, data)):
+            waves[rail] = wave(True, [Edge(self.LEAD_NS, ramp_for(self.grid.slews_ns[i]), False)])
+        return replace(run, waves=waves)
+
+    def leakage_states(self):
+        """Precharge and evaluate with no data high, every address."""
+        states = []
+        for clock in (0, 1):
+            for address in range(1 << self.BITS):
+                levels = {f"A{bit}": address >> bit & 1 for bit in range(self.BITS)}
+                states.append((self.CLOCK if clock else f"!{self.CLOCK}", self.levels(**{self.CLOCK: clock},
+                                                                                       **levels)))
+        return states
+
+    def nodeset(self, netlist, vdd):
+        text = Path(netlist).read_text()
+        values = []
+        for net, high in self.HELD.items():
+            pieces = sorted(set(re.findall(rf"\b{net}(?:__\w+)?\b", text)))
+            if not pieces:
+                raise DynamicError(f"{netlist}: no net {net} to hold for the leakage points")
+            for piece in pieces:
+                name = runs.node(piece) if piece in self.cell.ports else f"xcell.{piece}"
+                values.append(f"v({name})={vdd if high else 0:g}")
+        return [".nodeset " + " ".join(values)]
+
+
+PLANS = {"agdomi__dpleaf4_1": Leaf, "agdomi__dpmerge_1": Merge, "agdomi__cdcmp4_1": Reference}
 
 
 def is_dynamic(cell):
@@ -533,7 +661,9 @@ def characterise(cell, corner, netlist_folder, folder, config=CONFIG, models=Non
     run_list = plan.runs()
     states = plan.leakage_states()
     probes = tuple(probe for pin in cell.outputs for probe in plan.probes.get(pin, ()))
-    text = runs.deck(cell, corner, netlists, fixture, run_list, [levels for _, levels in states], models, probes)
+    held = plan.nodeset(netlists[0], corner.vdd) if hasattr(plan, "nodeset") else []
+    text = runs.deck(cell, corner, netlists, fixture, run_list, [levels for _, levels in states], models, probes,
+                     held)
     log = ngspice.execute(text, folder, TIMEOUT_S)
 
     printed = measure.read_printed(log, [f"leak_{index}" for index in range(len(states))],

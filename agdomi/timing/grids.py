@@ -56,6 +56,15 @@ DPMERGE_1 = Grid(
     settle_ns_per_pf=60.0,
 )
 
+# E of the reference drives one nand4_2 input (4.4 fF) and its wire. With no diode
+# in the way, E falls in a fraction of the leaf's time.
+CDCMP4_1 = Grid(
+    slews_ns=(0.02, 0.06, 0.15, 0.3, 0.6),
+    loads_pf=(0.002, 0.006, 0.012, 0.025),
+    settle_ns=1.5,
+    settle_ns_per_pf=40.0,
+)
+
 # Datasheet operating point of each cell: input slew (ns) and load (pF)
 POINTS = {
     "agdomi__hsinv_4": (0.05, 0.012),
@@ -66,6 +75,7 @@ POINTS = {
 DYNAMIC_POINTS = {
     "agdomi__dpleaf4_1": (0.06, 0.016),
     "agdomi__dpmerge_1": (0.06, 0.006),
+    "agdomi__cdcmp4_1": (0.06, 0.006),
 }
 
 GRIDS = {
@@ -73,6 +83,7 @@ GRIDS = {
     "agdomi__pchbuf_8": PCHBUF_8,
     "agdomi__dpleaf4_1": DPLEAF4_1,
     "agdomi__dpmerge_1": DPMERGE_1,
+    "agdomi__cdcmp4_1": CDCMP4_1,
 }
 
 

@@ -12,6 +12,7 @@ SUPPLY_SOURCES = (("vvpwr", "VPWR", True), ("vvpb", "VPB", True), ("vvgnd", "VGN
 # The leakage states are solved with a gmin far below ngspice's default, which on its
 # own puts about 3 pW on every node and swamps the fixture's real leakage.
 LEAKAGE_GMIN = 1e-15
+KEEP_LAST_NS = 1e-5
 
 
 class RunError(ValueError):
@@ -64,6 +65,18 @@ def hold(on_ns, off_ns, siemens, ramp_ns=0.03):
 
 
 @dataclass(frozen=True)
+class Start:
+    """A transient whose end state is where runs begin, so that the time they would each
+    spend reaching it is spent once."""
+    name: str
+    waves: dict  # input pin -> wave points
+    load_pf: float
+    stop_ns: float
+    step_ns: float
+    pulls: dict = field(default_factory=dict)  # output pin -> Pull
+
+
+@dataclass(frozen=True)
 class Run:
     name: str
     waves: dict  # input pin -> wave points
@@ -73,19 +86,24 @@ class Run:
     measures: tuple
     pulls: dict = field(default_factory=dict)  # output pin -> Pull
     until: tuple = None  # (pin, rising, share of VDD, ns): the run ends once the pin passes it after then
+    start: Start = None  # the run begins where this ends; without it, at its own operating point
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
 
 
 def drivers(netlist, gate, output, supply, kind="pfet"):
     """Drain-current vectors of the devices of one kind that connect output to supply
     under gate, found in a flat netlist whose wire pieces are named NET__*."""
-    lines = []
-    for line in Path(netlist).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     found = []
-    for line in lines:
+    for line in joined_lines(Path(netlist).read_text()):
         fields = line.split()
         if len(fields) < 6 or not fields[0].lower().startswith("x") or kind not in fields[5]:
             continue
@@ -99,6 +117,72 @@ def drivers(netlist, gate, output, supply, kind="pfet"):
 
 def node(pin):
     return pin.lower()
+
+
+def element_nodes(fields):
+    """Nodes of a netlist element of the kinds that extraction and the fixtures use."""
+    kind = fields[0][0].lower()
+    if kind in "rcvlbf":
+        return fields[1:3]
+    if kind in "eg":
+        return fields[1:5]
+    if kind == "x":
+        named = [field for field in fields[1:] if "=" not in field]
+        return named[:-1]
+    raise RunError(f"no nodes known for element {fields[0]}")
+
+
+def subcircuit_bodies(netlists):
+    """Ports and element lines of every subcircuit in the netlists, by lower-case name."""
+    bodies = {}
+    for path in netlists:
+        current = None
+        for line in joined_lines(Path(path).read_text()):
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                current = fields[1].lower()
+                bodies[current] = ([port.lower() for port in fields[2:]], [])
+            elif keyword == ".ends":
+                current = None
+            elif current and not keyword.startswith("."):
+                bodies[current][1].append(fields)
+    return bodies
+
+
+def state_nodes(cell, netlists, fixture):
+    """Every node whose voltage a run's state is, by its flat name: the nodes of the
+    fixture and the output loads, and those inside each of our cells. Left out are the
+    nodes that a source drives and the wire pieces NET__* of their nets inside a cell,
+    which sit at the source's level once the inputs are still."""
+    bodies = subcircuit_bodies(netlists)
+    driven = {"0"} | {node(pin) for pin in cell.inputs} | {pin.lower() for _, pin, _ in SUPPLY_SOURCES}
+    driven |= {f"{kind}_{node(pin)}" for pin in cell.outputs for kind in ("pull", "aim")}
+    top = [["xcell", *(node(pin) for pin in cell.ports), cell.name]]
+    top += [line.split() for line in fixture]
+    for fields in top:
+        if fields[0][0].lower() in "ve":
+            driven.update(name.lower() for name in element_nodes(fields)[:2])
+    found = [node(pin) for pin in cell.outputs]
+    for fields in top:
+        nodes = [name.lower() for name in element_nodes(fields)]
+        found += nodes
+        if fields[0][0].lower() != "x":
+            continue
+        instance, body = fields[0].lower(), bodies.get(fields[-1].lower())
+        if body is None:
+            raise RunError(f"no subcircuit {fields[-1]} for {fields[0]}")
+        ports, elements = body
+        if len(ports) != len(nodes):
+            raise RunError(f"{fields[0]} has {len(nodes)} nodes and {fields[-1]} {len(ports)} ports")
+        still = {port for port, outer in zip(ports, nodes) if outer in driven}
+        for inner in elements:
+            for name in (name.lower() for name in element_nodes(inner)):
+                if name not in ports and name != "0" and name.split("__")[0] not in still:
+                    found.append(f"{instance}.{name}")
+    return [name for name in dict.fromkeys(found) if name not in driven]
 
 
 def source(pin):
@@ -121,13 +205,23 @@ def vectors(cell, probes=()):
     return tuple(names) + tuple(probes)
 
 
-def deck(cell, corner, netlists, fixture, runs, leakage, models=None, probes=()):
+def deck(cell, corner, netlists, fixture, runs, leakage, models=None, probes=(), held=()):
     """Deck text: every run is a transient written to RUN.txt, then one op per leakage state.
-    Probes are device vectors saved beside the nodes."""
+    Probes are device vectors saved beside the nodes. Runs that begin from a start state
+    come after the others, grouped by their start. held are .nodeset lines that keep a
+    dynamic node on its precharged side."""
     vdd = corner.vdd
     for path in netlists:
         if not Path(path).is_file():
             raise RunError(f"{path}: no netlist")
+    for run in runs:
+        missing = set(cell.inputs) - set(run.waves)
+        if missing:
+            raise RunError(f"{run.name}: no wave for {', '.join(sorted(missing))}")
+    starts = {}
+    for run in runs:
+        if run.start is not None and starts.setdefault(run.start.name, run.start) != run.start:
+            raise RunError(f"{run.name}: another start is named {run.start.name}")
     lines = [f"* {cell.name} at {corner.name}", *ngspice.header(corner, models)]
     lines += [f".include {Path(path).resolve()}" for path in netlists]
     lines += [f"{name} {pin} 0 {vdd if high else 0:g}" for name, pin, high in SUPPLY_SOURCES]
@@ -138,6 +232,7 @@ def deck(cell, corner, netlists, fixture, runs, leakage, models=None, probes=())
     # true gmin stepping found the point.
     lines.append(".option klu itl1=1000")
     lines += list(fixture)
+    lines += list(held)
     for pin in cell.outputs:
         out = node(pin)
         lines += [
@@ -146,36 +241,65 @@ def deck(cell, corner, netlists, fixture, runs, leakage, models=None, probes=())
             f"vaim_{out} aim_{out} 0 pwl(0 0 1 0)",
             f"bpull_{out} {out} 0 i=v(pull_{out})*(v({out})-v(aim_{out}))",
         ]
+    # A run's state is an initial condition on every node. Without uic it also reaches the
+    # wire pieces between the named nodes, and the transient's operating point is solved
+    # around it, so a node that only its charge holds starts where the state left it.
+    nodes = state_nodes(cell, netlists, fixture) if starts else []
+    lines += [f".param state_{number}=0" for number in range(len(nodes))]
+    lines += [f".ic v({name})={{state_{number}}}" for number, name in enumerate(nodes)]
     # Twelve digits in the waveform files, which sub-picosecond steps need
     lines += [".control", "set num_threads=1", "set numdgt=12"]
-    if probes:
-        lines.append(f"save all {' '.join(probes)}")
+    saving = [f"save all {' '.join(probes)}"] if probes else []
+    lines += saving
+
+    def take_state():
+        """Every node's voltage in a plot of one point into the initial conditions, to the
+        six digits that $& prints. A reset brings them into the circuit and forgets every
+        alter and save."""
+        taken = [f"alterparam state_{number} = $&{name}" for number, name in enumerate(nodes)]
+        return taken + ["destroy all", "reset", *saving]
+
+    def transient(item, step_ns, stop_ns, until=None, start_ns=0.0):
+        for pin in cell.inputs:
+            lines.append(f"alter @{source(pin)}[pwl] = {pwl(item.waves[pin], vdd, item.stop_ns)}")
+        for pin in cell.outputs:
+            pull = item.pulls.get(pin, Pull(((0.0, 0.0),)))
+            out = node(pin)
+            lines.extend([
+                f"alter @vpull_{out}[pwl] = {pwl(pull.siemens, 1.0, item.stop_ns)}",
+                f"alter @vaim_{out}[pwl] = {pwl(pull.target, vdd, item.stop_ns)}",
+                f"alter cload_{out} = {item.load_pf:.12g}p",
+            ])
+        if until:
+            pin, rising, share, after_ns = until
+            lines.append(f"stop when time > {after_ns * 1e-9:.12g} "
+                         f"when v({node(pin)}) {'>' if rising else '<'} {share * vdd:.6g}")
+        if step_ns is None:
+            lines.append("op")
+        else:
+            kept = f"{start_ns:.12g}n" if start_ns else "0"
+            lines.append(f"tran {step_ns:.12g}n {tidy(stop_ns):.12g}n {kept} {step_ns:.12g}n")
 
     # Runs, every source set afresh
     saved = " ".join(vectors(cell, probes))
-    for run in runs:
-        missing = set(cell.inputs) - set(run.waves)
-        if missing:
-            raise RunError(f"{run.name}: no wave for {', '.join(sorted(missing))}")
-        for pin in cell.inputs:
-            lines.append(f"alter @{source(pin)}[pwl] = {pwl(run.waves[pin], vdd, run.stop_ns)}")
-        for pin in cell.outputs:
-            pull = run.pulls.get(pin, Pull(((0.0, 0.0),)))
-            out = node(pin)
-            lines += [
-                f"alter @vpull_{out}[pwl] = {pwl(pull.siemens, 1.0, run.stop_ns)}",
-                f"alter @vaim_{out}[pwl] = {pwl(pull.target, vdd, run.stop_ns)}",
-                f"alter cload_{out} = {run.load_pf:.12g}p",
-            ]
-        if run.until:
-            pin, rising, share, after_ns = run.until
-            lines.append(f"stop when time > {after_ns * 1e-9:.12g} "
-                         f"when v({node(pin)}) {'>' if rising else '<'} {share * vdd:.6g}")
-        lines += [
-            f"tran {run.step_ns:.12g}n {tidy(run.stop_ns):.12g}n 0 {run.step_ns:.12g}n",
-            f"wrdata {run.name}.txt {saved}",
-            "destroy all",
-        ]
+    begun = None
+    order = list(starts)
+    for run in sorted(runs, key=lambda run: -1 if run.start is None else order.index(run.start.name)):
+        # With initial conditions in the deck, a run with no start needs its own operating
+        # point in them.
+        if nodes and run.start is None:
+            transient(run, None, None)
+            lines += take_state()
+        elif run.start is not None and run.start.name != begun:
+            start = run.start
+            transient(start, None, None)
+            lines += take_state()
+            # The start keeps only its last point, because $& takes a whole vector and no index
+            transient(start, start.step_ns, start.stop_ns, start_ns=tidy(start.stop_ns) - KEEP_LAST_NS)
+            lines += take_state()
+            begun = start.name
+        transient(run, run.step_ns, run.stop_ns, run.until)
+        lines += [f"wrdata {run.name}.txt {saved}", "destroy all"]
         if run.until:
             lines.append("delete all")
 

@@ -3,7 +3,7 @@ export PLATFORM    = sky130hd
 
 export BLOCK_HOME   := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 export PROJECT_HOME := $(abspath $(BLOCK_HOME)/../..)
-export BLOCK_CELLS  = agdomi__hsinv_4 agdomi__pchbuf_8 agdomi__dpleaf4_1 agdomi__dpmerge_1
+export BLOCK_CELLS  = agdomi__hsinv_4 agdomi__pchbuf_8 agdomi__dpleaf4_1 agdomi__dpmerge_1 agdomi__cdcmp4_1
 export BLOCK_PYTHON ?= $(PROJECT_HOME)/.venv/bin/python
 
 export SYNTH_NETLIST_FILES = $(BLOCK_HOME)/tagcmp16.v
@@ -22,6 +22,7 @@ export PRE_FLOORPLAN_TCL      = $(BLOCK_HOME)/pre_floorplan.tcl
 export POST_FLOORPLAN_TCL     = $(BLOCK_HOME)/post_floorplan.tcl
 export PRE_PDN_TCL            = $(BLOCK_HOME)/pre_pdn.tcl
 export POST_PDN_TCL           = $(BLOCK_HOME)/post_pdn.tcl
+export PRE_CTS_TCL            = $(BLOCK_HOME)/pre_cts.tcl
 export PRE_GLOBAL_ROUTE_TCL   = $(BLOCK_HOME)/pre_global_route.tcl
 
 export CTS_ARGS = -clk_nets CLK

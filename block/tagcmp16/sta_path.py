@@ -13,7 +13,8 @@ from agdomi.timing.reach import table_reach
 from block.tagcmp16.dp_wires import read_include
 
 BLOCK = ROOT / "build" / "block" / "tagcmp16"
-NETLIST = BLOCK / "6_final.v"
+# every cell with a signal pin, antenna diodes included, written by make block
+NETLIST = BLOCK / "routed.v"
 SPEF = BLOCK / "6_final.spef"
 WIRES = BLOCK / "dp_wires.sp"
 EXTRACTED = ROOT / "build" / "extracted"
