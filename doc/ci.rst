@@ -29,44 +29,42 @@ Budget
 Last runs
 ---------
 
-The last two-core figure is the clean clone of d533253 (the landing of the noise and sharing benches, the noise row under 30 mismatch samples and the leaf's 0.9 um keeper), run as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``. The six-core run is the same commit on ``taskset -c 2-7``, started 45 s later on the other cores, so for most of the two-core run all eight cores were busy.
+The last two-core figure is the clean clone of 86887fd (issue 6: the reference comparator cdcmp4_1, ref16 in tagcmp16, the hd16 block, and the delay and energy benches), run as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``. The six-core run is the same commit on ``taskset -c 2-7``, started 50 s later on the other cores, so for its first 32 minutes all eight cores were busy.
 
-.. list-table:: Clean clones of d533253
+.. list-table:: Clean clones of 86887fd
    :header-rows: 1
 
    * - Step
      - 2 cores (s)
      - 6 cores (s)
    * - packages and tools
-     - 4
+     - 5
      - 4
    * - venvs
-     - 86
-     - 90
+     - 75
+     - 75
    * - build
-     - 1174
-     - 471
-   * - of which the characterisation
-     - 1154
-     - 459
+     - 922
+     - 391
+   * - of which the characterisation (core time of its decks)
+     - 898 (1787)
+     - 378 (2098)
    * - test
-     - 2132
-     - 1240
-   * - of which pytest (``-n`` cores)
-     - 618
-     - 546
-   * - of which signoff's spec, arcs, faults (each from the run's start)
-     - 958, 679, 553
-     - 494, 485, 197
+     - 3945
+     - 1475
+   * - of which signoff's spec, arcs and faults (from the run's start; faults its own time)
+     - 3041, 2240, 498
+     - 1026, 994, 181
+   * - of which pytest (``-n`` cores, reading signoff's run of the benches)
+     - 404
+     - 266
    * - total
-     - 3396 (56.6 min)
-     - 1805 (30.1 min)
+     - 4947 (82.5 min)
+     - 1945 (32.4 min)
 
-Both ended with 503 passed and 2 xfailed, and SIGNOFF OPEN with only spec open, on the pending list. The two-core run is 3.4 minutes under the limit and 11.6 minutes over the plan's 45. Against the run of 5256365 the build grew by 202 s, nearly all in the characterisation, whose decks took 2258 s of core time. The decks did not change in this landing apart from the leaf's shorter keeper, and the core time of the last run's decks is not on record here, so we cannot say how much of the growth is the busier machine. The test step grew by 489 s. signoff's spec check took 304 s more, for the noise bench at four corners (about 13 s each on one core), its 30 mismatch samples at tt (about 8 s each) and the sharing bench (about 30 s per corner at its 5 ps step). pytest took 232 s more. Most of the new tests are in ``tests/test_bench_crosscheck.py``, whose file runs on one worker: the two new benches in its ``signoff sim``, the noise DC sweep (about 55 s) and two sharing runs. That file alone took 399 s on one core in a run in the working tree, against about 305 s before.
+Both ended with 628 passed and 3 xfailed, and SIGNOFF OPEN with only done_after_miss open, on the pending list. **The two-core run is 22.5 minutes over CI's limit of 60 minutes**, and 37.5 over the plan's 45. Part of that is the busier machine, which cost 8.7 minutes in the last landing's pair of runs, so a lone run would still be near 74 minutes. The build fell by 108 s against the lone run of 6bfe37c, although it characterises a fifth cell, because the leaf's runs now start near their edge (below). The test step grew by 2184 s. signoff's arcs check took 2240 s from the run's start against 654 s. cdcmp4_1 is the only cell it gained, and its 13 inputs give signoff many side states to search. The spec check took 3041 s against 798 s: the delay and energy benches at four corners (about 4 minutes of one core per corner together), ref16 in every run of the noise bench and its 30 mismatch samples, and the faults' runs of the benches beside them. ``make test`` now runs signoff first and the unit tests after it, reading signoff's runs of the benches, which saved the unit tests' own simulation of eight benches at tt (about 13 minutes of one core).
 
-A second two-core clean clone, of 6bfe37c (this landing with its documents and one more unit test), ran alone on the machine. It ended with 504 passed and 2 xfailed, SIGNOFF OPEN with only spec open, in 2873 s (47.9 min): venvs 78 s, build 1030 s (characterisation 1010 s, with 2011 s of core time in its decks), test 1761 s (pytest 498 s; signoff's spec, arcs and faults 798, 654 and 462 s from the run's start). So about 8.7 minutes of the first run were the busier machine, and the landing sits 2.9 minutes over the plan's 45 and 12.1 minutes under the limit.
-
-The reference, the completion cells, hd16 and three benches still have to fit, so the next landing that adds a cell or a bench must first cut the build. The leaf's characterisation is the first place, at about 330 s per corner on one core (see below).
+So the next landing must cut before it adds anything. In order of what they would save: the arcs check of cdcmp4_1, the delay bench's 36 compares of 3 ns, the energy bench, and the noise deck's mismatch samples, which run ref16 as well though the row judges dp16 alone.
 
 Earlier runs
 ------------

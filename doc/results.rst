@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures of this page come from a whole ``signoff run signoff/agdomi.toml`` in the working tree of the landing that added the reference comparator, hd16 and the delay and energy benches (issue 6), started at 22:12 UTC on 2026-12-20, on the extracted RC netlists of the cells with the routed wire of that tree's ``make block`` (seed 1: E 4.22 fF, VP 3.95 fF, PCLK 3.59 fF, MISS 3.89 fF, and ref16's nets in doc/design.rst). The rows are that run's ``build/signoff/agdomi/spec/values.csv``, and the figures of each case are in the bench's ``post.log`` beside its deck. That run failed only signoff's arcs check, on cdcmp4_1's tables, which were then characterised again. The benches and their Liberty do not meet, so the rows below stand. doc/ci.rst gives the clean-clone CI runs of the landing.
+The figures of this page come from a whole ``signoff run signoff/agdomi.toml`` in the working tree of the landing that added the reference comparator, hd16 and the delay and energy benches (issue 6), started at 22:12 UTC on 2026-12-20, on the extracted RC netlists of the cells with the routed wire of that tree's ``make block`` (seed 1: E 4.22 fF, VP 3.95 fF, PCLK 3.59 fF, MISS 3.89 fF, and ref16's nets in doc/design.rst). The rows are that run's ``build/signoff/agdomi/spec/values.csv``, and the figures of each case are in the bench's ``post.log`` beside its deck. That run failed only signoff's arcs check, on cdcmp4_1's tables, which were then characterised again. The benches and their Liberty do not meet, so the rows below stand. The clean-clone CI runs of the committed landing (86887fd, on two and on six cores, doc/ci.rst) wrote the same ``values.csv``.
 
 Specification rows
 ------------------
