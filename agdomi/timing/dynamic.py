@@ -353,6 +353,10 @@ class Leaf:
                 result.append(self.precharge_run(i, j))
         return result
 
+    def nodeset(self, netlist, vdd):
+        """.nodeset lines for the leakage points; none unless a plan must hold a node."""
+        return []
+
     def leakage_states(self):
         """Precharge and evaluate with no data high, every address."""
         addresses = self.addresses()
@@ -486,6 +490,10 @@ class Merge:
                     result.append(self.enable_run(pin, i, j))
         result += [self.disable_run(i) for i in range(len(self.grid.slews_ns))]
         return result
+
+    def nodeset(self, netlist, vdd):
+        """.nodeset lines for the leakage points; none unless a plan must hold a node."""
+        return []
 
     def leakage_states(self):
         return [(f"!{self.CLOCK}", {self.CLOCK: 0}), (self.CLOCK, {self.CLOCK: 1})]
@@ -661,7 +669,7 @@ def characterise(cell, corner, netlist_folder, folder, config=CONFIG, models=Non
     run_list = plan.runs()
     states = plan.leakage_states()
     probes = tuple(probe for pin in cell.outputs for probe in plan.probes.get(pin, ()))
-    held = plan.nodeset(netlists[0], corner.vdd) if hasattr(plan, "nodeset") else []
+    held = plan.nodeset(netlists[0], corner.vdd)
     text = runs.deck(cell, corner, netlists, fixture, run_list, [levels for _, levels in states], models, probes,
                      held)
     log = ngspice.execute(text, folder, TIMEOUT_S)
