@@ -13,7 +13,6 @@ from agdomi.spice import NetlistError, subckt_devices, subckt_ports
 WIRES = "$ROOT/build/block/tagcmp16/dp_wires.sp"
 # hd16 as a subcircuit of kit cells with its routed wire, from make hd16
 HD16 = "$ROOT/build/block/hd16/hd16.sp"
-HD16_PORTS = (*(f"A{bit}" for bit in range(16)), *(f"D{bit}" for bit in range(16)), "MISS", "VDD", "VSS")
 LOAD = "sky130_fd_sc_hd__inv_1"
 LOAD_PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "0", "VNB": "0"}
