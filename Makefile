@@ -36,7 +36,7 @@ build/extracted/%.spice: mag/%.mag spice/%.spice
 include mk/layout.mk mk/timing.mk mk/block.mk mk/hd16.mk
 
 # comparator bench decks
-BENCHES := iv isolation precharge keeper noise sharing delay energy
+BENCHES := iv isolation precharge keeper noise noise_dp16 sharing delay energy
 benches: $(BENCHES:%=build/benches/dp16/%.sp)
 $(BENCHES:%=build/benches/dp16/%.sp) &: $(wildcard agdomi/bench/*.py) agdomi/records.py spice/agdomi__dpleaf4_1.spice $(CELLS:%=cells/%.toml)
 	$(PYTHON) -m agdomi.bench.decks --out build/benches/dp16

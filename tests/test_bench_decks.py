@@ -109,6 +109,16 @@ def test_comparator_has_every_leaf_on_e_and_vp():
     assert all(line.split()[8:10] == ["VP", "0"] and line.split()[-2] == "E" for line in leaves)
 
 
+def test_noise_dp16_is_the_noise_deck_without_ref16():
+    texts = decks.decks()
+    whole, alone = texts["noise"].splitlines(), texts["noise_dp16"].splitlines()
+    reference = set(decks.reference(decks.NOISE))
+    assert reference and reference <= set(whole)
+    assert not reference & set(alone)
+    kept = [line for line in whole[1:] if line not in reference]
+    assert [line.replace("noise.txt", "noise_dp16.txt").replace(" v(MISS_REF)", "") for line in kept] == alone[1:]
+
+
 LEAF_HEAD = ".subckt agdomi__dpleaf4_1 E VP VGND VNB\n"
 
 

@@ -477,7 +477,24 @@ def test_main_prints_noise_and_sharing_figures(tmp_path, capsys):
     assert "miss_max_pct = 10.1\n" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("ratio", [0.249, 0.251])
+def test_main_prints_dp16_alone_from_the_noise_dp16_run(tmp_path, capsys, ratio):
+    probes = schedule.noise_probes(with_reference=False)
+    write_waves(tmp_path / "noise_dp16.txt", noise_waves(ratio), probes)
+    assert post.main(["noise_dp16", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert f"dp16_ratio = {ratio:g}\n" in out
+    assert "ref16" not in out
+
+
+def test_noise_dp16_refuses_miss_that_never_flips(tmp_path, capsys):
+    write_waves(tmp_path / "noise_dp16.txt", noise_waves(), schedule.noise_probes(with_reference=False))
+    assert post.main(["noise_dp16", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert "MISS stayed under VDD/2" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("bench, probes, tail, says", [
+    ("noise_dp16", schedule.NOISE_PROBES, "", "header is not"),
     ("noise", schedule.PROBES, "", "header is not"),
     ("noise", schedule.NOISE_PROBES, "1e-6 oops\n", "not numbers"),
     ("sharing", schedule.NOISE_PROBES, "", "header is not"),
@@ -498,6 +515,7 @@ def test_main_fails_on_a_garbled_file(tmp_path, capsys, bench, probes, tail, say
     (["nokit"], "no bench"),
     (["isolation"], "cannot read"),
     (["noise"], "cannot read"),
+    (["noise_dp16"], "cannot read"),
     (["sharing"], "cannot read"),
 ])
 def test_main_fails_on_bad_input(tmp_path, monkeypatch, capsys, args, says):

@@ -243,14 +243,16 @@ def noise_sources(vdd="{vdd}"):
     return lines
 
 
-def noise_deck():
-    probes = " ".join(f"v({probe})" for probe in schedule.NOISE_PROBES)
-    lines = [FIRST_LINE.format(title="noise: every D and D_N ramped together from 0 to VDD over 1 us"),
-             f".include {WIRES}", ".param vdd=1.8", "vdd VDD 0 {vdd}", *comparator(NOISE), *reference(NOISE),
+def noise_deck(name="noise", title="noise: every D and D_N ramped together from 0 to VDD over 1 us",
+               with_reference=True):
+    probes = " ".join(f"v({probe})" for probe in schedule.noise_probes(with_reference))
+    circuits = [*comparator(NOISE), *(reference(NOISE) if with_reference else [])]
+    lines = [FIRST_LINE.format(title=title),
+             f".include {WIRES}", ".param vdd=1.8", "vdd VDD 0 {vdd}", *circuits,
              *noise_sources(),
              ".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
              # 2 ns is 0.2% of VDD on the ramp; 1 ns moved the level by 0.03% at tt
-             f"tran 2n {schedule.NOISE_END:g}n", f"wrdata noise.txt {probes}", ".endc", ".end"]
+             f"tran 2n {schedule.NOISE_END:g}n", f"wrdata {name}.txt {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -260,6 +262,11 @@ def diode_size(path=ROOT / "spice" / "agdomi__dpleaf4_1.spice"):
     if len(diodes) != 1:
         raise DeckError(f"{path}: {len(diodes)} devices named xdiode, not one")
     return {"w": f"{diodes[0].w:g}", "l": f"{diodes[0].l:g}", "m": f"{diodes[0].m}"}
+
+
+# The currents are read 1 ns after VP is released, where they have settled; every figure
+# at 20 ps was within 0.02% of a 5 ps step at tt, in half the time.
+IV_STEP = "20p"
 
 
 def iv_deck():
@@ -284,7 +291,7 @@ def iv_deck():
     probes = " ".join(schedule.IV_PROBES)
     for step, vac in enumerate(schedule.IV_CURVE):
         lines += [f"alter vanode dc={vac:g}", f"alter vplainanode dc={vac:g}",
-                  f"tran 5p {schedule.IV_END:g}n", f"wrdata iv{step:02d}.txt {probes}"]
+                  f"tran {IV_STEP} {schedule.IV_END:g}n", f"wrdata iv{step:02d}.txt {probes}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -302,6 +309,10 @@ def decks():
             "keeper", "keeper: every leg off for 1 us, then one leg against its keeper", schedule.KEEPER,
             "500p"),
         "noise": noise_deck(),
+        # The mismatch samples judge dp16 alone. With ref16 beside it a sample took 19 s
+        # of one core at tt, and 5.6 s without; dp16's draws come first either way.
+        "noise_dp16": noise_deck("noise_dp16", "noise_dp16: the noise bench with dp16 alone, for its mismatch samples",
+                                 with_reference=False),
         # The partition nodes reach their lowest 200 ps after D's edge. At a 20 ps step their
         # dip came out 14% shallower than at 2 ps, and at 5 ps within 1%.
         "sharing": comparator_deck(

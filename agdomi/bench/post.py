@@ -203,12 +203,12 @@ def sharing(waves, vdd, cycles=schedule.SHARING):
 NOISE_OUTPUTS = (("dp16", "MISS"), ("ref16", "MISS_REF"))
 
 
-def noise(waves, vdd):
+def noise(waves, vdd, outputs=NOISE_OUTPUTS):
     """Share of VDD on the ramped inputs when each comparator's MISS first rises past VDD/2."""
     start = schedule.NOISE_START * NS
     stop = schedule.NOISE_END * NS
     figures = {}
-    for name, output in NOISE_OUTPUTS:
+    for name, output in outputs:
         flip = first_crossing(waves[output], start, stop, vdd / 2)
         if flip is None:
             raise WaveError(f"{output} stayed under VDD/2 with every input at VDD until {stop:.4g} s, "
@@ -332,6 +332,9 @@ def figures(bench, folder, vdd):
         return iv(folder)
     if bench == "noise":
         return noise(read(Path(folder) / "noise.txt", probes(schedule.NOISE_PROBES)), vdd)
+    if bench == "noise_dp16":
+        waves = read(Path(folder) / "noise_dp16.txt", probes(schedule.noise_probes(with_reference=False)))
+        return noise(waves, vdd, NOISE_OUTPUTS[:1])
     if bench == "delay":
         return delay(read(Path(folder) / "delay.txt", probes(schedule.DELAY_PROBES)), vdd)
     if bench == "energy":

@@ -136,6 +136,10 @@ def mismatched_bits(cycle):
 # Waveforms that the comparator benches write, in this order after time
 PROBES = ("CLK", "E", "VP", "MISS", *(f"xleaf{leaf}.ep" for leaf in range(LEAVES)))
 NOISE_PROBES = ("NOISE", *PROBES, "MISS_REF")
+
+
+def noise_probes(with_reference=True):
+    return NOISE_PROBES if with_reference else NOISE_PROBES[:-1]
 DELAY_PROBES = ("CLK", "MISS", "MISS_REF", "MISS_HD")
 
 # iv: CLK releases VP at RELEASE, and the currents are read one ns later
