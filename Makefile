@@ -29,9 +29,14 @@ build/spice/%.spice: netlists/cells.py cells/%.toml
 	$(HDL21_PYTHON) netlists/cells.py --out build/spice $*
 
 # extraction of the committed layouts, for characterisation and the block
-extract: $(CELLS:%=build/extracted/%.spice)
+IDLE_LEAVES := build/extracted/dpleaf4_1_idle7.spice
+extract: $(CELLS:%=build/extracted/%.spice) $(IDLE_LEAVES)
 build/extracted/%.spice: mag/%.mag spice/%.spice
 	signoff extract $(SIGNOFF_CONFIG) $*
+
+# the leaf's fixture holds its seven idle leaves as one subcircuit
+$(IDLE_LEAVES): build/extracted/agdomi__dpleaf4_1.spice agdomi/timing/idle.py
+	$(PYTHON) -m agdomi.timing.idle $< --cell agdomi__dpleaf4_1 --copies 7 --name dpleaf4_1_idle7 --out $@
 
 include mk/layout.mk mk/timing.mk mk/block.mk mk/hd16.mk
 

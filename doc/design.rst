@@ -136,7 +136,9 @@ The plan started the extra diode at 0.65 um. A single low-Vt finger that wide pu
 Models and fixtures
 ~~~~~~~~~~~~~~~~~~~
 
-The leaf is characterised and signed off in one fixture, written once as its ``[[cell]]`` entry in ``signoff/agdomi.toml``: a real merge on E, VP and CLK, seven idle leaves on E and VP, and VP's wire budget of 3 fF. VP is never biased. The characteriser reads the fixture from that file, so the tables and signoff's re-simulation see one circuit. The leaf's load index is the whole load that STA puts on E (see E's load in STA below). E is modelled as a precharged node, ``!(CLK & miss)``, with an arc from each D pin (falling E, ``when`` its leg's A level) and a CLK arc for the precharge (rising E). The merge's E and VP are ``function "1"`` with ``three_state "CLK"``, with enable arcs from CLK falling and disable arcs from CLK rising. The leaf's VP is an ``inout`` Liberty pin with no timing. Without it OpenROAD's Verilog reader dropped every leaf's connection to VP (STA-0201), and the routed block had no VP wire.
+The leaf is characterised and signed off in one fixture, written once as its ``[[cell]]`` entry in ``signoff/agdomi.toml``: a real merge on E, VP and CLK, seven idle leaves on E and VP, and VP's wire budget of 3 fF. VP is never biased. The characteriser reads the fixture from that file, so the tables and signoff's re-simulation see one circuit.
+
+The seven idle leaves are one subcircuit, ``dpleaf4_1_idle7``, which ``make extract`` writes from the extracted leaf (``agdomi/timing/idle.py``). Every device takes ``m=7``, every wire capacitor seven times its value and every wire resistor a seventh. Their pins are tied alike and they start from one operating point, so the seven hold the same node voltages, and one scaled copy is the same circuit. ``tests/test_idle.py`` runs a D0 leg in the fixture both ways at tt and asks for E's fall within 0.05 ps and VP and the leg's partition node within 0.1 mV. A run of that deck at tt, before the test was written, gave the same E fall, VP and partition node to seven digits both ways, in 10.8 s with the merged copy against 21.6 s with seven leaves. The fixture names the file by a path from the project's root (``.include build/extracted/dpleaf4_1_idle7.spice``), which signoff finds through its ``sourcepath`` and the characteriser makes absolute. The leaf's load index is the whole load that STA puts on E (see E's load in STA below). E is modelled as a precharged node, ``!(CLK & miss)``, with an arc from each D pin (falling E, ``when`` its leg's A level) and a CLK arc for the precharge (rising E). The merge's E and VP are ``function "1"`` with ``three_state "CLK"``, with enable arcs from CLK falling and disable arcs from CLK rising. The leaf's VP is an ``inout`` Liberty pin with no timing. Without it OpenROAD's Verilog reader dropped every leaf's connection to VP (STA-0201), and the routed block had no VP wire.
 
 On a miss E does not reach ground. VP follows E down only to one threshold above it, so the firing diode's drive falls with E, and E settles 0.12 to 0.17 V above ground over the four corners (schematic-level runs of the leaf in its fixture, 20 ns into evaluate). Widening the extra diode to three or four fingers, the leaf's diode to three or the legs to 0.65 um moved that level by at most 9 mV at ss_100C_1v60, 7 to 20 ns into evaluate. hsinv_4 trips above half of VDD, and the specification bounds E at the end of evaluate to 20% of VDD (isolation_drive), so the leaf declares E's low level as 0.2 of VDD (``levels`` in its entry). At ss_100C_1v60 signoff's logic check found 0.173 V, 10.8% of VDD, after its 7.25 ns step.
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from agdomi.records import Cell, Pin, load_cell, load_corners
+from agdomi.records import ROOT, Cell, Pin, load_cell, load_corners
 from agdomi.timing import dynamic, liberty_writer, measure, runs, verilog_writer
 from agdomi.timing.grids import Grid, grid_for, point_index
 from agdomi.timing.runs import Edge
@@ -287,8 +287,31 @@ def test_fixture_is_read_from_the_configuration(tmp_path):
 
 def test_project_fixture_loads_seven_idle_leaves():
     fixture = dynamic.fixture_lines("agdomi__dpleaf4_1")
-    assert dynamic.subcircuits(fixture) == ["agdomi__dpmerge_1", "agdomi__dpleaf4_1"]
-    assert sum(line.startswith("xidle") for line in fixture) == 7
+    assert dynamic.subcircuits(fixture) == ["agdomi__dpmerge_1", "dpleaf4_1_idle7"]
+    includes = [line.split()[1] for line in fixture if line.startswith(".include")]
+    assert includes == [str(ROOT / "build" / "extracted" / "dpleaf4_1_idle7.spice")]
+    assert [line.split()[-1] for line in fixture if line.startswith("xidle")] == ["dpleaf4_1_idle7"]
+
+
+def test_fixture_include_is_made_absolute_and_read(tmp_path):
+    (tmp_path / "idle.spice").write_text(".subckt idle A\nc1 A 0 1f\n.ends\n")
+    path = tmp_path / "config.toml"
+    path.write_text(CONFIG.replace("cwire_e", ".include 'idle.spice'\ncwire_e"))
+    fixture = dynamic.fixture_lines("agdomi__dpleaf4_1", path, root=tmp_path)
+    assert fixture[1] == f".include {tmp_path / 'idle.spice'}"
+    assert dynamic.included_subcircuits(fixture) == ["idle"]
+
+
+@pytest.mark.parametrize("line, message", [
+    (".include", "not one .include"),
+    (".include a.spice b.spice", "not one .include"),
+    (".include missing.spice", "missing, run make extract"),
+])
+def test_bad_or_missing_fixture_include_fails(tmp_path, line, message):
+    path = tmp_path / "config.toml"
+    path.write_text(CONFIG.replace("cwire_e", f"{line}\ncwire_e"))
+    with pytest.raises(dynamic.DynamicError, match=message):
+        dynamic.included_subcircuits(dynamic.fixture_lines("agdomi__dpleaf4_1", path, root=tmp_path))
 
 
 @pytest.mark.parametrize("text, message", [

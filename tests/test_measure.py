@@ -210,3 +210,17 @@ def test_deck_sets_corner_and_one_thread(tmp_path):
     assert f"vpwr vpwr 0 {corner.vdd:g}" in text
     assert "set num_threads=1" in text
     assert "xcell a vgnd vnb vpb vpwr out agdomi__hsinv_4" in text
+
+
+@pytest.mark.parametrize("load_pf, step_ns", [(0.0005, 0.0008333), (0.05, 0.00405)])
+def test_step_follows_the_ramp_or_the_window(load_pf, step_ns):
+    # a light load keeps the ramp's twentieth, a heavy one a share of its long window
+    grid = Grid(slews_ns=(0.01,), loads_pf=(load_pf,), settle_ns=1.0, settle_ns_per_pf=250.0)
+    assert decks.windows(grid)[0].step_ns == pytest.approx(step_ns)
+
+
+def test_step_stays_inside_its_bounds():
+    fast = Grid(slews_ns=(0.001,), loads_pf=(0.0,), settle_ns=0.1, settle_ns_per_pf=0.0)
+    slow = Grid(slews_ns=(2.4,), loads_pf=(0.0,), settle_ns=1.0, settle_ns_per_pf=0.0)
+    assert decks.windows(fast)[0].step_ns == pytest.approx(0.0002)
+    assert decks.windows(slow)[0].step_ns == pytest.approx(0.002)

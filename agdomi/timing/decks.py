@@ -7,6 +7,11 @@ from agdomi import ngspice
 LOWER, UPPER = 0.2, 0.8
 DELAY_LEVEL = 0.5
 START_NS = 0.05
+# The largest step is a share of the input ramp, and of the whole window at heavy loads,
+# where the output moves slowly. hsinv_4's deck then took 27 s at tt against 55 s, and
+# every delay and slew moved by at most 0.2 ps, every energy by at most 0.3%.
+RAMP_STEPS = 20
+WINDOW_SHARE = 0.0003
 WAVE_NAMES = ("v(a)", "v(out)", "i(vpwr)", "i(vpb)", "i(va)")
 
 
@@ -43,11 +48,12 @@ def windows(grid):
         # Keep times on round values: ngspice stopped with "timestep too small" at a
         # tstop that sat a rounding error away from a source breakpoint.
         ramp = round(ramp_for(slew), 7)
-        half = round(ramp + grid.settle_ns + grid.settle_ns_per_pf * load, 3)
+        settle = grid.settle_ns + grid.settle_ns_per_pf * load
+        half = round(ramp + settle, 3)
         rise = START_NS
         fall = rise + half
         stop = fall + half
-        step = round(min(0.002, max(0.0002, ramp / 20)), 7)
+        step = round(max(min(0.002, max(0.0002, ramp / RAMP_STEPS)), settle * WINDOW_SHARE), 7)
         result.append(Window(i, j, slew, load, ramp, rise, fall, stop, step))
     return result
 

@@ -27,8 +27,12 @@ class DynamicError(RuntimeError):
     pass
 
 
-def fixture_lines(cell_name, config=CONFIG):
-    """The fixture that signoff puts around a cell, from its configuration."""
+QUOTES = "\"'"
+
+
+def fixture_lines(cell_name, config=CONFIG, root=ROOT):
+    """The fixture that signoff puts around a cell, from its configuration, with each
+    .include made absolute. signoff finds a relative include from the project's root."""
     path = Path(config)
     if not path.is_file():
         raise DynamicError(f"{path}: no signoff configuration")
@@ -42,7 +46,31 @@ def fixture_lines(cell_name, config=CONFIG):
     text = entries[0].get("fixture") if entries else None
     if text is None:
         text = data.get("library", {}).get("fixture", "")
-    return [line.strip() for line in text.splitlines() if line.strip()]
+    lines = []
+    for line in (line.strip() for line in text.splitlines()):
+        fields = line.split()
+        if fields and fields[0].lower() == ".include":
+            if len(fields) != 2:
+                raise DynamicError(f"fixture line {line!r} is not one .include of one file")
+            line = f".include {Path(root) / fields[1].strip(QUOTES)}"
+        if line:
+            lines.append(line)
+    return lines
+
+
+def included_subcircuits(fixture):
+    """Names of the subcircuits that the fixture's own includes define."""
+    names = []
+    for line in fixture:
+        fields = line.split()
+        if fields[0].lower() != ".include":
+            continue
+        path = Path(fields[1])
+        if not path.is_file():
+            raise DynamicError(f"{path}: included by the fixture and missing, run make extract first")
+        names += [words[1] for words in (row.split() for row in path.read_text().splitlines())
+                  if len(words) > 1 and words[0].lower() == ".subckt"]
+    return names
 
 
 FEMTO = {"f": 1.0, "a": 1e-3, "p": 1e3}
@@ -653,7 +681,8 @@ def characterise(cell, corner, netlist_folder, folder, config=CONFIG, models=Non
     started = time.monotonic()
     fixture = fixture_lines(cell.name, config)
     netlist_folder = Path(netlist_folder)
-    names = [cell.name] + [name for name in subcircuits(fixture) if name != cell.name]
+    own = included_subcircuits(fixture)
+    names = [cell.name] + [name for name in subcircuits(fixture) if name != cell.name and name not in own]
     netlists = [netlist_folder / f"{name}.spice" for name in names]
     for path in netlists:
         if not path.is_file():

@@ -157,11 +157,12 @@ def state_nodes(cell, netlists, fixture):
     fixture and the output loads, and those inside each of our cells. Left out are the
     nodes that a source drives and the wire pieces NET__* of their nets inside a cell,
     which sit at the source's level once the inputs are still."""
-    bodies = subcircuit_bodies(netlists)
+    included = [line.split()[1] for line in fixture if line.split()[0].lower() == ".include"]
+    bodies = subcircuit_bodies([*netlists, *included])
     driven = {"0"} | {node(pin) for pin in cell.inputs} | {pin.lower() for _, pin, _ in SUPPLY_SOURCES}
     driven |= {f"{kind}_{node(pin)}" for pin in cell.outputs for kind in ("pull", "aim")}
     top = [["xcell", *(node(pin) for pin in cell.ports), cell.name]]
-    top += [line.split() for line in fixture]
+    top += [line.split() for line in fixture if not line.startswith(".")]
     for fields in top:
         if fields[0][0].lower() in "ve":
             driven.update(name.lower() for name in element_nodes(fields)[:2])
