@@ -20,8 +20,9 @@ HD16_FLOW = env -u CORNERS $(MAKE) -j1 -f $(FLOW_HOME)/Makefile \
 	OR_SEED=$(HD16_SEED) \
 	CORNERS=
 
-.PHONY: hd16 hd16-equiv
+.PHONY: hd16 hd16-equiv hd16-route
 hd16: $(HD16_DIR)/6_final.gds hd16-equiv $(HD16_DIR)/hd16.sp $(HD16_DIR)/worst_vectors.json
+hd16-route: $(HD16_DIR)/6_final.gds
 
 # synthesis for delay
 # Yosys's abc hangs under a long TMPDIR when TERM is unset or dumb.
