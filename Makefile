@@ -7,10 +7,10 @@ CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95
 SIGNOFF_CONFIG := signoff/agdomi.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build venvs spice extract benches datasheet views views-spice views-doc views-benches test unit signoff clean
+.PHONY: all build venvs spice extract kit benches datasheet views views-spice views-doc views-benches test unit signoff clean
 all: venvs
 	$(MAKE) build
-build: spice layout extract lib verilog check-lib datasheet block hd16 benches
+build: spice layout extract kit lib verilog check-lib datasheet block hd16 benches
 
 # Python environments, Hdl21 in one of its own
 venvs: $(PYTHON) $(HDL21_PYTHON)
@@ -33,12 +33,18 @@ extract: $(CELLS:%=build/extracted/%.spice)
 build/extracted/%.spice: mag/%.mag spice/%.spice
 	signoff extract $(SIGNOFF_CONFIG) $*
 
+# the kit cells of the benches and hd16, extracted with wire resistance and renamed
+KIT_RC := build/kit/kit_rc.spice
+kit: $(KIT_RC)
+$(KIT_RC): signoff/kit_rc.toml agdomi/bench/kit.py agdomi/spice.py
+	$(PYTHON) -m agdomi.bench.kit --out $@
+
 include mk/layout.mk mk/timing.mk mk/block.mk mk/hd16.mk
 
 # comparator bench decks
 BENCHES := iv isolation precharge keeper noise sharing delay energy
 benches: $(BENCHES:%=build/benches/dp16/%.sp)
-$(BENCHES:%=build/benches/dp16/%.sp) &: $(wildcard agdomi/bench/*.py) agdomi/records.py spice/agdomi__dpleaf4_1.spice $(CELLS:%=cells/%.toml)
+$(BENCHES:%=build/benches/dp16/%.sp) &: $(wildcard agdomi/bench/*.py) agdomi/records.py spice/agdomi__dpleaf4_1.spice $(CELLS:%=cells/%.toml) $(KIT_RC)
 	$(PYTHON) -m agdomi.bench.decks --out build/benches/dp16
 
 # datasheet tables, with the kit's hd cells beside ours

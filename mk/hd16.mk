@@ -56,8 +56,8 @@ $(HD16_DIR)/hd16.spef: $(HD16_DIR)/6_final.gds block/tagcmp16/dp_wires.tcl
 		openroad -no_init -no_splash -threads 1 -exit block/tagcmp16/dp_wires.tcl \
 		> $(HD16_DIR)/logs/hd16_wires.log 2>&1 || { tail -5 $(HD16_DIR)/logs/hd16_wires.log; exit 1; }
 	mv $@.part $@
-$(HD16_DIR)/hd16.sp: $(HD16_DIR)/hd16.spef block/hd16/spice.py
-	$(PYTHON) -m block.hd16.spice --netlist $(HD16_DIR)/6_final.v --spef $< --out $@
+$(HD16_DIR)/hd16.sp: $(HD16_DIR)/hd16.spef block/hd16/spice.py $(KIT_RC)
+	$(PYTHON) -m block.hd16.spice --netlist $(HD16_DIR)/6_final.v --spef $< --kit $(KIT_RC) --out $@
 
 # OpenSTA's ranking of the single-bit vectors at each corner
 $(HD16_DIR)/worst_vectors.json: $(HD16_DIR)/hd16.spef block/hd16/sta.tcl block/hd16/vectors.py

@@ -53,5 +53,5 @@ build/doc/hsinv_vt.txt: benches/hsinv_vt.sp agdomi/study.py agdomi/ngspice.py
 SWEEP_JOBS ?= 4
 .PHONY: keeper-sweep
 keeper-sweep: build/doc/keeper_sweep.rst
-build/doc/keeper_sweep.rst: agdomi/bench/sweep.py agdomi/bench/decks.py agdomi/bench/post.py agdomi/bench/schedule.py build/block/tagcmp16/dp_wires.sp $(CELLS:%=build/extracted/%.spice)
+build/doc/keeper_sweep.rst: agdomi/bench/sweep.py agdomi/bench/decks.py agdomi/bench/post.py agdomi/bench/schedule.py build/block/tagcmp16/dp_wires.sp $(CELLS:%=build/extracted/%.spice) $(KIT_RC)
 	$(PYTHON) -m agdomi.bench.sweep --jobs $(SWEEP_JOBS) --out $@

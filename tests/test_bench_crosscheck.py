@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from agdomi import ngspice
-from agdomi.bench import decks, post
+from agdomi.bench import decks, kit, post
 from agdomi.bench.decks import LOAD, NAND, NOISE, REFERENCE, instance, leaf_nodes
 from agdomi.bench.post import WaveError
 from agdomi.bench.schedule import (ADDRESS, BITS, EDGE, HOLD_SETTLE, ISOLATION, IV_VAC, KEEPER, LEAVES, SHARING,
@@ -358,6 +358,17 @@ def test_bench_simulated_the_extracted_cells(bench, cells):
         simulated = subckts((bench.run(name) / "cells.spice").read_text())
         for cell in ((LEAF, MERGE, "agdomi__hsinv_4") if name == "iv" else CELLS):
             assert simulated.get(cell) == cells.bodies[cell], f"{name}: {cell} differs from {EXTRACTED}"
+
+
+# signoff puts its own capacitance-only netlist in place of a cell named like a kit cell,
+# and keeps ours, so the runs must hold no such cell and our RC netlists as the tests have them
+def test_bench_simulated_the_tests_kit_cells(bench, cells):
+    for name in BENCHES:
+        supplied = [cell for cell in subckts((bench.run(name) / "cells.spice").read_text()) if kit.KIT_NAME.match(cell)]
+        assert not supplied, f"{name}: signoff supplied {', '.join(supplied)}"
+        simulated = subckts((bench.run(name) / "run.sp").read_text())
+        for cell in (LOAD, NAND):
+            assert simulated.get(cell) == cells.bodies[cell], f"{name}: {cell} differs from the tests' kit cells"
 
 
 def test_spec_rows_carry_the_printed_figures(bench):

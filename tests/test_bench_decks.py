@@ -145,6 +145,16 @@ def test_iv_reads_every_curve_point_and_the_plain_diode_matches_the_leaf():
     assert schedule.IV_VAC in schedule.IV_CURVE
 
 
+# A kit cell placed under its kit name would be simulated on signoff's capacitance-only netlist
+def test_every_deck_places_the_kit_cells_from_our_include():
+    for name, text in decks.decks().items():
+        assert f".include {decks.KIT}" in text.splitlines(), name
+        assert not re.search(r"(?<!\w)sky130_(fd|ef)_sc_", text, re.I), name
+        placed = {line.split()[-1] for line in text.splitlines() if re.match(r"x(hd_|ref_)?load\d ", line)}
+        assert placed == {decks.LOAD}, name
+    assert re.search(rf"^xnand .* {decks.NAND}$", decks.decks()["delay"], re.M)
+
+
 # extracted netlists against the records' port order
 LEAF_PORTS = "A0 A1 CLK D0 D0_N D1 D1_N VP VGND VNB VPB VPWR E"
 

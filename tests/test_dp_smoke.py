@@ -200,12 +200,14 @@ def test_deck_names_every_figure_once():
 
 # The keeper sweep's delay deck reads D to MISS from its ideal D source and its own
 # waveform reader; the smoke deck measures the same leg with ngspice's trig and targ.
-def test_sweep_delay_matches_the_smoke_deck(smoke, kit_load, tmp_path):
+# The sweep's deck brings the kit cells through its own include. ngspice keeps the first
+# of two subcircuits of one name without a word, so no second copy goes in here.
+def test_sweep_delay_matches_the_smoke_deck(smoke, tmp_path):
     vdd, figures = smoke
     tt = load_corners()[0]
     assert [sorted(cycle.rails.items()) for cycle in sweep.DELAY] == [sorted(
         {bit: ("D" if ADDRESS >> bit & 1 else "D_N") for bit in range(1, BITS)}.items() | {(0, "D_N")})]
-    netlists = [EXTRACTED / f"{cell}.spice" for cell in CELLS] + [kit_load]
+    netlists = [EXTRACTED / f"{cell}.spice" for cell in CELLS]
     ngspice.execute(sweep.deck(sweep.bench_decks()["delay"], tt, netlists), tmp_path / "delay")
     found = sweep.delay_figures(tmp_path / "delay", vdd)["d_to_miss_ps"]
     assert found == pytest.approx(figures["delay_d0_n"] * 1e12, rel=0.03), (found, figures["delay_d0_n"])

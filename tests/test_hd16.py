@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
+from agdomi.bench.kit import PREFIX
 from agdomi.records import ROOT
 from block.hd16 import vectors
 from block.hd16.equiv import EquivError, prove
-from block.hd16.spice import PORTS, SUPPLIES, BlockError, block_lines, node, read_netlist
+from block.hd16.spice import PORTS, SUPPLIES, BlockError, block_lines, kit_ports, node, read_netlist
 from block.hd16.vectors import VectorError, data_edge, expected_vectors, ranked, read_report, worst
 from block.tagcmp16.dp_wires import read_spef
 
@@ -77,11 +78,14 @@ def test_subcircuit_holds_every_cell_and_net():
                         + " ".join(f"D{bit}" for bit in range(16)) + " MISS VDD VSS")
     assert lines[-1] == ".ends hd16_block"
     assert sorted(line.split()[0] for line in lines if line.startswith("x")) == sorted(f"x{name}" for name, _, _ in instances)
+    # every kit cell is its RC netlist from the kit include, under our name
+    cells = {f"x{name}": cell for name, cell, _ in instances}
+    assert all(line.split()[-1] == PREFIX + cells[line.split()[0]] for line in lines if line.startswith("x"))
     capacitors = {line.split()[1]: float(line.split()[3].rstrip("f")) for line in lines if line.startswith("c")}
     assert capacitors == pytest.approx({node(net): value for net, value in wires.items()}, abs=1e-4)
 
 
-SOURCE = {"netlist": "n.v", "spef": "n.spef"}
+SOURCE = {"netlist": "n.v", "spef": "n.spef", "kit": "kit_rc.spice"}
 NAND = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
@@ -89,10 +93,21 @@ def test_cells_in_their_kit_port_order():
     lines = block_lines(["A[0]", "D[0]", "MISS"], [("_1_", "nand", {"A": "A[0]", "B": "D[0]", "Y": "MISS"}),
                                                    ("TAP_1", "tap", {})],
                         {"nand": NAND, "tap": ["VGND", "VPWR"]}, {"A[0]": 1.0, "D[0]": 2.0, "MISS": 3.0}, SOURCE)
-    assert "x_1_ A0 D0 VSS VSS VDD VDD MISS nand" in lines
+    assert "x_1_ A0 D0 VSS VSS VDD VDD MISS kitrc__nand" in lines
     assert not any("TAP_1" in line for line in lines)
     assert "cMISS MISS VSS 3.0000f" in lines
     assert set(SUPPLIES.values()) == {"VDD", "VSS"}
+
+
+def test_kit_ports_come_from_the_renamed_netlists(tmp_path):
+    include = tmp_path / "kit_rc.spice"
+    include.write_text(".subckt kitrc__sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n"
+                       ".subckt sky130_fd_sc_hd__nor2_1 A B VGND VNB VPB VPWR Y\n.ends\n")
+    assert kit_ports({"sky130_fd_sc_hd__nand2_1"}, include) == {"sky130_fd_sc_hd__nand2_1": NAND}
+    with pytest.raises(BlockError, match="no .subckt kitrc__sky130_fd_sc_hd__nor2_1"):
+        kit_ports({"sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"}, include)
+    with pytest.raises(BlockError, match="no netlist"):
+        kit_ports({"sky130_fd_sc_hd__nand2_1"}, tmp_path / "absent.spice")
 
 
 def test_unconnected_signal_pin_fails():

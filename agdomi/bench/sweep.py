@@ -143,13 +143,13 @@ def figures(name, folder, vdd):
     return post.figures(name, folder, vdd)
 
 
-def run_size(keeper, corner, extracted, kit, runs, texts):
+def run_size(keeper, corner, extracted, runs, texts):
     folder = runs / f"w{keeper.width:g}_l{keeper.length:g}"
     folder.mkdir(parents=True, exist_ok=True)
     leaf = folder / f"{LEAF}.spice"
     leaf.write_text(resized((extracted / f"{LEAF}.spice").read_text(), keeper))
-    # the noise deck holds ref16 beside the DP comparator
-    netlists = [leaf, *(extracted / f"{cell}.spice" for cell in (*CELLS[1:], decks.REFERENCE)), *kit]
+    # the noise deck holds ref16 beside the DP comparator; the kit cells come in through the decks' own include
+    netlists = [leaf, *(extracted / f"{cell}.spice" for cell in (*CELLS[1:], decks.REFERENCE))]
     found = {}
     for name in BENCHES:
         run = folder / name
@@ -165,13 +165,12 @@ def sweep(corner_name, extracted, runs, jobs, sizes=SIZES):
     corner = corners[corner_name]
     runs = Path(runs).resolve()
     runs.mkdir(parents=True, exist_ok=True)
-    kit = [decks.extract_load(runs), decks.extract_load(runs / "nand", decks.NAND)]
     extracted = Path(extracted).resolve()
     switch, weak, leg = drawn()
     texts = bench_decks()
     keepers = [Keeper(*size) for size in sizes]
     with ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(lambda keeper: run_size(keeper, corner, extracted, kit, runs, texts), keepers))
+        results = list(pool.map(lambda keeper: run_size(keeper, corner, extracted, runs, texts), keepers))
     rows = []
     for keeper, found in zip(keepers, results):
         rows.append({"width": keeper.width, "length": keeper.length, "pieces": len(keeper.pieces),
