@@ -509,6 +509,10 @@ The delay bench measures from the 50% point of the rising rail (or of DH's edge)
 
 ``tests/test_bench_crosscheck.py`` checks both benches against a second computation at tt. dp16's first vector (D_N[0], with A[0] = 1) must lie within 10% of OpenSTA's D_N[0] to MISS on the routed tagcmp16 with our Liberty. hd16's figures for OpenSTA's four slowest vectors (``build/block/hd16/worst_vectors.json``) must lie within 0.9 to 1.4 times OpenSTA's arrival, and the slower MISS edge must be the same in both. The energy of the first mismatch compare is run again at a 20 ps step with ngspice's own ``meas ... integ`` of each supply's current, and must agree within 3%. A mismatch must cost at least the C·VDD² of MISS's load and wire (44 fJ at 1.8 V) more than a match.
 
+The kit cells in the benches are RC extractions of the kit's own layouts, the same kind of netlist as our cells: the four inv_1 of every FO4 load, ref16's nand4_2, and hd16's inv_1, nand2_1 and nor2_1. ``make kit`` runs ``signoff extract`` on ``signoff/kit_rc.toml``, a configuration that serves this extraction and nothing else, and ``agdomi/bench/kit.py`` writes the four netlists into one include, ``build/kit/kit_rc.spice``, each under a name of our own (``kitrc__sky130_fd_sc_hd__inv_1``). Every deck includes that file, and ``hd16.sp`` places the same names. The name is needed because signoff drops a deck's own subcircuit of a library cell or of any cell whose name starts with ``sky130_fd_sc_`` or ``sky130_ef_sc_``, and supplies its own capacitance-only extraction in its place. ``kit.py`` refuses a name that would still start so, and ``tests/test_bench_crosscheck.py`` fails if signoff supplied any kit cell to a bench or if a run's netlists differ from the tests' kit loads. With the RC kit cells hd16's worst delay at tt went from 555.9 to 584.9 ps and ref16's from 291.1 to 297.9 ps, while dp16 moved by at most 1.1 ps at any corner. dp16_vs_hd16 fell by 3.8 to 5.9% over the four corners (0.680 to 0.646 at tt).
+
+tool: signoff extracts a kit cell with wire resistance when asked, but it supplies every kit cell that a deck places as a capacitance-only netlist, and a ``[[cell]]`` entry for a kit cell in ``signoff/agdomi.toml`` turns it into a library cell of ours, with a schematic and checks of its own. The RC netlists therefore reach the decks under our own names.
+
 With the routed wire, the starting sizes of the plan hold every one of these rows at all four corners (doc/results.rst), so this release keeps them. The tightest margins are isolation_min at ff_n40C_1v95 and precharge_time at ss_100C_1v60, where MISS falls last because E must first rise past hsinv_4's trip point.
 
 Keeper ratio
