@@ -477,7 +477,7 @@ The specification's rows for the diode, the partitioning, the precharge, the kee
      - Circuit and stimulus
      - Figures
    * - iv
-     - the merge and eight leaves on VP with the routed wire, hsinv_4 and the FO4 load on E, anode E and cathode EP of leaf 0 on ideal sources, and a plain nfet_01v8_lvt of the leaf diode's size beside them, a bare model device with no layout (signoff notes it as such). CLK releases VP at 2 ns, and both currents are read 1 ns after CLK's half swing, for Vac from 0 to 1.8 V
+     - the merge and eight leaves on VP with the routed wire, hsinv_4 and the FO4 load on E, anode E and cathode EP of leaf 0 on ideal sources, and a plain nfet_01v8_lvt of the leaf diode's size beside them, a bare model device with no layout (signoff notes it as such). CLK releases VP at 2 ns, and both currents are read 1 ns after CLK's half swing, for Vac from 0 to 1.8 V, at a maximum step of 20 ps (every figure within 0.02% of a 5 ps step at tt, in half the time)
      - ``ratio`` at Vac = 0.9 V, ``enhanced_ua``, ``plain_ua``, ``vp``, and the curve
    * - isolation
      - eight cycles: 1, 2, 4 and 7 leaves firing, each with one and with two mismatched bits per firing leaf, 100 ns of evaluate. The other leaves see their matching word
@@ -506,6 +506,8 @@ The droop is read from the settled level because CLK's edge couples into the hel
 Every cycle starts its precharge with the complement of the address and settles on the address at mid-precharge. A matching bit therefore turns on a D transistor whose address transistor has just discharged the leg's inner node, and the isolation and sharing benches see that charge sharing on every matching leg (design review 13). In the all-match cycle the lowest EP falls to between 95.7% and 96.5% of VDD over the corners, and the diodes keep that dip off E, which stays above 99.8%. ``tests/test_bench_crosscheck.py`` reads the same cycle at tt with ngspice's own measures at a 2 ps step, and runs it once more without the complement address, which must leave a smaller dip.
 
 The noise bench follows the paper's DC noise tolerance (Section IV): a slow ramp on every data input, and the input level at which the output flips. With both rails of every bit ramped, each bit has exactly one leg whose address transistor is on, so every leaf sees two legs against its keeper whatever the address. The first leaf whose EP gives way pulls E down through its diode, and MISS follows. ``tests/test_bench_crosscheck.py`` compares the level at tt with a DC sweep of the same circuit, and in a run on the tree of issue 5 the bench's 0.767 V was 13 mV (1.7%) above the sweep's 0.755 V. The ramp reads higher because VP keeps its precharge near 1.9 V there, while in DC leakage sets it at 0.62 V. So in the ramp the diodes conduct before the partition nodes give way, and Kw helps to hold them. The test allows the bench 0 to 25 mV above the DC level.
+
+The noise row's 30 mismatch samples run ``noise_dp16``, the same deck with ref16 left out, because that row judges dp16 alone. ref16 sits on its own nodes, and its devices come after dp16's in the deck, so dp16 draws the same mismatch in both. A sample took 5.6 s of one core at tt against 19.3 s with ref16, and over the 30 samples dp16's level moved by at most 0.53% (0.384 of VDD both ways at the worst sample, in a ``signoff sim`` of noise_dp16 against the whole signoff run of the tree before the change).
 
 The delay bench measures from the 50% point of the rising rail (or of DH's edge) to MISS at VDD/2, and fails when a MISS is high at a data edge, stays low through a mismatch, or rises in an all-match compare. A precharge of 1.5 ns leaves room for the slowest recovery (877 ps at ss_100C_1v60), and 1.5 ns of evaluate covers D at 0.5 ns plus the slowest MISS. The deck runs at a maximum step of 100 ps with ``trtol=1``, so that ngspice's own step control sets the step around each edge. On the first four vectors at tt every delay came within 1 ps (dp16, ref16) and 3 ps (hd16) of a 5 ps step, at a sixth of its time points, while a 50 ps step with the default ``trtol`` put hd16 12 ps off. The energy deck runs at 500 ps with the default control. The energy per compare is the integral of each supply's current over ngspice's own time points, and on the same four vectors it came within 1% (dp16, ref16) and 2% (hd16) of a 20 ps step. Both halves of the compares gave the same energies to 0.5% at tt, so the energy deck runs the first half alone. hd16 is static, so its energy in a compare is the switching of one bit to a mismatch and back, with A unchanged. Its all-match figure is leakage only.
 
