@@ -497,7 +497,7 @@ The specification's rows for the diode, the partitioning, the precharge, the kee
      - ``dp16_ps``, ``ref16_ps``, the slowest D to MISS over the 32 vectors; ``hd16_ps``, the slowest of hd16's MISS rising and falling; ``dp16_vs_hd16`` and ``dp16_vs_ref16``; and every vector's own figure
    * - energy
      - the same circuit and the first half of the compares (18 cycles)
-     - each compare's supply energy per comparator, from its CLK rise to the next one; ``dp16_worst_fj`` and ``ref16_worst_fj``, the largest single-bit compare of each, ``hd16_worst_fj``, hd16's energy in dp16's worst compare, the all-match compares (``*_match_fj``) and ``dp16_vs_ref16``
+     - each compare's supply energy per comparator, from its CLK rise to the next one; ``dp16_worst_fj`` and ``ref16_worst_fj``, the largest single-bit compare of each, ``hd16_worst_fj``, hd16's energy in dp16's worst compare, the all-match compares (``*_match_fj``) and ``dp16_vs_ref16``. Also ``evaluate_ns``, the evaluate that these energies hold for, and for each comparator ``*_miss_current_ua``, the largest supply current left over the last 100 ps of a mismatch evaluate once its MISS has settled, ``*_miss_fj_per_ns``, that current times VDD, and ``*_miss_compares``, the number of compares it was read in
 
 The droop is read from the settled level because CLK's edge couples into the held nodes. As PCLK rises they first dip with pchbuf_8's undershoot, and then VP is lifted by about 100 mV and E by 50 mV. Read from VDD, the droop was that dip at the edge, whatever the keepers did. The contention figure sees the leg against the diode's current from E more than against the keeper, because the keeper's switch turns off once its own inverter sees EP fall, so that row catches a keeper that wins outright.
 
@@ -507,7 +507,11 @@ The noise bench follows the paper's DC noise tolerance (Section IV): a slow ramp
 
 The delay bench measures from the 50% point of the rising rail (or of DH's edge) to MISS at VDD/2, and fails when a MISS is high at a data edge, stays low through a mismatch, or rises in an all-match compare. A precharge of 1.5 ns leaves room for the slowest recovery (877 ps at ss_100C_1v60), and 1.5 ns of evaluate covers D at 0.5 ns plus the slowest MISS. The deck runs at a maximum step of 100 ps with ``trtol=1``, so that ngspice's own step control sets the step around each edge. On the first four vectors at tt every delay came within 1 ps (dp16, ref16) and 3 ps (hd16) of a 5 ps step, at a sixth of its time points, while a 50 ps step with the default ``trtol`` put hd16 12 ps off. The energy deck runs at 500 ps with the default control. The energy per compare is the integral of each supply's current over ngspice's own time points, and on the same four vectors it came within 1% (dp16, ref16) and 2% (hd16) of a 20 ps step. Both halves of the compares gave the same energies to 0.5% at tt, so the energy deck runs the first half alone. hd16 is static, so its energy in a compare is the switching of one bit to a mismatch and back, with A unchanged. Its all-match figure is leakage only.
 
-``tests/test_bench_crosscheck.py`` checks both benches against a second computation at tt. dp16's first vector (D_N[0], with A[0] = 1) must lie within 10% of OpenSTA's D_N[0] to MISS on the routed tagcmp16 with our Liberty. hd16's figures for OpenSTA's four slowest vectors (``build/block/hd16/worst_vectors.json``) must lie within 0.9 to 1.4 times OpenSTA's arrival, and the slower MISS edge must be the same in both. The energy of the first mismatch compare is run again at a 20 ps step with ngspice's own ``meas ... integ`` of each supply's current, and must agree within 3%. A mismatch must cost at least the C·VDD² of MISS's load and wire (44 fJ at 1.8 V) more than a match.
+The current left after a miss is the mean supply current over the last 100 ps of each mismatch evaluate. At the 500 ps step the trapezoidal rule leaves the supply currents ringing there by up to 80 uA from one time point to the next, which cancels over a whole compare but not over 100 ps. The energy deck therefore carries a source on no device, ``vtail``, whose corners put a time point 50 ps before each window and one at its start, and ngspice restarts with short steps at each. It also writes every MISS, and a compare counts for a comparator only if that comparator's MISS stays above 97% of VDD over the window. Against the same circuit at a 5 ps step the window currents agree within 0.3 uA at tt, and within 1.6 uA (dp16) and 2.2 uA (ref16) at ss_100C_1v60. The corners add 17% to the deck's time points, and in runs side by side they took ngspice from 47 to 53 s at tt and from 30 to 38 s at ss_100C_1v60. They moved no energy figure by more than 0.21% at tt and 0.81% at ss_100C_1v60 (both on hd16's compare energies), and the only other change is ``ref16_worst_bit`` at tt, from bit 14 to bit 12, which lie 0.15% apart. The 5 ps step also picks bit 12. With the first corner 100 ps ahead of the window, hd16's compare energies at ss_100C_1v60 moved by up to 1.3%.
+
+``tests/test_bench_crosscheck.py`` checks both benches against a second computation at tt. dp16's first vector (D_N[0], with A[0] = 1) must lie within 10% of OpenSTA's D_N[0] to MISS on the routed tagcmp16 with our Liberty. hd16's figures for OpenSTA's four slowest vectors (``build/block/hd16/worst_vectors.json``) must lie within 0.9 to 1.4 times OpenSTA's arrival, and the slower MISS edge must be the same in both. The energy of the first mismatch compare is run again at a 20 ps step with ngspice's own ``meas ... integ`` of each supply's current, and must agree within 3%. A mismatch must cost at least the C·VDD² of MISS's load and wire (44 fJ at 1.8 V) more than a match. For the current left after a miss, dp16 alone runs the compare with the largest current twice in one transient, once as the bench runs it and once with 0.5 ns more of evaluate. The first must lie within 3% of the bench's energy for that compare, and the extra energy per ns must lie within 0.8 to 1.2 times ``dp16_miss_fj_per_ns``, which a factor of 2 either way would leave. The run takes about 12 s.
+
+The energies hold for the benches' 1.5 ns evaluate (``evaluate_ns``), and dp16's grow with it. After a miss E stays low, and the keepers of the seven inactive leaves keep feeding the firing leg through their diodes while their partition nodes sag (to about 1.48 V at the end of the evaluate at tt). At tt dp16's worst compare costs 411 fJ, and 41.8 uA is still flowing at the end of the evaluate, which is 75 fJ for each extra ns, or 18% of the compare. At ss_100C_1v60 the figures are 281 fJ and 26.9 uA, which is 43 fJ per ns (15%). The current decays as the evaluate goes on, so these are the cost of the first extra ns. In the second run at tt, 0.5, 1 and 2 ns more cost 71, 59 and 45 fJ per ns, so 2 ns more adds about 90 fJ to the compare and not 150 fJ. ref16 leaves -0.4 uA at tt and -1.1 uA at ss_100C_1v60 (its supply takes a little charge back), and hd16 0.3 uA at tt, so neither spends more in a longer evaluate, and ``dp16_vs_ref16`` grows with the evaluate. At ss_100C_1v60 hd16's MISS is still rising in the last 100 ps of every compare (at 74% to 96% of VDD as the window opens), so the bench reads no current for hd16 there and prints ``hd16_miss_compares = 0``.
 
 With the routed wire, the starting sizes of the plan hold every one of these rows at all four corners (doc/results.rst), so this release keeps them. The tightest margins are isolation_min at ff_n40C_1v95 and precharge_time at ss_100C_1v60, where MISS falls last because E must first rise past hsinv_4's trip point.
 

@@ -16,7 +16,7 @@ from agdomi.bench.decks import LOAD, NAND, NOISE, REFERENCE, instance, leaf_node
 from agdomi.bench.post import WaveError
 from agdomi.bench.schedule import (ADDRESS, BITS, EDGE, HOLD_SETTLE, ISOLATION, IV_VAC, KEEPER, LEAVES, SHARING,
                                    matching_rail, mismatching_rail, starts)
-from agdomi.bench.schedule import COMPARES, mismatched_bits
+from agdomi.bench.schedule import COMPARES, ENERGY_COMPARES, mismatched_bits
 from agdomi.records import LIMITS, ROOT, load_corners
 from block.tagcmp16 import sta_path
 from agdomi.spice import NetlistError, logical_lines
@@ -800,6 +800,56 @@ def test_energy_matches_a_second_transient(bench, compare_energy):
     for name, figure in (("dp", "a_bit00_dp16_fj"), ("ref", "a_bit00_ref16_fj")):
         printed = bench.figure("energy", figure)
         assert near(printed, compare_energy[name], 0.03), f"{figure} = {printed:.1f} fJ, second run {compare_energy[name]:.1f} fJ"
+
+
+# dp16 alone through the miss with the most current left, once as the bench runs it and once
+# with EXTRA_EVALUATE ns more of evaluate, at compare_energy's step and with its integral.
+# The current decays after the evaluate that the bench states, so the extension is kept
+# short: at tt 0.5, 1 and 2 ns more cost 0.95, 0.78 and 0.60 of the printed fJ per ns.
+EXTRA_EVALUATE = 0.5
+
+
+@pytest.fixture(scope="module")
+def longer_evaluate(bench, cells, corner, tmp_path_factory):
+    """The compare, its energy as the bench runs it, and the energy that each extra ns of its
+    evaluate cost dp16, in fJ."""
+    printed = read_figures(bench.run("energy") / "post.log")
+    currents = {cycle.name: printed[f"{cycle.name}_dp16_miss_current_ua"] for cycle in ENERGY_COMPARES
+                if f"{cycle.name}_dp16_miss_current_ua" in printed}
+    if not currents:
+        raise CheckError("energy printed no compare's current left after a miss for dp16")
+    name = max(currents, key=currents.get)
+    assert currents[name] == bench.figure("energy", "dp16_miss_current_ua"), "the largest is no compare's own"
+    cycle = next(cycle for cycle in ENERGY_COMPARES if cycle.name == name)
+    longer = replace(cycle, name=f"{name}_longer", evaluate=cycle.evaluate + EXTRA_EVALUATE)
+    cycles = (COMPARES[0], cycle, longer, COMPARES[BITS + 1])
+    assert not mismatched_bits(cycles[0]) and not mismatched_bits(cycles[-1])
+    vdd = corner.vdd
+    _, end = starts(cycles)
+    decks.check_ports(cells.netlists)
+    body = [f".param vdd={vdd:g}", f"vvdd_dp VDD_DP 0 {vdd:g}", *decks.comparator(supply="VDD_DP"),
+            *decks.stimulus(cycles)]
+    control = [f"tran 20p {end:g}n",
+               *(f"meas tran rise{index} when v(CLK)={vdd / 2:g} rise={index}" for index in (2, 3, 4)),
+               "meas tran normal integ i(vvdd_dp) from=$&rise2 to=$&rise3",
+               "meas tran extended integ i(vvdd_dp) from=$&rise3 to=$&rise4",
+               *echoes({"normal_c": "normal", "extended_c": "extended"})]
+    text = cells.deck(f"dp16 through {name}, then with {EXTRA_EVALUATE:g} ns more of evaluate", corner, body,
+                      control)
+    found = ngspice.run(text, tmp_path_factory.mktemp("crosscheck_evaluate"), ["normal_c", "extended_c"])
+    return (name, -found["normal_c"] * vdd * 1e15,
+            -(found["extended_c"] - found["normal_c"]) * vdd * 1e15 / EXTRA_EVALUATE)
+
+
+# 0.8 to 1.2 leaves room for that decay, and a factor of 2 either way falls outside it. The
+# compare itself must first be the bench's, as in test_energy_matches_a_second_transient.
+def test_current_left_after_a_miss_matches_a_longer_evaluate(bench, longer_evaluate):
+    name, energy, per_ns = longer_evaluate
+    assert near(energy, bench.figure("energy", f"{name}_dp16_fj"), 0.03), (name, energy)
+    printed = bench.figure("energy", "dp16_miss_fj_per_ns")
+    assert 0.8 <= per_ns / printed <= 1.2, (
+        f"dp16_miss_fj_per_ns = {printed:.1f}, and {EXTRA_EVALUATE:g} ns more of {name}'s evaluate "
+        f"cost {per_ns:.1f} fJ per ns")
 
 
 # A mismatch costs a match's energy and at least the C·VDD² of MISS, which carries four

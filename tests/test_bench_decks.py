@@ -91,6 +91,22 @@ def test_keeper_contention_fires_one_leg():
     assert schedule.firing_leaves(contention) == [0] and len(contention.rails) == 1
 
 
+def test_tail_marks_open_each_window_and_lead_it():
+    cycles = schedule.ENERGY_COMPARES
+    begins, _ = schedule.starts(cycles)
+    line = decks.tail_marks(cycles)
+    assert line.startswith(f"vtail {decks.TAIL} 0 pwl(")
+    times = [time for time, _ in breakpoints(line)[1:]]
+    assert all(level == 0 for _, level in breakpoints(line))
+    clock = sources(cycles)["CLK"]
+    expected = []
+    for begin, cycle in zip(begins, cycles):
+        opens = begin + cycle.length - schedule.MISS_TAIL
+        expected += [opens - schedule.TAIL_LEAD, opens]
+        assert level_at(clock, opens - schedule.TAIL_LEAD) == 1
+    assert times == pytest.approx(expected)
+
+
 # instances and the diode size
 
 def test_instance_refuses_unknown_and_unconnected_pins():

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 from agdomi.bench import post, schedule
@@ -624,9 +626,12 @@ def test_delay_refuses_hd16_that_stays_high():
 
 # energy
 
-def energy_waves(charges_fc):
+def energy_waves(charges_fc, left_ua=None, left_from=1.0, miss=None):
     """Supply currents as one 100 ps pulse per cycle, 0.5 ns into its evaluate, carrying
-    charges_fc[supply][index] fC out of the supply (1 fC where none is given)."""
+    charges_fc[supply][index] fC out of the supply (1 fC where none is given), and
+    left_ua[supply][index] uA from left_from ns into the evaluate to its end. Each MISS
+    rises to VDD 0.8 ns into every mismatch evaluate, or as miss[output][index] gives
+    (ns into the evaluate, level), and falls with CLK."""
     waves = {}
     for _, supply in post.ENERGY_SUPPLIES:
         points = [(0.0, 0.0)]
@@ -635,8 +640,23 @@ def energy_waves(charges_fc):
             start = (begin + COMPARES[index].precharge + 0.5) * NS
             points += [(start, 0.0), (start + 1e-12, -charge / 100e-12), (start + 101e-12, -charge / 100e-12),
                        (start + 102e-12, 0.0)]
+            left = (left_ua or {}).get(supply, {}).get(index)
+            if left:
+                after = (begin + COMPARES[index].precharge + left_from) * NS
+                end = (begin + COMPARES[index].length) * NS
+                points += [(after, 0.0), (after + 1e-13, -left * 1e-6), (end, -left * 1e-6), (end + 1e-12, 0.0)]
         points.append((COMPARES_END * NS, 0.0))
         waves[supply] = through(points)
+    for output in schedule.OUTPUTS:
+        points = [(0.0, 0.0)]
+        for index in MISMATCHES:
+            evaluate = BEGINS[index] + COMPARES[index].precharge
+            at, level = (miss or {}).get(output, {}).get(index, (0.8, VDD))
+            end = (BEGINS[index] + COMPARES[index].length) * NS
+            points += [((evaluate + 0.6) * NS, 0.0), ((evaluate + at) * NS, level), (end, level),
+                       (end + 50e-12, 0.0)]
+        points.append((COMPARES_END * NS, 0.0))
+        waves[output] = through(points)
     return waves
 
 
@@ -683,16 +703,17 @@ def test_energy_ratio_either_side_of_one():
         assert post.energy(energy_waves(charges), VDD)["dp16_vs_ref16"] == pytest.approx(ratio, rel=1e-3)
 
 
-def write_currents(path, waves):
+def write_energy(path, waves, outputs=schedule.OUTPUTS):
     names = [supply for _, supply in post.ENERGY_SUPPLIES]
-    times = sorted({time for name in names for time in waves[name][0]})
-    rows = [(time, *(post.value_at(waves[name], time) for name in names)) for time in times]
-    write(path, "time " + " ".join(f"i(v{name.lower()})" for name in names), rows)
+    times = sorted({time for name in [*names, *outputs] for time in waves[name][0]})
+    rows = [(time, *(post.value_at(waves[name], time) for name in [*names, *outputs])) for time in times]
+    header = [f"i(v{name.lower()})" for name in names] + [f"v({output})" for output in outputs]
+    write(path, "time " + " ".join(header), rows)
 
 
 def test_main_prints_delay_and_energy(tmp_path, capsys):
     write_waves(tmp_path / "delay.txt", compare_waves(), schedule.DELAY_PROBES)
-    write_currents(tmp_path / "energy.txt", energy_waves({}))
+    write_energy(tmp_path / "energy.txt", energy_waves({}))
     assert post.main(["delay", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
     assert "dp16_vs_ref16 = 1.5\n" in capsys.readouterr().out
     assert post.main(["energy", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
@@ -710,7 +731,132 @@ def test_main_fails_on_a_garbled_compare_file(tmp_path, capsys, bench, tail, say
         if bench == "delay":
             write_waves(path, compare_waves(), schedule.DELAY_PROBES)
         else:
-            write_currents(path, energy_waves({}))
+            write_energy(path, energy_waves({}))
         path.write_text(path.read_text() + tail)
     assert post.main([bench, "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
     assert says in capsys.readouterr().err.lower()
+
+
+# current left after a miss
+
+WINDOW_OPENS = schedule.COMPARE_EVALUATE - schedule.MISS_TAIL
+
+
+def test_current_left_after_a_miss_and_its_energy_per_ns():
+    figures = post.energy(energy_waves({}, left_ua={"VDD_DP": {cycle_index("a_bit04"): 30.0}}), VDD)
+    assert figures["evaluate_ns"] == schedule.COMPARE_EVALUATE
+    assert figures["a_bit04_dp16_miss_current_ua"] == pytest.approx(30.0)
+    assert figures["dp16_miss_current_ua"] == pytest.approx(30.0)
+    assert figures["dp16_miss_fj_per_ns"] == pytest.approx(54.0)
+    # the 1 fC pulse early in every evaluate is outside the window
+    assert figures["ref16_miss_current_ua"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["hd16_miss_fj_per_ns"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("left_from, share", [(WINDOW_OPENS - 0.001, 1.0),
+                                               (WINDOW_OPENS + 0.001, 1 - 0.001 / schedule.MISS_TAIL)])
+def test_current_left_either_side_of_the_window_start(left_from, share):
+    waves = energy_waves({}, left_ua={"VDD_REF": {cycle_index("a_bit09"): 10.0}}, left_from=left_from)
+    figures = post.energy(waves, VDD)
+    assert figures["ref16_miss_current_ua"] == pytest.approx(10.0 * share, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [("a_bit01", "a_bit14"), ("a_bit14", "a_bit01")])
+def test_current_left_takes_the_largest_in_either_order(first, second):
+    left = {"VDD_DP": {cycle_index(first): 30.0, cycle_index(second): 20.0},
+            "VDD_REF": {cycle_index(first): 2.0, cycle_index(second): 4.0},
+            "VDD_HD": {cycle_index(first): 1.0, cycle_index(second): 0.5}}
+    figures = post.energy(energy_waves({}, left_ua=left), VDD)
+    assert figures["dp16_miss_current_ua"] == pytest.approx(30.0)
+    assert figures["ref16_miss_current_ua"] == pytest.approx(4.0)
+    assert figures["hd16_miss_current_ua"] == pytest.approx(1.0)
+    assert figures["ref16_miss_fj_per_ns"] == pytest.approx(4.0 * VDD)
+    assert figures[f"{second}_dp16_miss_current_ua"] == pytest.approx(20.0)
+
+
+def test_current_left_ignores_an_all_match_compare():
+    figures = post.energy(energy_waves({}, left_ua={"VDD_DP": {cycle_index("a_match"): 500.0}}), VDD)
+    assert "a_match_dp16_miss_current_ua" not in figures
+    assert figures["dp16_miss_current_ua"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_current_left_refuses_compares_without_a_miss():
+    cycles = (COMPARES[0], COMPARES[schedule.BITS + 1])
+    assert not any(schedule.mismatched_bits(cycle) for cycle in cycles)
+    with pytest.raises(WaveError, match="no mismatch compare"):
+        post.left_after_miss(energy_waves({}), VDD, cycles)
+    with pytest.raises(WaveError, match="need both all-match and mismatch"):
+        post.energy(energy_waves({}), VDD, cycles)
+
+
+@pytest.mark.parametrize("level, counted", [(0.971, True), (0.969, False)])
+def test_current_left_either_side_of_the_settled_level(level, counted):
+    waves = energy_waves({}, left_ua={"VDD_HD": {cycle_index("a_bit07"): 5.0}},
+                         miss={"MISS_HD": {cycle_index("a_bit07"): (0.8, level * VDD)}})
+    figures = post.energy(waves, VDD)
+    assert ("a_bit07_hd16_miss_current_ua" in figures) == counted
+    assert figures["hd16_miss_compares"] == (16 if counted else 15)
+    assert figures["hd16_miss_current_ua"] == pytest.approx(5.0 if counted else 0.0, abs=1e-9)
+    assert figures["dp16_miss_compares"] == 16
+
+
+def test_current_left_leaves_out_miss_still_rising_in_the_window():
+    waves = energy_waves({}, left_ua={"VDD_DP": {cycle_index("a_bit12"): 90.0, cycle_index("a_bit13"): 40.0}},
+                         miss={"MISS": {cycle_index("a_bit12"): (WINDOW_OPENS + 0.05, VDD)}})
+    figures = post.energy(waves, VDD)
+    assert "a_bit12_dp16_miss_current_ua" not in figures
+    assert figures["dp16_miss_current_ua"] == pytest.approx(40.0)
+    assert figures["dp16_miss_compares"] == 15
+
+
+def test_current_left_of_a_comparator_that_never_settles_is_its_count_alone():
+    late = {index: (schedule.COMPARE_EVALUATE, VDD) for index in MISMATCHES}
+    figures = post.energy(energy_waves({}, miss={"MISS_REF": late}), VDD)
+    assert figures["ref16_miss_compares"] == 0
+    assert not [name for name in figures if name.startswith("ref16_miss_") and name != "ref16_miss_compares"]
+    assert figures["dp16_miss_compares"] == figures["hd16_miss_compares"] == 16
+
+
+def test_current_left_refuses_compares_of_unequal_or_short_evaluates():
+    cycles = list(schedule.ENERGY_COMPARES)
+    cycles[3] = replace(cycles[3], evaluate=cycles[3].evaluate + 2.0)
+    with pytest.raises(WaveError, match=r"evaluate for \[1.5, 3.5\] ns"):
+        post.left_after_miss(energy_waves({}), VDD, cycles)
+    short = [replace(cycle, evaluate=0.05) for cycle in schedule.ENERGY_COMPARES]
+    with pytest.raises(WaveError, match="a_bit00 evaluates for less than 0.1 ns"):
+        post.left_after_miss(energy_waves({}), VDD, short)
+
+
+def test_main_prints_the_evaluate_and_the_current_left(tmp_path, capsys):
+    left = {"VDD_DP": {cycle_index("a_bit05"): 40.0}}
+    write_energy(tmp_path / "energy.txt", energy_waves({}, left_ua=left))
+    assert post.main(["energy", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "evaluate_ns = 1.5\n" in out
+    assert "dp16_miss_current_ua = 40\n" in out and "dp16_miss_fj_per_ns = 72\n" in out
+    assert "a_bit05_dp16_miss_current_ua = 40\n" in out and "hd16_miss_compares = 16\n" in out
+
+
+@pytest.mark.parametrize("outputs, tail, says", [
+    ((), "", "header is not"),
+    (schedule.OUTPUTS[:2], "", "header is not"),
+    (schedule.OUTPUTS, "1e-6 1 1 1 1 oops\n", "not numbers"),
+    (schedule.OUTPUTS, "1e-6 1 1 1 1 1 nan\n", "not finite"),
+])
+def test_main_fails_on_missing_or_garbled_outputs(tmp_path, capsys, outputs, tail, says):
+    path = tmp_path / "energy.txt"
+    write_energy(path, energy_waves({}), outputs)
+    path.write_text(path.read_text() + tail)
+    assert post.main(["energy", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert says in capsys.readouterr().err
+
+
+def test_current_left_refuses_a_run_that_stops_early():
+    waves = energy_waves({})
+    last = schedule.ENERGY_COMPARES[-2]
+    begins, _ = schedule.starts(schedule.ENERGY_COMPARES)
+    stop = (begins[-2] + last.length - 0.1) * NS
+    cut = {name: through([(time, value) for time, value in zip(*wave) if time <= stop] + [(stop, 0.0)])
+           for name, wave in waves.items()}
+    with pytest.raises(WaveError, match="outside the run"):
+        post.left_after_miss(cut, VDD, schedule.ENERGY_COMPARES)

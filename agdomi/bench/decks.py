@@ -193,6 +193,24 @@ def hd16(supply):
 DELAY_STEP = "100p"
 DELAY_TRTOL = 1
 ENERGY_STEP = "500p"
+TAIL = "TAIL"
+
+
+def tail_marks(cycles):
+    """A source on no device, whose corners put time points where the current left after a miss is read.
+
+    At the 500 ps step the trapezoidal rule leaves the supply currents ringing by up to 80 uA
+    from one time point to the next over the flat end of an evaluate. That cancels over a
+    compare's energy but not over a 100 ps window. ngspice restarts with short steps at a
+    corner, so one corner TAIL_LEAD ns ahead damps the ringing and a second opens the window.
+    With the first corner 100 ps ahead, the corners moved hd16's compare energies at
+    ss_100C_1v60 by up to 1.3%, and with 50 ps by at most 0.8%."""
+    begins, _ = schedule.starts(cycles)
+    corners = []
+    for begin, cycle in zip(begins, cycles):
+        opens = begin + cycle.length - schedule.MISS_TAIL
+        corners += [f"{ns(opens - schedule.TAIL_LEAD)} 0", f"{ns(opens)} 0"]
+    return f"vtail {TAIL} 0 pwl(0 0 {' '.join(corners)})"
 
 
 def hd_sources(cycles):
@@ -214,12 +232,12 @@ def hd_sources(cycles):
 COMPARATOR_SUPPLIES = ("VDD_DP", "VDD_REF", "VDD_HD")
 
 
-def compare_deck(name, title, step, probes, options="", cycles=schedule.COMPARES):
+def compare_deck(name, title, step, probes, options="", cycles=schedule.COMPARES, extra=()):
     _, end = schedule.starts(cycles)
     supplies = [f"v{supply.lower()} {supply} 0 {{vdd}}" for supply in COMPARATOR_SUPPLIES]
     lines = [FIRST_LINE.format(title=title), f".include {WIRES}", f".include {HD16}", ".param vdd=1.8",
              *supplies, *comparator(supply="VDD_DP"), *reference(supply="VDD_REF"), *hd16("VDD_HD"),
-             *stimulus(cycles), *hd_sources(cycles),
+             *stimulus(cycles), *hd_sources(cycles), *extra,
              f".option klu{options}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
              f"tran {step} {end:g}n", f"wrdata {name}.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -310,9 +328,12 @@ def decks():
         "delay": compare_deck(
             "delay", "delay: every single-bit mismatch on both legs, dp16, ref16 and hd16", DELAY_STEP,
             [f"v({probe})" for probe in schedule.DELAY_PROBES], f" trtol={DELAY_TRTOL}"),
+        # each MISS too, so that the current left after a miss is read once MISS has settled
         "energy": compare_deck(
             "energy", "energy: supply energy of each compare under the address, dp16, ref16 and hd16", ENERGY_STEP,
-            [f"i(v{supply.lower()})" for supply in COMPARATOR_SUPPLIES], cycles=schedule.ENERGY_COMPARES),
+            [*(f"i(v{supply.lower()})" for supply in COMPARATOR_SUPPLIES),
+             *(f"v({output})" for output in schedule.OUTPUTS)],
+            cycles=schedule.ENERGY_COMPARES, extra=[tail_marks(schedule.ENERGY_COMPARES)]),
     }
 
 

@@ -218,7 +218,7 @@ def noise(waves, vdd):
     return figures
 
 
-DELAY_OUTPUTS = (("dp16", "MISS"), ("ref16", "MISS_REF"), ("hd16", "MISS_HD"))
+DELAY_OUTPUTS = tuple(zip(("dp16", "ref16", "hd16"), schedule.OUTPUTS))
 
 
 def falling(wave):
@@ -306,7 +306,53 @@ def energy(waves, vdd, cycles=schedule.ENERGY_COMPARES):
         figures[f"{name}_worst_bit"] = schedule.mismatched_bits(cycles[[c.name for c in cycles].index(worst)])[0]
         if name == "dp16":
             figures["hd16_worst_fj"] = vectors[worst]["hd16"]
-    return figures | {"dp16_vs_ref16": figures["dp16_worst_fj"] / figures["ref16_worst_fj"]}
+    figures["dp16_vs_ref16"] = figures["dp16_worst_fj"] / figures["ref16_worst_fj"]
+    return figures | left_after_miss(waves, vdd, cycles)
+
+
+# A compare counts for a comparator once its MISS holds this share of VDD over the whole
+# window, so that the last of its edge adds little. At ss_100C_1v60 dp16's MISS holds 97.8%
+# in its latest compare, and hd16's is still rising through 74 to 96% in every one.
+SETTLED = 0.97
+
+
+def left_after_miss(waves, vdd, cycles):
+    """The evaluate that the energies hold for, and the supply current left at its end after a miss.
+
+    Each comparator's current is the mean over the last MISS_TAIL ns of a mismatch evaluate
+    in which its MISS has settled, the largest over those compares, whose number is printed
+    too. Times VDD it is the energy of each extra ns of evaluate. A comparator whose MISS
+    settles in no compare gets the count alone."""
+    begins, _ = schedule.starts(cycles)
+    counted = [(begin, cycle) for begin, cycle in zip(begins, cycles) if not cycle.name.endswith("_close")]
+    evaluates = sorted({cycle.evaluate for _, cycle in counted})
+    if len(evaluates) != 1:
+        raise WaveError(f"the compares evaluate for {evaluates} ns, so their energies hold for no one evaluate")
+    tail = schedule.MISS_TAIL * NS
+    outputs = dict(DELAY_OUTPUTS)
+    figures, currents, misses = {"evaluate_ns": evaluates[0]}, {name: [] for name, _ in ENERGY_SUPPLIES}, 0
+    for begin, cycle in counted:
+        if not schedule.mismatched_bits(cycle):
+            continue
+        misses += 1
+        end = (begin + cycle.length) * NS
+        if end - tail < (begin + cycle.precharge) * NS:
+            raise WaveError(f"{cycle.name} evaluates for less than {schedule.MISS_TAIL} ns")
+        for name, supply in ENERGY_SUPPLIES:
+            if minimum(waves[outputs[name]], end - tail, end) < SETTLED * vdd:
+                continue
+            current = -integral(waves[supply], end - tail, end) / tail * 1e6
+            figures[f"{cycle.name}_{name}_miss_current_ua"] = current
+            currents[name].append(current)
+    if not misses:
+        raise WaveError("no mismatch compare, so no current after a miss")
+    for name, _ in ENERGY_SUPPLIES:
+        figures[f"{name}_miss_compares"] = len(currents[name])
+        if currents[name]:
+            # uA times V is fJ per ns
+            figures |= {f"{name}_miss_current_ua": max(currents[name]),
+                        f"{name}_miss_fj_per_ns": max(currents[name]) * vdd}
+    return figures
 
 
 def iv(folder):
@@ -335,7 +381,7 @@ def figures(bench, folder, vdd):
     if bench == "delay":
         return delay(read(Path(folder) / "delay.txt", probes(schedule.DELAY_PROBES)), vdd)
     if bench == "energy":
-        names = {supply: f"i(v{supply.lower()})" for _, supply in ENERGY_SUPPLIES}
+        names = {supply: f"i(v{supply.lower()})" for _, supply in ENERGY_SUPPLIES} | probes(schedule.OUTPUTS)
         return energy(read(Path(folder) / "energy.txt", names), vdd)
     measure = {"isolation": isolation, "precharge": precharge, "keeper": keeper, "sharing": sharing}.get(bench)
     if not measure:

@@ -128,6 +128,13 @@ COMPARES = compares()
 # the first half alone
 ENERGY_COMPARES = COMPARES[:BITS + 2]
 
+# After a miss, dp16's inactive keepers keep feeding the firing leg through the diodes, so
+# its energy grows with the evaluate. The current left is read over the last MISS_TAIL ns
+# of each mismatch evaluate, and the energy deck puts time points at the window's start
+# and TAIL_LEAD ns before it.
+MISS_TAIL = 0.1
+TAIL_LEAD = 0.05
+
 
 def mismatched_bits(cycle):
     return [bit for bit, rail in cycle.rails.items() if rail == mismatching_rail(cycle.address, bit)]
@@ -136,7 +143,8 @@ def mismatched_bits(cycle):
 # Waveforms that the comparator benches write, in this order after time
 PROBES = ("CLK", "E", "VP", "MISS", *(f"xleaf{leaf}.ep" for leaf in range(LEAVES)))
 NOISE_PROBES = ("NOISE", *PROBES, "MISS_REF")
-DELAY_PROBES = ("CLK", "MISS", "MISS_REF", "MISS_HD")
+OUTPUTS = ("MISS", "MISS_REF", "MISS_HD")
+DELAY_PROBES = ("CLK", *OUTPUTS)
 
 # iv: CLK releases VP at RELEASE, and the currents are read one ns later
 IV_RELEASE = 2.0
