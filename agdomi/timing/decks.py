@@ -9,7 +9,7 @@ DELAY_LEVEL = 0.5
 START_NS = 0.05
 # The largest step is a share of the input ramp, and of the whole window at heavy loads,
 # where the output moves slowly. hsinv_4's deck then took 27 s at tt against 55 s, and
-# every delay and slew moved by at most 0.2 ps, every energy by at most 0.3%.
+# there every delay and slew moved by at most 0.2 ps, every energy by at most 0.3%.
 RAMP_STEPS = 20
 WINDOW_SHARE = 0.0003
 WAVE_NAMES = ("v(a)", "v(out)", "i(vpwr)", "i(vpb)", "i(va)")

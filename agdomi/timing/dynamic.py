@@ -59,18 +59,12 @@ def fixture_lines(cell_name, config=CONFIG, root=ROOT):
 
 
 def included_subcircuits(fixture):
-    """Names of the subcircuits that the fixture's own includes define."""
-    names = []
-    for line in fixture:
-        fields = line.split()
-        if fields[0].lower() != ".include":
-            continue
-        path = Path(fields[1])
-        if not path.is_file():
+    """Names, in lower case, of the subcircuits that the fixture's own includes define."""
+    paths = runs.fixture_includes(fixture)
+    for path in paths:
+        if not Path(path).is_file():
             raise DynamicError(f"{path}: included by the fixture and missing, run make extract first")
-        names += [words[1] for words in (row.split() for row in path.read_text().splitlines())
-                  if len(words) > 1 and words[0].lower() == ".subckt"]
-    return names
+    return list(runs.subcircuit_bodies(paths))
 
 
 FEMTO = {"f": 1.0, "a": 1e-3, "p": 1e3}
@@ -682,7 +676,7 @@ def characterise(cell, corner, netlist_folder, folder, config=CONFIG, models=Non
     fixture = fixture_lines(cell.name, config)
     netlist_folder = Path(netlist_folder)
     own = included_subcircuits(fixture)
-    names = [cell.name] + [name for name in subcircuits(fixture) if name != cell.name and name not in own]
+    names = [cell.name] + [name for name in subcircuits(fixture) if name != cell.name and name.lower() not in own]
     netlists = [netlist_folder / f"{name}.spice" for name in names]
     for path in netlists:
         if not path.is_file():

@@ -152,13 +152,17 @@ def subcircuit_bodies(netlists):
     return bodies
 
 
+def fixture_includes(fixture):
+    """Files that the fixture's own .include lines bring in."""
+    return [line.split()[1] for line in fixture if line.split()[0].lower() == ".include"]
+
+
 def state_nodes(cell, netlists, fixture):
     """Every node whose voltage a run's state is, by its flat name: the nodes of the
     fixture and the output loads, and those inside each of our cells. Left out are the
     nodes that a source drives and the wire pieces NET__* of their nets inside a cell,
     which sit at the source's level once the inputs are still."""
-    included = [line.split()[1] for line in fixture if line.split()[0].lower() == ".include"]
-    bodies = subcircuit_bodies([*netlists, *included])
+    bodies = subcircuit_bodies([*netlists, *fixture_includes(fixture)])
     driven = {"0"} | {node(pin) for pin in cell.inputs} | {pin.lower() for _, pin, _ in SUPPLY_SOURCES}
     driven |= {f"{kind}_{node(pin)}" for pin in cell.outputs for kind in ("pull", "aim")}
     top = [["xcell", *(node(pin) for pin in cell.ports), cell.name]]
