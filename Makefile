@@ -30,13 +30,17 @@ build/spice/%.spice: netlists/cells.py cells/%.toml
 
 # extraction of the committed layouts, for characterisation and the block
 IDLE_LEAVES := build/extracted/dpleaf4_1_idle7.spice
-extract: $(CELLS:%=build/extracted/%.spice) $(IDLE_LEAVES)
+LEAF_PINS := build/extracted/dpleaf4_1_pins8.spice
+extract: $(CELLS:%=build/extracted/%.spice) $(IDLE_LEAVES) $(LEAF_PINS)
 build/extracted/%.spice: mag/%.mag spice/%.spice
 	signoff extract $(SIGNOFF_CONFIG) $*
 
-# the leaf's fixture holds its seven idle leaves as one subcircuit
+# the leaf's fixture holds its seven idle leaves as one subcircuit, and takes the
+# eight leaves' E pins back out of E
 $(IDLE_LEAVES): build/extracted/agdomi__dpleaf4_1.spice agdomi/timing/idle.py
 	$(PYTHON) -m agdomi.timing.idle $< --cell agdomi__dpleaf4_1 --copies 7 --name dpleaf4_1_idle7 --out $@
+$(LEAF_PINS): build/extracted/agdomi__dpleaf4_1.spice agdomi/timing/idle.py
+	$(PYTHON) -m agdomi.timing.idle $< --cell agdomi__dpleaf4_1 --copies 8 --pin E --name dpleaf4_1_pins8 --out $@
 
 # the kit cells of the benches and hd16, extracted with wire resistance and renamed
 KIT_RC := build/kit/kit_rc.spice

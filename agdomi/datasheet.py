@@ -528,8 +528,10 @@ def list_table(header, body):
 LEAF_TEXT = (
     "The leaf is characterised in the fixture that signoff re-simulates, a merge on E, VP and CLK with seven "
     "idle leaves and the wire budget of VP (3 fF). Its load index is the whole load that STA counts on E (the "
-    "merge's E pin, hsinv_4's A pin and the routed wire), and the fixture takes the merge's pin capacitance back "
-    "out, so E's load is counted once. Its CLK capacitance is that of the whole fixture's CLK net. A data pin's "
+    "merge's and the eight leaves' E pins, hsinv_4's A pin and the routed wire), and the fixture takes those pins "
+    "back out, so E's load is counted once. The merge and the idle leaves take their CLK from a copy of the pin, "
+    "so the CLK capacitance is the leaf's own gate. E and VP carry the bare leaf's own capacitance, taken with "
+    "CLK high, the legs off and the diode held off (VP at 0 V while E swings, E at VDD while VP swings). A data pin's "
     "arc is taken 3 ns after CLK rises, with the other bit's address and data low. Each deck also runs the other "
     "bit's address high at the datasheet point, and fails if that is more than 1% slower. The precharge arc (CLK "
     "to E) starts from a miss on D0, with E held at 0 V until CLK starts to fall. E is an inout in Liberty, "

@@ -140,18 +140,20 @@ The leaf is characterised and signed off in one fixture, written once as its ``[
 
 The seven idle leaves are one subcircuit, ``dpleaf4_1_idle7``, which ``make extract`` writes from the extracted leaf (``agdomi/timing/idle.py``). Every device takes ``m=7``, every wire capacitor seven times its value and every wire resistor a seventh. Their pins are tied alike and they start from one operating point, so the seven hold the same node voltages, and one scaled copy is the same circuit. ``tests/test_idle.py`` runs a D0 leg in the fixture both ways at tt and asks for E's fall within 0.05 ps and VP and the leg's partition node within 0.1 mV. A run of that deck at tt, before the test was written, gave the same E fall, VP and partition node to seven digits both ways, in 10.8 s with the merged copy against 21.6 s with seven leaves. The fixture names the file by a path from the project's root (``.include build/extracted/dpleaf4_1_idle7.spice``), which signoff finds through its ``sourcepath`` and the characteriser makes absolute. The leaf's load index is the whole load that STA puts on E (see E's load in STA below). E is modelled as a precharged node, ``!(CLK & miss)``, with an arc from each D pin (falling E, ``when`` its leg's A level) and a CLK arc for the precharge (rising E). The merge's E and VP are ``function "1"`` with ``three_state "CLK"``, with enable arcs from CLK falling and disable arcs from CLK rising. The leaf's VP is an ``inout`` Liberty pin with no timing. Without it OpenROAD's Verilog reader dropped every leaf's connection to VP (STA-0201), and the routed block had no VP wire.
 
+Every pin's capacitance is the leaf's own. The merge and the idle leaves take their CLK from a copy of the pin, a voltage-controlled current source of 1 S into 1 Ohm, so the charge that the CLK source delivers is the leaf's gate alone (0.73 fF at tt), and signoff's arcs check measures the same. A VCVS in that place made KLU take twenty times the Newton iterations in the characteriser's runs and stop one with "Timestep too small", and the Norton copy ran as fast as the tied pin. E and VP are bidirectional, so their capacitance is taken with the leaf's driver off, on the bare extracted leaf from stiff drives: CLK high after a precharge and every leg off, VP swung with E at VDD and then E with VP at 0 V, so the diode stays off. That gives 0.65 fF on E and 0.97 fF on VP at tt. ``tests/test_leaf_pins.py`` measures all three on the bare leaf with ideal sources and 500 ps ramps, and fails if the Liberty at tt is more than 10% away or if E or VP lacks a capacitance at any corner.
+
 On a miss E does not reach ground. VP follows E down only to one threshold above it, so the firing diode's drive falls with E, and E settles 0.12 to 0.17 V above ground over the four corners (schematic-level runs of the leaf in its fixture, 20 ns into evaluate). Widening the extra diode to three or four fingers, the leaf's diode to three or the legs to 0.65 um moved that level by at most 9 mV at ss_100C_1v60, 7 to 20 ns into evaluate. hsinv_4 trips above half of VDD, and the specification bounds E at the end of evaluate to 20% of VDD (isolation_drive), so the leaf declares E's low level as 0.2 of VDD (``levels`` in its entry). At ss_100C_1v60 signoff's logic check found 0.173 V, 10.8% of VDD, after its 7.25 ns step.
 
 E's load in STA
 ~~~~~~~~~~~~~~~
 
-In a block, STA puts on E the merge's E pin (6.47 to 6.81 fF over the corners in its Liberty), hsinv_4's A pin and the routed wire from the SPEF, and it looks the leaf's tables up at that sum. The first release had indexed the leaf by the load beyond a fixture that already held the merge and 5 fF of wire, so STA counted the merge and the wire twice (design review 20). E's load is now counted once. The wire budget on E is gone from the fixture, and the fixture takes the merge's pin capacitance back out of E, so that a table looked up at STA's load simulates the merge, the seven idle leaves, hsinv_4's pin and the wire, which is the block's node. The index therefore starts at 7 fF, just above the merge's pin, and tagcmp16 looks it up near 16 fF.
+In a block, STA puts on E the merge's E pin (6.47 to 6.81 fF over the corners in its Liberty), the eight leaves' E pins (0.60 to 0.70 fF each), hsinv_4's A pin and the routed wire from the SPEF, and it looks the leaf's tables up at that sum. A bidirectional pin counts on its own net too, so the driving leaf's pin is in the sum. The fixture already holds the merge, the seven idle leaves and the leaf itself, so it takes the merge's pin and the eight leaves' pins back out of E, and a table looked up at STA's load simulates the merge, the eight leaves, hsinv_4's pin and the wire, which is the block's node. The index therefore starts at 12 fF, just above those pins (11.3 to 12.1 fF), and tagcmp16 looks it up near 21 fF at tt.
 
-A plain capacitor of -6.58 fF on E did that for our characteriser and for signoff's arcs check, whose loads are at least 7 fF, but it stopped signoff's logic run at tt with "Timestep too small". E's port node carries no capacitance of its own in the RC netlists, the pieces behind it sit behind 20 to 3600 Ohm, and signoff's logic run loads E with 1 or 2 fF, so the port node was left with a negative capacitance. The fixture now filters a copy of E at 5 ps, puts the capacitor on the copy and feeds its current back into E inverted (a VCVS, an RC, a second VCVS, a 0 V sense source and a CCCS, with gain -1). Below about 30 GHz that is the same -6.58 fF, while the port node keeps only its real load at the fast modes, and the logic run of the failing case finished in 49 s. ``tests/test_leaf_fixture.py`` reads the element back from the configuration and fails if its value lies more than 0.25 fF from the merge's E capacitance at any corner.
+A plain negative capacitor on E stopped signoff's logic run at tt with "Timestep too small". E's port node carries no capacitance of its own in the RC netlists, the pieces behind it sit behind 20 to 3600 Ohm, and signoff's logic run loads E with 1 or 2 fF, so the port node was left with a negative capacitance. The fixture therefore filters a copy of E at 5 ps (a VCVS, an RC and a second VCVS) and feeds back into E, inverted through a 0 V sense source and a CCCS of gain -1, the current that the copy drives into two loads. The first is a capacitor of 6.58 fF for the merge's pin, within 0.25 fF of its Liberty at every corner. The second is ``dpleaf4_1_pins8``, which ``make extract`` writes from the extracted leaf (``idle.py --pin E``): E's wire pieces of eight leaves, the diode fingers on them with their gates on VGND and their far side on a copy of VPWR, and the wire's capacitors to ground. Below about 30 GHz that is the pins' own negative capacitance, while the port node keeps only its real load at the fast modes. The leaves' part is a copy of their devices and not a capacitor, because a junction's charge follows its voltage. Near VDD the real E holds less than its charge over the whole swing, and with 5.2 fF more on the capacitor signoff's logic run left E at 0.88 to 1.29 V with the legs off at three corners. The copy takes out the same charge at each voltage and at each corner. ``tests/test_leaf_fixture.py`` reads both elements back from the configuration, and simulates the copy at every corner against eight times the leaf's E pin in Liberty, within 2%.
 
 OpenSTA times a net with several plain output drivers as a set of parallel gates, which all switch together, and divides the load-dependent part of each driver's delay and slew among them. Only one leaf pulls E in a compare, so the leaf's E, a plain output in the first release, came out at 194 ps on the path against 287 ps from its own table at tt. The record now marks E as a wired output (``wired = true`` in ``cells/agdomi__dpleaf4_1.toml``). It stays an output for the characteriser and signoff's logic, and it is an ``inout`` in the Liberty, Verilog and LEF views, so OpenSTA times each leaf on its own with the whole load of E. signoff's liberty, lef, logic and arcs checks pass on that model. The merge's E, a three-state pin, needs no such mark.
 
-``tests/test_sta_path.py`` runs OpenSTA on the routed tagcmp16 (``6_final.v`` and ``6_final.spef``) with our Liberty and the kit's, D_N[0] rising with A[0] = 1 and a 30 ps input edge, and simulates the same cycle in ngspice on the extracted cells with ``dp_wires.sp`` and the FO4 load. It fails if the path is not the leaf's arc and then hsinv_4's, if any arc's input slew or load lies past the last index of its table, if an arc on the path differs from its own table (the parallel-gate division), or if STA's D to MISS is more than 10% from ngspice. In ngspice the leaf's part is 58 to 68% of the path, so a missing arc or a factor of 2 on either falls far outside. The table gives the figures of that test in a run (``pytest -s``) on the tree of issue 5, with the 28-site leaf and its route.
+``tests/test_sta_path.py`` runs OpenSTA on the routed tagcmp16 (``6_final.v`` and ``6_final.spef``) with our Liberty and the kit's, D_N[0] rising with A[0] = 1 and a 30 ps input edge, and simulates the same cycle in ngspice on the extracted cells with ``dp_wires.sp`` and the FO4 load. It fails if the path is not the leaf's arc and then hsinv_4's, if any arc's input slew or load lies past the last index of its table, if an arc on the path differs from its own table (the parallel-gate division), or if STA's D to MISS is more than 10% from ngspice. In ngspice the leaf's part is 58 to 68% of the path, so a missing arc or a factor of 2 on either falls far outside. The table gives the figures of that test in a run (``pytest -s``) on the tree of issue 29.
 
 .. list-table:: STA of the routed tagcmp16 against ngspice, D_N[0] to MISS (ps)
    :header-rows: 1
@@ -162,42 +164,42 @@ OpenSTA times a net with several plain output drivers as a set of parallel gates
      - ss_100C_1v60, STA
      - ss_100C_1v60, ngspice
    * - D_N[0] to E
-     - 211.2
-     - 207.2
-     - 381.7
-     - 378.1
+     - 219.8
+     - 212.9
+     - 397.4
+     - 388.0
    * - E to MISS
-     - 162.3
-     - 150.7
-     - 209.8
-     - 179.6
+     - 161.9
+     - 151.4
+     - 208.8
+     - 180.1
    * - E's 20-80% fall
-     - 888.3
-     - 939.6
-     - 1401.0
-     - 1480.6
+     - 894.9
+     - 965.1
+     - 1411.2
+     - 1522.7
    * - D_N[0] to MISS
-     - 373.5 (+4.3%)
-     - 358.0
-     - 591.5 (+6.1%)
-     - 557.7
+     - 381.7 (+4.8%)
+     - 364.3
+     - 606.2 (+6.7%)
+     - 568.1
 
-STA looks the leaf up at 15.9 fF on E at tt (the merge's pin, hsinv_4's pin and 3.40 fF of wire), and the leaf's arc is within 2% of ngspice at both corners. The rest of the error is hsinv_4's arc, 7.7% high at tt and 17% at ss. E's fall is fast at first and slow towards its low level, while the tables are characterised with a straight ramp of the same 20-80% time, and hsinv_4 trips above half of VDD, early in the fall, where the real E is ahead of the ramp. STA errs on the slow side there.
+STA looks the leaf up at 21.9 fF on E at tt (6.52 fF of the merge's pin, 5.19 fF of the eight leaves' pins, 5.94 fF of hsinv_4's pin and 4.25 fF of wire), and the leaf's arc is within 3.2% of ngspice at both corners. The rest of the error is hsinv_4's arc, 7.0% high at tt and 15.9% at ss. E's fall is fast at first and slow towards its low level, while the tables are characterised with a straight ramp of the same 20-80% time, and hsinv_4 trips above half of VDD, early in the fall, where the real E is ahead of the ramp. STA errs on the slow side there.
 
 signoff does not simulate two kinds of table: the leaf's CLK arc, because no legal input sequence shows E rising on CLK, and the merge's disable arcs. ``tests/test_dynamic_arcs.py`` compares each with a plain ngspice bench at one point at tt and fails beyond 10% or on a wrong sense. A disable time runs from CLK at half swing until the precharge PMOS carries less than 1% of its current before the edge.
 
-.. list-table:: Arcs at tt_025C_1v80, 60 ps input slew and 6 fF (``make lib`` of this release)
+.. list-table:: Arcs at tt_025C_1v80 and each cell's datasheet point, 60 ps input slew with 21 fF on the leaf and 6 fF on the merge (``make lib`` of issue 29)
    :header-rows: 1
 
    * - Arc
      - Delay (ps)
      - Transition (ps)
    * - leaf, D0 to E falling
-     - 233.3
-     - 887.5
+     - 224.5
+     - 884.5
    * - leaf, CLK to E rising (precharge)
-     - 215.2
-     - 283.1
+     - 197.8
+     - 258.1
    * - merge, CLK to E enable
      - 135.0
      - 160.0
@@ -211,7 +213,7 @@ signoff does not simulate two kinds of table: the leaf's CLK arc, because no leg
      - 5.4
      -
 
-The own bench gave 216.5 ps for the precharge arc and 6.31 and 5.36 ps for the disable arcs. The leaf's CLK capacitance is that of the whole fixture's CLK net (7.5 fF at tt), because signoff measures it so, and STA therefore counts the leaf's CLK load about eight times over. The new cells carry no energy tables yet.
+The own bench gave 199.1 ps for the precharge arc and 6.31 and 5.36 ps for the disable arcs. The new cells carry no energy tables yet.
 
 In a schematic-level run at ss_100C_1v60, legs of 0.65 um cut the leaf's D to E delay from 339 to 244 ps. The legs stay at the starting 0.42 um in this release, and the delay bench of a later issue sets them.
 

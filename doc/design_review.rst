@@ -123,3 +123,8 @@ Rows 19 to 21 come from a review of the comparator as built against the parts st
      - high
      - Unit tests run in parallel, one worker per core, with each file on one worker. The leaf's characterisation and signoff's runs of it were timed part by part, and doc/ci.rst keeps the budget, what was tried and the last two-core run.
      - a clean-clone CI run pinned to two cores at every landing that adds cells or benches (doc/ci.rst)
+   * - 28
+     - The leaf's Liberty CLK was its fixture's whole CLK net (7.55 against 0.73 fF), and E and VP had none.
+     - medium
+     - The fixture's other cells take a copy of CLK. E and VP come from the bare leaf, and the eight E pins go back out of E.
+     - ``tests/test_leaf_pins.py``; ``tests/test_leaf_fixture.py``

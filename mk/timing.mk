@@ -13,7 +13,7 @@ lib: $(TIMING_LIBS)
 
 verilog: $(TIMING_VERILOG)
 
-$(TIMING_LIBS) &: $(TIMING_NETLISTS) $(IDLE_LEAVES) $(CELLS:%=lef/%.lef) $(TIMING_SOURCES)
+$(TIMING_LIBS) &: $(TIMING_NETLISTS) $(IDLE_LEAVES) $(LEAF_PINS) $(CELLS:%=lef/%.lef) $(TIMING_SOURCES)
 	$(PYTHON) -m agdomi.timing lib $(CELLS) --netlists build/extracted --lef lef \
 		--runs build/char --out build/lib
 

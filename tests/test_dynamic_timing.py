@@ -285,12 +285,22 @@ def test_fixture_is_read_from_the_configuration(tmp_path):
     assert dynamic.fixture_lines("agdomi__dpmerge_1", path) == []
 
 
-def test_project_fixture_loads_seven_idle_leaves():
+def test_project_fixture_loads_seven_idle_leaves_and_eight_leaf_pins():
     fixture = dynamic.fixture_lines("agdomi__dpleaf4_1")
-    assert dynamic.subcircuits(fixture) == ["agdomi__dpmerge_1", "dpleaf4_1_idle7"]
+    assert dynamic.subcircuits(fixture) == ["agdomi__dpmerge_1", "dpleaf4_1_idle7", "dpleaf4_1_pins8"]
     includes = [line.split()[1] for line in fixture if line.startswith(".include")]
-    assert includes == [str(ROOT / "build" / "extracted" / "dpleaf4_1_idle7.spice")]
+    assert includes == [str(ROOT / "build" / "extracted" / f"{name}.spice")
+                        for name in ("dpleaf4_1_idle7", "dpleaf4_1_pins8")]
     assert [line.split()[-1] for line in fixture if line.startswith("xidle")] == ["dpleaf4_1_idle7"]
+
+
+def test_project_fixture_gives_the_merge_and_idle_leaves_a_copy_of_clk():
+    fixture = dynamic.fixture_lines("agdomi__dpleaf4_1")
+    clocks = {line.split()[0]: line.split()[1:-1] for line in fixture if line.startswith(("xmerge", "xidle"))}
+    assert clocks["xmerge"][0] == "clk_copy" and clocks["xidle"][2] == "clk_copy"
+    # a current source that copies CLK into 1 Ohm draws nothing from the pin
+    assert "gclk_copy VGND clk_copy CLK VGND 1" in fixture and "rclk_copy clk_copy VGND 1" in fixture
+    assert not [line for line in fixture if line.split()[0][0] in "vf" and "CLK" in line.split()[1:3]]
 
 
 def test_fixture_include_is_made_absolute_and_read(tmp_path):
@@ -506,13 +516,25 @@ def test_dynamic_cell_round_trip():
     assert timing.get_group("cell_fall").get_array("values")[2][2] == pytest.approx(0.9)
 
 
-def test_passive_pin_is_kept_without_timing():
+def test_passive_pin_is_kept_without_timing_and_with_its_capacitance():
     corner = load_corners()[0]
-    cell = dynamic_library(corner, passive=["VP"]).get_group("cell", "agdomi__probe_1")
+    cell = dynamic_library(corner, passive={"VP": {"capacitance_pf": 0.00097}}).get_group("cell", "agdomi__probe_1")
     pin = cell.get_group("pin", "VP")
     assert str(pin["direction"]) == "inout"
+    assert float(pin["capacitance"]) == pytest.approx(0.00097)
     assert not pin.get_groups("timing")
     assert not dynamic_library(corner).get_group("cell", "agdomi__probe_1").get_groups("pin", "VP")
+
+
+def test_wired_output_carries_its_capacitance():
+    corner = load_corners()[0]
+    result = dynamic_result(corner)
+    result["outputs"]["Y"].update({"direction": "inout", "capacitance_pf": 0.00065})
+    cell = parse_liberty(liberty_writer.liberty_text(corner, [result], {"agdomi__probe_1": 5.0})).get_group(
+        "cell", "agdomi__probe_1")
+    pin = cell.get_group("pin", "Y")
+    assert str(pin["direction"]) == "inout" and float(pin["capacitance"]) == pytest.approx(0.00065)
+    assert cell.get_group("pin", "E")["capacitance"] is not None
 
 
 @pytest.mark.parametrize("cap", [0.0, None])
@@ -520,8 +542,22 @@ def test_three_state_output_without_capacitance_fails(cap):
     corner = load_corners()[0]
     result = dynamic_result(corner)
     result["outputs"]["E"]["capacitance_pf"] = cap
-    with pytest.raises(liberty_writer.LibertyError, match="no positive capacitance"):
+    with pytest.raises(liberty_writer.LibertyError, match="three-state output pin E has no positive capacitance"):
         liberty_writer.liberty_text(corner, [result], {"agdomi__probe_1": 5.0})
+
+
+@pytest.mark.parametrize("cap", [0.0, -1e-4, None])
+def test_inout_pin_without_capacitance_fails(cap):
+    corner = load_corners()[0]
+    passive = dynamic_result(corner)
+    passive["passive"] = {"VP": {} if cap is None else {"capacitance_pf": cap}}
+    wired = dynamic_result(corner)
+    wired["outputs"]["Y"]["direction"] = "inout"
+    if cap is not None:
+        wired["outputs"]["Y"]["capacitance_pf"] = cap
+    for result, pin in ((passive, "VP"), (wired, "Y")):
+        with pytest.raises(liberty_writer.LibertyError, match=f"inout pin {pin} has no positive capacitance"):
+            liberty_writer.liberty_text(corner, [result], {"agdomi__probe_1": 5.0})
 
 
 def test_dynamic_cell_with_missing_pieces_fails():
@@ -645,6 +681,19 @@ def test_reference_holds_every_piece_of_e_high_and_its_keeper_gate_low(tmp_path)
     plan = dynamic.plan_for(cell, path, grid_for(cell.name))
     (line,) = plan.nodeset(path, 1.8)
     assert line.split()[1:] == ["v(e)=1.8", "v(xcell.E__a1)=1.8", "v(xcell.keep_fb)=0", "v(xcell.keep_fb__b2)=0"]
+
+
+def test_leaf_holds_every_piece_of_e_high(tmp_path):
+    path = tmp_path / "agdomi__dpleaf4_1.spice"
+    path.write_text(REFERENCE_NETLIST.replace("agdomi__cdcmp4_1 A0 A1 A2 A3 CLK D0 D0_N D1 D1_N D2 D2_N D3 D3_N",
+                                              "agdomi__dpleaf4_1 A0 A1 CLK D0 D0_N D1 D1_N VP"))
+    cell = load_cell("agdomi__dpleaf4_1")
+    plan = dynamic.plan_for(cell, path, grid_for(cell.name))
+    (line,) = plan.nodeset(path, 1.95)
+    assert line.split()[1:] == ["v(e)=1.95", "v(xcell.E__a1)=1.95"]
+    path.write_text(REFERENCE_NETLIST.replace("E", "Q"))
+    with pytest.raises(dynamic.DynamicError, match="no net E"):
+        plan.nodeset(path, 1.95)
 
 
 def test_reference_without_its_keeper_gate_fails(tmp_path):

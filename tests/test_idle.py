@@ -52,6 +52,50 @@ def test_fewer_than_two_copies_fail(copies):
         idle.parallel(NETLIST, "cell", copies, "cell_idle")
 
 
+PINNED = """* a cell with a diode onto E
+.subckt cell E VP N VGND VPWR
+X0 E__1 VP N__2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+X1 N VP VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 E N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=2
+Rw0 E E__1 80
+Rw1 N N__2 20
+Cw0 E__1 VP 1e-17
+Cw1 N N__2 2e-17
+.ends cell
+"""
+
+
+def test_pin_load_keeps_the_pin_and_holds_the_rest_off():
+    lines = idle.pin_load(PINNED, "cell", "E", 8, "cell_e8").splitlines()
+    assert lines[0].startswith("* E of 8 copies of cell") and "drivers off" in lines[0]
+    assert lines[1:] == [
+        ".subckt cell_e8 E VP N VGND VPWR",
+        "X0 E__1 VGND VPWR VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=8",
+        "X2 E VPWR VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=16",
+        "Rw0 E E__1 10",
+        "Cw0 E__1 VGND 8e-17",
+        ".ends cell_e8",
+    ]
+
+
+@pytest.mark.parametrize("text, pin, message", [
+    (PINNED, "Q", "no port Q"),
+    (".subckt cell E A\nX0 A A 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends cell\n", "E",
+     "nothing of cell touches E"),
+    (PINNED.replace("Rw1 N N__2 20", "Rw1 E N__2 20"), "E", "leaves E's net"),
+    (PINNED.replace("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__res_generic_po"), "E", "cannot hold X0"),
+    (PINNED.replace("Cw1 N N__2 2e-17", "Lw1 E N__2 1n"), "E", "cannot take"),
+])
+def test_pin_load_of_a_garbled_netlist_fails(text, pin, message):
+    with pytest.raises(IdleError, match=message):
+        idle.pin_load(text, "cell", pin, 8, "cell_e8")
+
+
+def test_pin_load_of_no_copies_fails():
+    with pytest.raises(IdleError, match="0 copies"):
+        idle.pin_load(PINNED, "cell", "E", 0, "cell_e0")
+
+
 def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
     assert idle.main([str(tmp_path / "none.spice"), "--cell", "cell", "--copies", "7", "--name", "x",
                       "--out", str(tmp_path / "out.spice")]) == 1

@@ -108,14 +108,12 @@ def tt_pins(tmp_path_factory):
 
 # The committed Liberty against the bare leaf
 
-@pytest.mark.xfail(strict=True, reason="the leaf's CLK is characterised as its fixture's whole CLK net")
 def test_leaf_clk_is_its_own_gate(tt_pins):
     tt, bench = tt_pins
     liberty = pin_capacitance(library_of(tt), LEAF, "CLK")
     assert agrees(liberty, bench["CLK"]), (liberty, bench)
 
 
-@pytest.mark.xfail(strict=True, reason="the leaf's E and VP carry no capacitance")
 @pytest.mark.parametrize("pin", ["E", "VP"])
 def test_leaf_passive_pins_agree_with_the_bare_leaf(tt_pins, pin):
     tt, bench = tt_pins
@@ -123,7 +121,6 @@ def test_leaf_passive_pins_agree_with_the_bare_leaf(tt_pins, pin):
     assert agrees(liberty, bench[pin]), (pin, liberty, bench)
 
 
-@pytest.mark.xfail(strict=True, reason="the leaf's E and VP carry no capacitance")
 @pytest.mark.parametrize("corner", load_corners(), ids=lambda corner: corner.name)
 def test_leaf_e_and_vp_have_a_capacitance_at_every_corner(corner):
     library = library_of(corner)

@@ -19,11 +19,11 @@ module agdomi__dpleaf4_1 (A0, A1, CLK, D0, D0_N, D1, D1_N, VP, VGND, VNB, VPB, V
   assign E = ~(CLK & ((~A0 & D0) | (A0 & D0_N) | (~A1 & D1) | (A1 & D1_N)));
 
   specify
-    (CLK => E) = (0.316);
-    (D0 => E) = (0.317);
-    (D0_N => E) = (0.316);
-    (D1 => E) = (0.318);
-    (D1_N => E) = (0.318);
+    (CLK => E) = (0.313);
+    (D0 => E) = (0.319);
+    (D0_N => E) = (0.318);
+    (D1 => E) = (0.319);
+    (D1_N => E) = (0.320);
   endspecify
 endmodule
 `endcelldefine

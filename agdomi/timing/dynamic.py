@@ -86,11 +86,35 @@ def elements(fixture, letter):
             if line.split()[0].lower().startswith(letter)}
 
 
+def injections(fixture, node):
+    """(line, gain, far node) of each CCCS that feeds node the current of a 0 V source."""
+    found = []
+    for line, fields in elements(fixture, "f").values():
+        if fields[1] != node:
+            continue
+        if len(fields) != 5:
+            raise DynamicError(f"fixture line {line!r} is not a current-controlled current source")
+        try:
+            gain = float(fields[4])
+        except ValueError:
+            raise DynamicError(f"fixture line {line!r}: cannot read the gain {fields[4]!r}") from None
+        sense = elements(fixture, "v").get(fields[3].lower())
+        if not sense or len(sense[1]) != 4:
+            raise DynamicError(f"fixture line {line!r}: no sensing source {fields[3]}")
+        found.append((line, gain, sense[1][2]))
+    return found
+
+
+def instances_on(fixture, node):
+    return [fields for _, fields in elements(fixture, "x").values() if node in fields[1:-1]]
+
+
 def pin_taken_out(fixture, node="E"):
     """Capacitance in fF that the fixture adds to node, negative where it takes a pin out:
-    a plain capacitor on node, or a capacitor whose current a CCCS feeds into node."""
+    a plain capacitor on node, or a capacitor whose current a CCCS feeds into node. A CCCS
+    that feeds in a subcircuit's current is a pin load, which pin_loads gives."""
     plain = [(line, fields) for line, fields in elements(fixture, "c").values() if node in fields[1:3]]
-    injected = [(line, fields) for line, fields in elements(fixture, "f").values() if fields[1] == node]
+    injected = [entry for entry in injections(fixture, node) if not instances_on(fixture, entry[2])]
     if len(plain) + len(injected) != 1:
         raise DynamicError(f"the fixture puts {len(plain)} capacitors and {len(injected)} current "
                            f"sources on {node}, not one of either")
@@ -100,21 +124,27 @@ def pin_taken_out(fixture, node="E"):
             raise DynamicError(f"fixture line {line!r} is not a two-node capacitor")
         return femtofarads(line, fields[3])
 
-    line, fields = injected[0]
-    if len(fields) != 5:
-        raise DynamicError(f"fixture line {line!r} is not a current-controlled current source")
-    try:
-        gain = float(fields[4])
-    except ValueError:
-        raise DynamicError(f"fixture line {line!r}: cannot read the gain {fields[4]!r}") from None
-    sense = elements(fixture, "v").get(fields[3].lower())
-    if not sense or len(sense[1]) != 4:
-        raise DynamicError(f"fixture line {line!r}: no sensing source {fields[3]}")
-    far = sense[1][2]
+    line, gain, far = injected[0]
     loads = [entry for entry in elements(fixture, "c").values() if far in entry[1][1:3]]
     if len(loads) != 1 or len(loads[0][1]) != 4:
-        raise DynamicError(f"{fields[3]} senses {len(loads)} capacitors on {far}, not one")
+        raise DynamicError(f"{line.split()[3]} senses {len(loads)} capacitors on {far}, not one")
     return gain * femtofarads(loads[0][0], loads[0][1][3])
+
+
+def pin_loads(fixture, node="E"):
+    """Instances whose current a CCCS feeds into node inverted, as {instance: (subcircuit,
+    its nodes)}: a copy of node drives them, so the fixture takes their load back out."""
+    found = {}
+    for line, gain, far in injections(fixture, node):
+        instances = instances_on(fixture, far)
+        if not instances:
+            continue
+        if len(instances) != 1 or gain != -1:
+            raise DynamicError(f"fixture line {line!r} feeds {len(instances)} instances back "
+                               f"with gain {gain:g}, not one with gain -1")
+        fields = instances[0]
+        found[fields[0].lower()] = (fields[-1], fields[1:-1])
+    return found
 
 
 def check_pin_taken_out(fixture, pin_ff, tolerance_ff, node="E"):
@@ -356,6 +386,47 @@ class Leaf:
         waves = {pin: wave(False, pin_edges) for pin, pin_edges in edges.items()}
         return Run("pins", waves, self.grid.loads_pf[0], at, self.FALL_STEP_NS, tuple(measures))
 
+    # E and VP carry the merge and the idle leaves in the fixture, so their own capacitance
+    # is taken on the bare leaf from stiff drives. CLK is high after a precharge and every
+    # leg is off. VP swings with E at VDD, then E with VP at 0 V, so the diode stays off.
+    DIODE_GATE = "VP"
+    OWN_SIEMENS = 0.1
+    OWN_LOAD_PF = 1e-4
+    OWN_STEP_NS = 0.002
+
+    def own_pins(self, vdd):
+        """The bare leaf's run for E and VP: the source line that drives VP, the run and
+        the vectors it reads; None for a cell with no such pins."""
+        if not self.DIODE_GATE:
+            return None
+        gate, out = self.DIODE_GATE, self.OUTPUT
+        swing = 2 * GAP_NS
+        gate_down = tidy(START_NS + setup_ramp() + GAP_NS)
+        out_down = gate_down + swing
+        out_up = out_down + swing
+        gate_up = out_up + swing
+        stop = gate_up + swing
+
+        drive = wave(True, [Edge(gate_down, setup_ramp(), False), Edge(gate_up, setup_ramp(), True)])
+        points = " ".join(f"{time_ns:g}n {share * vdd:g}" for time_ns, share in drive)
+        line = f"{runs.source(gate)} {runs.node(gate)} 0 pwl({points})"
+        waves = {pin: steady(0) for pin in self.cell.inputs}
+        waves[self.CLOCK] = wave(False, [Edge(START_NS, setup_ramp(), True)])
+        target = wave(True, [Edge(out_down, setup_ramp(), False), Edge(out_up, setup_ramp(), True)])
+        measures = (
+            Level(out, 1.0, 0.02, gate_down, f"{out} held at VDD before {gate} falls"),
+            Charge(("capacitance", gate, "fall"), gate, False, gate_down, out_down),
+            PullCharge(("capacitance", out, "fall"), out, False, out_down, out_up, self.OWN_LOAD_PF),
+            PullCharge(("capacitance", out, "rise"), out, True, out_up, gate_up, self.OWN_LOAD_PF),
+            Charge(("capacitance", gate, "rise"), gate, True, gate_up, stop),
+        )
+        run = Run("own_pins", waves, self.OWN_LOAD_PF, stop, self.OWN_STEP_NS, measures,
+                  {out: Pull(((0.0, self.OWN_SIEMENS),), target)})
+        return [line], run, (f"i({runs.source(gate)})",)
+
+    def own_capacitance(self, figures, pin):
+        return measure.worst((figures[("capacitance", pin, "rise")], figures[("capacitance", pin, "fall")])) * 1e12
+
     def addresses(self):
         return list(dict.fromkeys(leg[1] for leg in self.LEGS))
 
@@ -375,9 +446,23 @@ class Leaf:
                 result.append(self.precharge_run(i, j))
         return result
 
+    # The leakage points with CLK high found E low, the keeper's other stable state, where
+    # the copy of the leaves' E pins draws their diodes' leakage out of E (12.3 against
+    # 3.5 nW at ff_100C_1v95), unless every piece of E is set high, as the precharge leaves it.
+    HELD = {"E": 1}
+
     def nodeset(self, netlist, vdd):
-        """.nodeset lines for the leakage points; none unless a plan must hold a node."""
-        return []
+        """.nodeset lines that keep the leakage points on the precharged side."""
+        text = Path(netlist).read_text()
+        values = []
+        for net, high in self.HELD.items():
+            pieces = sorted(set(re.findall(rf"\b{net}(?:__\w+)?\b", text)))
+            if not pieces:
+                raise DynamicError(f"{netlist}: no net {net} to hold for the leakage points")
+            for piece in pieces:
+                name = runs.node(piece) if piece in self.cell.ports else f"xcell.{piece}"
+                values.append(f"v({name})={vdd if high else 0:g}")
+        return [".nodeset " + " ".join(values)]
 
     def leakage_states(self):
         """Precharge and evaluate with no data high, every address."""
@@ -415,13 +500,17 @@ class Leaf:
             "cell_rise": table(figures, (out, self.CLOCK, "cell_rise"), grid),
             "rise_transition": table(figures, (out, self.CLOCK, "rise_transition"), grid),
         }))
-        return {
+        result = {
             "inputs": inputs,
             "outputs": {out: {"function": self.cell.pin(out).function}},
             "arcs": arcs,
             "leakage": leakage,
             "side_states": side,
         }
+        if self.DIODE_GATE:
+            result["outputs"][out]["capacitance_pf"] = self.own_capacitance(figures, out)
+            result["passive"] = {self.DIODE_GATE: {"capacitance_pf": self.own_capacitance(figures, self.DIODE_GATE)}}
+        return result
 
 
 class Merge:
@@ -517,6 +606,9 @@ class Merge:
         """.nodeset lines for the leakage points; none unless a plan must hold a node."""
         return []
 
+    def own_pins(self, vdd):
+        return None
+
     def leakage_states(self):
         return [(f"!{self.CLOCK}", {self.CLOCK: 0}), (self.CLOCK, {self.CLOCK: 1})]
 
@@ -559,6 +651,7 @@ class Reference(Leaf):
     # the keeper's gate is set, as the precharge leaves them.
     HELD = {"E": 1, "keep_fb": 0}
     BITS = 4
+    DIODE_GATE = None
 
     # A tag arrives as a whole word, so the other bits' matching rails rise with the data
     # pin. Their legs' inner nodes were charged through D by the same word in the compare
@@ -642,18 +735,6 @@ class Reference(Leaf):
                                                                                        **levels)))
         return states
 
-    def nodeset(self, netlist, vdd):
-        text = Path(netlist).read_text()
-        values = []
-        for net, high in self.HELD.items():
-            pieces = sorted(set(re.findall(rf"\b{net}(?:__\w+)?\b", text)))
-            if not pieces:
-                raise DynamicError(f"{netlist}: no net {net} to hold for the leakage points")
-            for piece in pieces:
-                name = runs.node(piece) if piece in self.cell.ports else f"xcell.{piece}"
-                values.append(f"v({name})={vdd if high else 0:g}")
-        return [".nodeset " + " ".join(values)]
-
 
 PLANS = {"agdomi__dpleaf4_1": Leaf, "agdomi__dpmerge_1": Merge, "agdomi__cdcmp4_1": Reference}
 
@@ -668,6 +749,20 @@ def plan_for(cell, netlist, grid=None):
     except KeyError:
         raise DynamicError(f"{cell.name}: not a dynamic cell") from None
     return kind(cell, grid or grid_for(cell.name), netlist)
+
+
+def own_pin_figures(cell, corner, netlist, folder, own, models, known):
+    """Capacitances of the bare cell's shared pins, from their own deck."""
+    fixture, run, probes = own
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
+    ngspice.execute(runs.deck(cell, corner, [netlist], fixture, [run], [], models, probes), folder, TIMEOUT_S)
+    figures = runs.measure_all(cell, [run], folder, corner.vdd, probes)
+    twice = set(figures) & set(known)
+    if twice:
+        raise DynamicError(f"{cell.name}: {sorted(twice)} measured in the fixture and on the bare cell")
+    return figures
 
 
 def characterise(cell, corner, netlist_folder, folder, config=CONFIG, models=None, grid=None):
@@ -708,6 +803,9 @@ def characterise(cell, corner, netlist_folder, folder, config=CONFIG, models=Non
     leakage = [{"when": when, "watts": sum(values) / len(values)} for when, values in by_state.items()]
 
     figures = runs.measure_all(cell, run_list, folder, corner.vdd, probes)
+    own = plan.own_pins(corner.vdd)
+    if own is not None:
+        figures.update(own_pin_figures(cell, corner, netlists[0], folder / "own_pins", own, models, figures))
     result = {
         "cell": cell.name,
         "corner": corner.name,
@@ -716,7 +814,9 @@ def characterise(cell, corner, netlist_folder, folder, config=CONFIG, models=Non
         "vdd": corner.vdd,
     }
     result.update(plan.result(figures, leakage))
-    result["passive"] = [pin.name for pin in cell.pins if pin.direction == "inout" and not pin.supply]
+    passive = [pin.name for pin in cell.pins if pin.direction == "inout" and not pin.supply]
+    if sorted(result.get("passive", {})) != sorted(passive):
+        raise DynamicError(f"{cell.name}: inout pins {passive}, with a capacitance {sorted(result.get('passive', {}))}")
     for name, output in result["outputs"].items():
         output["direction"] = cell.pin(name).view_direction
     result["seconds"] = time.monotonic() - started

@@ -35,14 +35,14 @@ PCHBUF_8 = Grid(
     settle_ns_per_pf=30.0,
 )
 
-# The leaf's load index is the whole load that STA puts on E: the merge's E pin, hsinv_4's
-# A pin and the routed wire. Its fixture holds the merge less that pin's capacitance, so
-# the least index is just above the merge's pin; tagcmp16 puts about 16 fF on E. The
-# settle figures bound a run after the data edge; E passed 20% of VDD 1.5 ns after the
-# edge at ss with 0.5 fF, and 2.3 ns with 30 fF.
+# The leaf's load index is the whole load that STA puts on E: the merge's and the eight
+# leaves' E pins, hsinv_4's A pin and the routed wire. Its fixture takes those pins back
+# out, so the least index is just above them (11.7 fF); tagcmp16 puts about 21 fF on E.
+# The settle figures bound a run after the data edge; E passed 20% of VDD 1.5 ns after
+# the edge at ss with 0.5 fF, and 2.3 ns with 30 fF.
 DPLEAF4_1 = Grid(
     slews_ns=(0.02, 0.06, 0.15, 0.3, 0.6),
-    loads_pf=(0.007, 0.016, 0.025, 0.04),
+    loads_pf=(0.012, 0.021, 0.03, 0.04),
     settle_ns=2.5,
     settle_ns_per_pf=40.0,
 )
@@ -73,7 +73,7 @@ POINTS = {
 
 # Datasheet point of the dynamic cells, which must be a grid point of each
 DYNAMIC_POINTS = {
-    "agdomi__dpleaf4_1": (0.06, 0.016),
+    "agdomi__dpleaf4_1": (0.06, 0.021),
     "agdomi__dpmerge_1": (0.06, 0.006),
     "agdomi__cdcmp4_1": (0.06, 0.006),
 }

@@ -179,6 +179,14 @@ def power_group(arc, energy_template):
     return Group("internal_power", [], attributes=attributes, groups=groups)
 
 
+def pin_capacitance(cell_name, pin, kind, entry):
+    """A pin's own capacitance in pF, which a three-state or bidirectional pin must carry."""
+    capacitance = entry.get("capacitance_pf")
+    if capacitance is None or not capacitance > 0:
+        raise LibertyError(f"{cell_name}: {kind} pin {pin} has no positive capacitance")
+    return capacitance
+
+
 def dynamic_cell_group(result, area):
     """A cell characterised arc by arc, with several inputs and outputs."""
     name = result["cell"]
@@ -206,9 +214,10 @@ def dynamic_cell_group(result, area):
 
     # A signal that only passes through, such as the leaf's VP, keeps its pin without timing,
     # because OpenROAD drops an instance's connection to a pin that Liberty lacks.
-    for pin in result.get("passive", []):
+    for pin, passive in result.get("passive", {}).items():
         cell.groups.append(Group("pin", [pin], attributes=[
             Attribute("direction", "inout"),
+            Attribute("capacitance", number(pin_capacitance(name, pin, "inout", passive))),
             Attribute("related_power_pin", "VPWR"),
             Attribute("related_ground_pin", "VGND"),
         ]))
@@ -217,18 +226,18 @@ def dynamic_cell_group(result, area):
         arcs = [arc for arc in result["arcs"] if arc["pin"] == pin]
         if not arcs:
             raise LibertyError(f"{name}: output {pin} has no arcs")
+        direction = output.get("direction", "output")
         attributes = [
-            Attribute("direction", output.get("direction", "output")),
+            Attribute("direction", direction),
             Attribute("function", EscapedString(output["function"])),
         ]
         if output.get("three_state"):
-            capacitance = output.get("capacitance_pf")
-            if capacitance is None or not capacitance > 0:
-                raise LibertyError(f"{name}: three-state output {pin} has no positive capacitance")
             attributes += [
                 Attribute("three_state", EscapedString(output["three_state"])),
-                Attribute("capacitance", number(capacitance)),
+                Attribute("capacitance", number(pin_capacitance(name, pin, "three-state output", output))),
             ]
+        elif direction == "inout":
+            attributes.append(Attribute("capacitance", number(pin_capacitance(name, pin, "inout", output))))
         attributes += [
             Attribute("max_capacitance", number(max(max(arc["loads_pf"]) for arc in arcs))),
             Attribute("related_power_pin", "VPWR"),
