@@ -128,3 +128,8 @@ Rows 19 to 21 come from a review of the comparator as built against the parts st
      - medium
      - The fixture's other cells take a copy of CLK. E and VP come from the bare leaf, and the eight E pins go back out of E.
      - ``tests/test_leaf_pins.py``; ``tests/test_leaf_fixture.py``
+   * - 31
+     - tagcmp16.v with the cell models gave MISS = x on 34 of 38 compares, because every idle leaf drove E high.
+     - medium
+     - The leaf's E only pulls low, held until CLK falls, and the merge keeps E with a weak 1.
+     - ``tests/test_tagcmp16_models.py``

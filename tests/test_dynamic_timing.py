@@ -624,6 +624,32 @@ def test_dynamic_module_drives_z_while_clock_is_high():
     text = verilog_writer.dynamic_module_text(record, delays)
     assert "assign E = (CLK) ? 1'bz : (1);" in text
     assert text.index("(CLK => E)") < text.index("(CLK => VP)")
+    # Kw holds E, and nothing holds VP
+    assert "assign (weak0, weak1) E = 1;" in text and "(weak0, weak1) VP" not in text
+
+
+def test_wired_leaf_pulls_low_until_its_clock_falls():
+    record = load_cell("agdomi__dpleaf4_1")
+    delays = {(pin, "E", "combinational"): {"cell_fall": 0.3} for pin in ("D0", "D0_N", "D1", "D1_N")}
+    delays[("CLK", "E", "combinational")] = {"cell_rise": 0.2}
+    text = verilog_writer.dynamic_module_text(record, delays)
+    assert "  assign E_low = ~CLK ? 1'b0 : ~(~(CLK & ((~A0 & D0) | (A0 & D0_N) | (~A1 & D1) | (A1 & D1_N)))) " \
+           "? 1'b1 : E_low;" in text
+    assert "  assign E = E_low ? 1'b0 : 1'bz;" in text
+    assert "  inout E;" in text
+
+
+@pytest.mark.parametrize("function, found", [("!(CLK & (A | B))", "CLK"), ("!(CLK & A)", None),
+                                             ("!(A & CLK) | !B", None), ("!(Q & (A | B))", None)])
+def test_wired_pin_finds_its_one_precharge_input(function, found):
+    cell = Cell("agdomi__probe_1", (Pin("A", "input", "signal"), Pin("B", "input", "signal"),
+                                    Pin("CLK", "input", "signal"),
+                                    Pin("E", "output", "signal", function, wired=True)))
+    if found:
+        assert verilog_writer.precharge_input(cell, cell.pin("E")) == found
+    else:
+        with pytest.raises(verilog_writer.VerilogError, match="needs one input that precharges it"):
+            verilog_writer.precharge_input(cell, cell.pin("E"))
 
 
 # Waveform files with repeated times

@@ -128,7 +128,6 @@ def test_compares_are_the_stated_mix():
     assert sum(address != data for address, data in pairs) == 35
 
 
-@pytest.mark.xfail(strict=True, reason="every idle leaf's model drives E high against the firing one")
 def test_dp16_models_give_every_compare(wrong):
     assert wrong["dp16"] == [], f"{len(wrong['dp16'])} of 38 compares wrong: {wrong['dp16']}"
 
@@ -141,7 +140,9 @@ def test_every_precharge_leaves_miss_low(wrong):
     assert wrong["precharge"] == []
 
 
-@pytest.mark.xfail(strict=True, reason="every idle leaf's model drives E high against the firing one")
+# With the specify paths in force, Icarus drives each output port through its path delay
+# at full strength, so the merge's weak keeper on E becomes a strong 1.
+@pytest.mark.xfail(strict=True, reason="Icarus's path delay makes the merge's keeper strong")
 def test_dp16_models_with_path_delays(wrong_with_delays):
     assert wrong_with_delays["dp16"] == []
 

@@ -16,7 +16,9 @@ module agdomi__dpleaf4_1 (A0, A1, CLK, D0, D0_N, D1, D1_N, VP, VGND, VNB, VPB, V
   inout VPWR;
   inout E;
 
-  assign E = ~(CLK & ((~A0 & D0) | (A0 & D0_N) | (~A1 & D1) | (A1 & D1_N)));
+  wire E_low;
+  assign E_low = ~CLK ? 1'b0 : ~(~(CLK & ((~A0 & D0) | (A0 & D0_N) | (~A1 & D1) | (A1 & D1_N)))) ? 1'b1 : E_low;
+  assign E = E_low ? 1'b0 : 1'bz;
 
   specify
     (CLK => E) = (0.313);
