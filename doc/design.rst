@@ -186,7 +186,7 @@ OpenSTA times a net with several plain output drivers as a set of parallel gates
      - 606.2 (+6.7%)
      - 568.1
 
-STA looks the leaf up at 21.9 fF on E at tt (6.52 fF of the merge's pin, 5.19 fF of the eight leaves' pins, 5.94 fF of hsinv_4's pin and 4.25 fF of wire), and the leaf's arc is within 3.2% of ngspice at both corners. The rest of the error is hsinv_4's arc, 7.0% high at tt and 15.9% at ss. E's fall is fast at first and slow towards its low level, while the tables are characterised with a straight ramp of the same 20-80% time, and hsinv_4 trips above half of VDD, early in the fall, where the real E is ahead of the ramp. STA errs on the slow side there.
+STA looks the leaf up at 21.9 fF on E at tt (6.52 fF of the merge's pin, 5.19 fF of the eight leaves' pins, 5.94 fF of hsinv_4's pin and 4.25 fF of wire), and the leaf's arc is within 3.2% of ngspice at both corners. The rest of the error is hsinv_4's arc, 7.0% high at tt and 15.9% at ss. E's fall is fast at first and slow towards its low level, while the tables are characterised with a straight ramp of the same 20-80% time, and hsinv_4 trips above half of VDD, early in the fall, where the real E is ahead of the ramp. At tt and ss_100C_1v60 STA errs on the slow side there. At the ff corners it errs on the fast side, most at ff_100C_1v95, because E passes hsinv_4's trip point much faster than its 20-80% fall suggests. The same comparison run at the two ff corners on the tree of issue 29 gave D_N[0] to MISS 2.0% short at ff_n40C_1v95 and 19.1% short at ff_100C_1v95, with the leaf's arc within 3.3% of ngspice at both.
 
 signoff does not simulate two kinds of table: the leaf's CLK arc, because no legal input sequence shows E rising on CLK, and the merge's disable arcs. ``tests/test_dynamic_arcs.py`` compares each with a plain ngspice bench at one point at tt and fails beyond 10% or on a wrong sense. A disable time runs from CLK at half swing until the precharge PMOS carries less than 1% of its current before the edge.
 
