@@ -23,7 +23,6 @@ class Pin:
     function: str | None = None
     three_state: str | None = None
     wired: bool = False
-    keeper: bool = False
 
     @property
     def supply(self):
@@ -87,9 +86,8 @@ def load_cell(name, folder=CELLS):
             raise RecordError(f"{path}: pin entry {entry} has unknown keys {unknown} or lacks name, "
                               "direction or use")
         pin = Pin(**entry)
-        for flag in ("wired", "keeper"):
-            if not isinstance(getattr(pin, flag), bool):
-                raise RecordError(f"{path}: pin {pin.name} has {flag} = {getattr(pin, flag)!r}, not true or false")
+        if not isinstance(pin.wired, bool):
+            raise RecordError(f"{path}: pin {pin.name} has wired = {pin.wired!r}, not true or false")
         if pin.direction not in DIRECTIONS:
             raise RecordError(f"{path}: pin {pin.name} has direction {pin.direction!r}")
         if pin.use not in USES:
@@ -100,8 +98,6 @@ def load_cell(name, folder=CELLS):
             raise RecordError(f"{path}: pin {pin.name} is three-state but not an output")
         if pin.wired and (pin.direction != "output" or pin.three_state):
             raise RecordError(f"{path}: pin {pin.name} is wired but not a plain output")
-        if pin.keeper and not pin.three_state:
-            raise RecordError(f"{path}: pin {pin.name} has a keeper but is not three-state")
         pins.append(pin)
     if not pins:
         raise RecordError(f"{path}: no pins")

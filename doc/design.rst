@@ -140,7 +140,7 @@ The leaf is characterised and signed off in one fixture, written once as its ``[
 
 The seven idle leaves are one subcircuit, ``dpleaf4_1_idle7``, which ``make extract`` writes from the extracted leaf (``agdomi/timing/idle.py``). Every device takes ``m=7``, every wire capacitor seven times its value and every wire resistor a seventh. Their pins are tied alike and they start from one operating point, so the seven hold the same node voltages, and one scaled copy is the same circuit. ``tests/test_idle.py`` runs a D0 leg in the fixture both ways at tt and asks for E's fall within 0.05 ps and VP and the leg's partition node within 0.1 mV. A run of that deck at tt, before the test was written, gave the same E fall, VP and partition node to seven digits both ways, in 10.8 s with the merged copy against 21.6 s with seven leaves. The fixture names the file by a path from the project's root (``.include build/extracted/dpleaf4_1_idle7.spice``), which signoff finds through its ``sourcepath`` and the characteriser makes absolute. The leaf's load index is the whole load that STA puts on E (see E's load in STA below). E is modelled as a precharged node, ``!(CLK & miss)``, with an arc from each D pin (falling E, ``when`` its leg's A level) and a CLK arc for the precharge (rising E). The merge's E and VP are ``function "1"`` with ``three_state "CLK"``, with enable arcs from CLK falling and disable arcs from CLK rising. The leaf's VP is an ``inout`` Liberty pin with no timing. Without it OpenROAD's Verilog reader dropped every leaf's connection to VP (STA-0201), and the routed block had no VP wire.
 
-In Verilog the leaf's E only pulls low. A firing leg sets a state that holds E at 0 until CLK falls, as the discharged partition node does, and E is z otherwise. The merge drives E and VP to 1 while CLK is low and keeps E with a weak 1 while CLK is high, as Kw does (``keeper = true`` on its E in ``cells/agdomi__dpmerge_1.toml``). A block of eight leaves and a merge then resolves E without a conflict. ``tests/test_tagcmp16_models.py`` runs ``tagcmp16.v`` with the committed models and the kit's functional models in Icarus over 38 compares that keep the phase rules, and fails on a wrong MISS or MISS_REF or on a MISS left high in precharge. signoff's logic check cannot judge either pin. It pulls the leaf's z to each rail in the fixture, where the merge precharges E, and it reads the merge's weak 1 as a 1 that the transistors must hold against its pull. Both stand in ``signoff/pending`` with what was seen. With Icarus's ``-gspecify`` the path delays drive the merge's keeper at full strength, and dp16's MISS is x on every miss, which ``signoff/pending`` lists as a miss.
+In Verilog the leaf's E is a strong 0 once a leg has fired, held until CLK falls as the discharged partition node holds it, and a weak 1 otherwise, the level that the merge's precharge and Kw keep on E. The merge drives E and VP to 1 while CLK is low and lets go of both while CLK is high. In a block of eight leaves and a merge a firing leaf's 0 then wins over the idle leaves' weak 1. ``tests/test_tagcmp16_models.py`` runs ``tagcmp16.v`` with the committed models and the kit's functional models in Icarus over 38 compares that keep the phase rules, and fails on a wrong MISS or MISS_REF or on a MISS left high in precharge. Each model says what its cell does in signoff's logic check: in the leaf's fixture the merge holds E high where the leaf's model says 1, and where the merge's model says z its E floats but for Kw. In the logic check of the issue 34 landing (``signoff run --only logic``) the leaf's two items and the merge's four pass at each of the four corners. With Icarus's ``-gspecify`` the path delays drive every leaf's E at full strength, and dp16's MISS is x on 34 of the 38 compares, which ``signoff/pending`` lists as a miss.
 
 Every pin's capacitance is the leaf's own. The merge and the idle leaves take their CLK from a copy of the pin, a voltage-controlled current source of 1 S into 1 Ohm, so the charge that the CLK source delivers is the leaf's gate alone (0.73 fF at tt), and signoff's arcs check measures the same. A VCVS in that place made KLU take twenty times the Newton iterations in the characteriser's runs and stop one with "Timestep too small", and the Norton copy ran as fast as the tied pin. E and VP are bidirectional, so their capacitance is taken with the leaf's driver off, on the bare extracted leaf from stiff drives: CLK high after a precharge and every leg off, VP swung with E at VDD and then E with VP at 0 V, so the diode stays off. That gives 0.65 fF on E and 0.97 fF on VP at tt. ``tests/test_leaf_pins.py`` measures all three on the bare leaf with ideal sources and 500 ps ramps, and fails if the Liberty at tt is more than 10% away or if E or VP lacks a capacitance at any corner.
 

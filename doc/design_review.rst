@@ -131,5 +131,5 @@ Rows 19 to 21 come from a review of the comparator as built against the parts st
    * - 31
      - tagcmp16.v with the cell models gave MISS = x on 34 of 38 compares, because every idle leaf drove E high.
      - medium
-     - The leaf's E only pulls low, held until CLK falls, and the merge keeps E with a weak 1.
-     - ``tests/test_tagcmp16_models.py``
+     - The leaf's E is a strong 0 after a firing leg until CLK falls, and a weak 1 otherwise. The merge lets go of E and VP while CLK is high.
+     - ``tests/test_tagcmp16_models.py``; signoff's logic check on the leaf and the merge

@@ -624,8 +624,8 @@ def test_dynamic_module_drives_z_while_clock_is_high():
     text = verilog_writer.dynamic_module_text(record, delays)
     assert "assign E = (CLK) ? 1'bz : (1);" in text
     assert text.index("(CLK => E)") < text.index("(CLK => VP)")
-    # Kw holds E, and nothing holds VP
-    assert "assign (weak0, weak1) E = 1;" in text and "(weak0, weak1) VP" not in text
+    # the merge lets go of both: the leaves' weak 1 stands for Kw
+    assert "weak" not in text
 
 
 def test_wired_leaf_pulls_low_until_its_clock_falls():
@@ -635,7 +635,7 @@ def test_wired_leaf_pulls_low_until_its_clock_falls():
     text = verilog_writer.dynamic_module_text(record, delays)
     assert "  assign E_low = ~CLK ? 1'b0 : ~(~(CLK & ((~A0 & D0) | (A0 & D0_N) | (~A1 & D1) | (A1 & D1_N)))) " \
            "? 1'b1 : E_low;" in text
-    assert "  assign E = E_low ? 1'b0 : 1'bz;" in text
+    assert "  assign (strong0, weak1) E = E_low ? 1'b0 : 1'b1;" in text
     assert "  inout E;" in text
 
 

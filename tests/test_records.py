@@ -40,18 +40,7 @@ def test_wired_only_on_a_plain_output(tmp_path, pin):
         record(tmp_path, pin)
 
 
-def test_keeper_only_on_a_three_state_output(tmp_path):
-    cell = record(tmp_path, '{ name = "E", direction = "output", use = "signal", function = "1", three_state = "A", '
-                            'keeper = true },')
-    assert cell.pin("E").keeper
-    assert load_cell("agdomi__dpmerge_1").pin("E").keeper and not load_cell("agdomi__dpmerge_1").pin("VP").keeper
-    with pytest.raises(RecordError, match="has a keeper but is not three-state"):
-        record(tmp_path, '{ name = "E", direction = "output", use = "signal", function = "!A", keeper = true },')
-
-
 @pytest.mark.parametrize("pin, message", [
-    ('{ name = "E", direction = "output", use = "signal", function = "1", three_state = "A", keeper = 1 },',
-     "keeper = 1, not true or false"),
     ('{ name = "E", direction = "output", use = "signal", wire = true, function = "!A" },', "unknown keys"),
     ('{ name = "E", direction = "output", use = "signal", wired = "yes", function = "!A" },', "not true or false"),
     ('{ name = "E", use = "signal", function = "!A" },', "lacks name, direction or use"),

@@ -141,8 +141,8 @@ def test_every_precharge_leaves_miss_low(wrong):
 
 
 # With the specify paths in force, Icarus drives each output port through its path delay
-# at full strength, so the merge's weak keeper on E becomes a strong 1.
-@pytest.mark.xfail(strict=True, reason="Icarus's path delay makes the merge's keeper strong")
+# at full strength, so an idle leaf's weak 1 on E becomes a strong 1.
+@pytest.mark.xfail(strict=True, reason="Icarus's path delay makes the idle leaves' weak 1 strong")
 def test_dp16_models_with_path_delays(wrong_with_delays):
     assert wrong_with_delays["dp16"] == []
 

@@ -18,7 +18,7 @@ module agdomi__dpleaf4_1 (A0, A1, CLK, D0, D0_N, D1, D1_N, VP, VGND, VNB, VPB, V
 
   wire E_low;
   assign E_low = ~CLK ? 1'b0 : ~(~(CLK & ((~A0 & D0) | (A0 & D0_N) | (~A1 & D1) | (A1 & D1_N)))) ? 1'b1 : E_low;
-  assign E = E_low ? 1'b0 : 1'bz;
+  assign (strong0, weak1) E = E_low ? 1'b0 : 1'b1;
 
   specify
     (CLK => E) = (0.313);

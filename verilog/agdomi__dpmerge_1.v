@@ -11,7 +11,6 @@ module agdomi__dpmerge_1 (CLK, VGND, VNB, VPB, VPWR, E, VP);
   output VP;
 
   assign E = (CLK) ? 1'bz : (1);
-  assign (weak0, weak1) E = 1;
   assign VP = (CLK) ? 1'bz : (1);
 
   specify

@@ -174,17 +174,18 @@ def precharge_input(cell, pin):
 
 
 def wired_lines(cell, pin):
-    """A wired pin only pulls low, and once pulled it stays low until its clock falls, as
-    a discharged dynamic node does; otherwise it floats for the other drivers of its net.
-    The state is a net that feeds itself back, so a clock that starts low clears it at
-    time 0, where an always block may not yet be waiting for the edge."""
+    """A wired pin pulls low at full strength, and once pulled it stays low until its clock
+    falls, as a discharged dynamic node does. Otherwise it gives a weak 1, the level that
+    the net's precharge and keeper hold, so another driver's 0 wins. The state is a net
+    that feeds itself back, so a clock that starts low clears it at time 0, where an
+    always block may not yet be waiting for the edge."""
     clock = precharge_input(cell, pin)
     low = f"{pin.name}_low"
     miss = f"~({verilog_expression(pin.function)})"
     return [
         f"  wire {low};",
         f"  assign {low} = ~{clock} ? 1'b0 : {miss} ? 1'b1 : {low};",
-        f"  assign {pin.name} = {low} ? 1'b0 : 1'bz;",
+        f"  assign (strong0, weak1) {pin.name} = {low} ? 1'b0 : 1'b1;",
     ]
 
 
@@ -199,9 +200,6 @@ def dynamic_module_text(cell, delays):
             continue
         if pin.three_state:
             lines.append(f"  assign {name} = ({verilog_expression(pin.three_state)}) ? 1'bz : ({value});")
-            if pin.keeper:
-                # the keeper holds the driven value weakly while the driver is off
-                lines.append(f"  assign (weak0, weak1) {name} = {value};")
             continue
         lines.append(f"  assign {name} = {value};")
     lines += ["", "  specify"]
