@@ -380,6 +380,15 @@ Implants at the row corners
 
 Every hd cell draws hvtp from y = 1.25 um to the row line over its whole width. Our hvt cells do the same, and hsinv_4 draws the 0.38 um strip along the row line described above. The abutment check in ``signoff/agdomi.toml`` names sixteen kit cells beside ours (``library.abuts``), chosen for their differing implant edges: the taps, fill, decaps, lpflow cells, the scan flops with their wider npc and nsdm, conb_1 with its short psdm, o21ai_0, and the 16-drive buffers and inverters. With that list, signoff's abutment check failed hvtp.1 and hvtp.2 on the first release's hsinv_4, which had no hvtp at all, at a corner where two flipped inverters met diagonally, and failed hvtp.2 again on the 16-site low-Vt cell with corner pieces. It passes on this release.
 
+Diffusion past a gate
+---------------------
+
+Where two fingers of different widths share a diffusion, its contacts take the span both share, and the wider finger's own diffusion runs 0.25 um past its gate over its whole width (poly.7). The next gate then stands 0.325 um from it, poly.7 and poly.4 to the other gate's poly, as between the merge's E precharge and its VP precharge, and between cdcmp4_1's keeper switch and its precharge. The stick compiler refuses two fingers of different widths with no diffusion between them.
+
+signoff's drc check runs sky130A_mr.drc, which has no poly.7, and sky130A.lydrc keeps the rule among front-end rules that it leaves off. Magic's rules do not flag a diffusion 0.135 um past the gate there either. ``tests/test_poly7.py`` therefore runs the rule itself, ``agdomi/layout/poly7.drc`` in KLayout, on each cell's GDS from Magic and from gdstk, on two abutted rows of every cell as drawn and mirrored, and on the routed tagcmp16. Its own cases put the limit at 0.25 um on each side of a gate.
+
+cdcmp4_1 sits 50 nm left of the middle of its 43 sites (``shift`` in its stick). The router's landings on our met1 and li1 pins are judged only by signoff's routed check: OpenROAD's detailed router counted no violation in routes that the check failed. With the cell at the middle, the tagcmp16 route put a via1 on A0's bar 0.02 um from A0's own jog and one on D3_N's landing 0.12 um from A3's jog (m1.2); at 30 nm right it dropped an mcon on CLK's pad 0.155 um from the li1 beside it (li.3), and one via1 landing within m1.2 of the cell's met1. One route of tagcmp16 for each shift, with everything else as in this release, passed the routed check at -0.1, -0.075, -0.065, -0.055, -0.05, -0.045, -0.035, -0.025, 0.005, 0.08, 0.105 and 0.155 um; at 0.055 um the router still had 56 violations halfway through its first pass after 9.6 minutes, and that run was stopped. -0.05 um is the middle of the widest band that passed. Those routes ran on one thread. The route also changes with the router's thread count: at -0.05 um, one, two and four threads passed and eight failed m1.2 at A0's bar as at the middle, so ``mk/block.mk`` routes tagcmp16 with two threads on every machine, the number of CI's. Another cell, placement or release of the router can meet the same fault.
+
 tagcmp16
 --------
 

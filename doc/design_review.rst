@@ -9,6 +9,8 @@ Rows 17 and 18 were found while the leaf and the merge were drawn (issue 3). The
 
 Rows 19 to 21 come from a review of the comparator as built against the parts still to come (issue 16), which ran each case on the extracted cells with the routed wire. Rows 22 to 25 of that review belong to later issues and are not in this table yet. While row 20 was fixed, the STA comparison found that OpenSTA times the eight leaves on E as parallel gates, and the fix for that is part of row 20.
 
+Row 37 was found by a KLayout run of poly.7 on commit fa940ff (issue 37), on the cells, signoff's abutment rows and the routed tagcmp16.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -133,3 +135,8 @@ Rows 19 to 21 come from a review of the comparator as built against the parts st
      - medium
      - The leaf's E is a strong 0 after a firing leg until CLK falls, and a weak 1 otherwise. The merge lets go of E and VP while CLK is high.
      - ``tests/test_tagcmp16_models.py``; signoff's logic check on the leaf and the merge
+   * - 37
+     - The merge's E precharge and cdcmp4_1's precharge, 0.84 um fingers beside 0.42 and 0.6 um ones, had 0.135 um of diffusion past the gate below the narrower finger's span, under poly.7's 0.25 um; signoff's drc deck has no poly.7.
+     - high
+     - The stick compiler runs a wider finger's own diffusion 0.25 um past its gate and keeps the next gate 0.325 um away; the merge's VP precharge and cdcmp4_1's precharge stand 55 nm further from the finger beside them. cdcmp4_1 sits off the middle of its sites where the tagcmp16 route passes m1.2 (doc/design.rst).
+     - ``tests/test_poly7.py`` on every cell, two rows and the routed tagcmp16; ``tests/test_sticks.py``; signoff's routed check

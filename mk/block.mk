@@ -8,6 +8,9 @@ BLOCK_SOURCES = $(filter-out $(BLOCK_WIRES_SOURCES) $(BLOCK_PATH_SOURCES),$(wild
 # build/extracted/CELL.gds comes with the extraction rule's .spice
 BLOCK_VIEWS = $(foreach cell,$(CELLS),lef/$(cell).lef build/extracted/$(cell).spice) lib/agdomi__tt_025C_1v80.lib
 BLOCK_SEED = 1
+# The detailed route differs with the number of threads, and so does whether it passes
+# signoff's routed check (doc/design.rst), so every machine routes with two, as CI's does.
+BLOCK_THREADS = 2
 
 # The flow reads CORNERS as its own multi-corner switch, so ours is cleared.
 # Its steps are not safe under a parallel make, so it runs -j1 and uses NUM_CORES.
@@ -18,7 +21,7 @@ BLOCK_FLOW = env -u CORNERS $(MAKE) -j1 -f $(FLOW_HOME)/Makefile \
 	LOG_DIR=$(CURDIR)/$(BLOCK_DIR)/logs \
 	REPORTS_DIR=$(CURDIR)/$(BLOCK_DIR)/reports \
 	OBJECTS_DIR=$(CURDIR)/$(BLOCK_DIR)/objects \
-	NUM_CORES=$(shell nproc) \
+	NUM_CORES=$(BLOCK_THREADS) \
 	OR_SEED=$(BLOCK_SEED) \
 	BLOCK_PYTHON=$(abspath $(PYTHON)) \
 	CORNERS=

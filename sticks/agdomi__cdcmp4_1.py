@@ -91,6 +91,8 @@ STICK = Stick(
     cell=CELL,
     sites=None,
     slots=SLOTS,
+    # left of the middle, where the tagcmp16 route passes m1.2 and li.3 (doc/design.rst)
+    shift=-0.05,
     nets=("A0_N", "A1_N", "A2_N", "A3_N", "keep_fb", "keep_mid"),
     wires=[
         *[wire for bit in range(4) for wire in address_wires(bit)],

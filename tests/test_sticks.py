@@ -10,6 +10,7 @@ import pytest
 from agdomi.layout.__main__ import load_stick
 from agdomi.layout.compiler import Compiler, StickError, compile_stick
 from agdomi.layout.gds import write_gds
+from agdomi.layout import poly7
 from agdomi.layout.layers import LAYERS, LayerError
 from agdomi.layout.geometry import Layout
 from agdomi.layout.magic import paint, write_mag
@@ -162,6 +163,34 @@ def test_width_given_and_too_narrow():
         compile_stick(replace(_inverter(), sites=1))
 
 
+EDGE = {"ndiff": "difftap.3", "pdiff": "difftap.3", "poly": "poly.2", "li1": "li.3"}
+
+
+def _margins(layout):
+    """Least room to each side of the cell, less half the spacing rule of each drawn shape."""
+    placed = [(shape, RULES.nm(EDGE[shape.layer]) // 2) for shape in layout.shapes
+              if shape.layer in EDGE and shape.x1 - shape.x0 < layout.width]
+    return (min(shape.x0 - room for shape, room in placed),
+            min(layout.width - shape.x1 - room for shape, room in placed))
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_shift_stops_at_the_cell_side(side):
+    stick = replace(_inverter(), sites=4)
+    middle = _margins(compile_stick(stick))
+    room = middle[1] if side > 0 else middle[0]
+    assert room > 0
+    last = side * room
+    assert min(_margins(compile_stick(replace(stick, shift=last / 1000)))) == 0
+    with pytest.raises(StickError, match="closer to the cell's side"):
+        compile_stick(replace(stick, shift=(last + side * 5) / 1000))
+
+
+def test_shift_off_the_grid_fails():
+    with pytest.raises(StickError, match="off the 5 nm grid"):
+        compile_stick(replace(_inverter(), sites=4, shift=0.012))
+
+
 def test_supply_diffusion_needs_a_gate():
     stick = _inverter()
     with pytest.raises(StickError, match="has no gate"):
@@ -235,13 +264,45 @@ def test_diffusions_with_no_gate_between_keep_difftap3():
     assert gaps and min(gaps) >= RULES.nm("difftap.3")
 
 
-def test_column_between_unequal_fingers_takes_their_shared_span():
-    stick = _inverter()
-    slots = [Diffusion("VGND", "VPWR"), PolyContact("A"), Gate("A", n=Device(NFET, 0.42), p=Device(PFET_HVT, 0.84)),
-             Diffusion("Y", "Y"), Gate("A", p=Device(PFET_HVT, 0.42)), Diffusion(p="VPWR")]
-    compiler_layout = compile_stick(replace(stick, slots=slots, pins=[]))
-    narrow = [shape for shape in _shapes(compiler_layout, "pdiff") if shape.y1 - shape.y0 == 420]
+def _poly7_markers(layout, tmp_path):
+    write_gds(layout, tmp_path / "cell.gds")
+    return poly7.check(tmp_path / "cell.gds")
+
+
+UNEQUAL = [Diffusion("VGND", "VPWR"), PolyContact("A"), Gate("A", n=Device(NFET, 0.42), p=Device(PFET_HVT, 0.84)),
+           Diffusion("Y", "Y"), Gate("A", p=Device(PFET_HVT, 0.42)), Diffusion(p="VPWR")]
+
+
+@pytest.mark.parametrize("order", ["wide first", "narrow first"])
+def test_column_between_unequal_fingers_takes_their_shared_span(order, tmp_path):
+    slots = UNEQUAL if order == "wide first" else UNEQUAL[::-1]
+    layout = compile_stick(replace(_inverter(), slots=slots, pins=[]))
+    narrow = [shape for shape in _shapes(layout, "pdiff") if shape.y1 - shape.y0 == 420]
     assert narrow, "the column between a 0.84 um and a 0.42 um finger must be 0.42 um high"
+    # the wide finger's own diffusion runs poly.7 past its gate, poly.4 short of the other poly
+    wide, = [shape for shape in _shapes(layout, "pfet_hvt") if shape.y1 - shape.y0 == 840]
+    other, = [shape for shape in _shapes(layout, "pfet_hvt") if shape.y1 - shape.y0 == 420]
+    gap = other.x0 - wide.x1 if other.x0 > wide.x1 else wide.x0 - other.x1
+    assert gap == RULES.nm("poly.7") + RULES.nm("poly.4")
+    assert _poly7_markers(layout, tmp_path) == []
+
+
+def test_low_vt_and_standard_nmos_across_a_diffusion_meet_poly7(tmp_path):
+    slots = [Diffusion("VGND"), Gate("A", n=Device(NFET_LVT, 0.42)), Diffusion("Y"),
+             Gate("A", n=Device(NFET, 0.42)), Diffusion("VGND")]
+    for order in (slots, slots[::-1]):
+        layout = compile_stick(replace(_inverter(), slots=order, pins=[]))
+        assert _poly7_markers(layout, tmp_path) == []
+
+
+def test_unequal_fingers_need_a_diffusion_between():
+    stick = _inverter()
+    equal = [Diffusion("VGND"), Gate("A", n=Device(NFET, 0.42)), Gate("Y", n=Device(NFET, 0.42)), Diffusion("Y")]
+    compile_stick(replace(stick, slots=equal, pins=[]))
+    unequal = [*equal[:2], Gate("Y", n=Device(NFET, 0.5)), equal[3]]
+    for order in (unequal, unequal[::-1]):
+        with pytest.raises(StickError, match="differ in width with no diffusion between them"):
+            compile_stick(replace(stick, slots=order, pins=[]))
 
 
 def test_poly_of_one_net_split_by_another_gets_a_bar_each():

@@ -24,7 +24,7 @@ module agdomi__dpleaf4_1 (A0, A1, CLK, D0, D0_N, D1, D1_N, VP, VGND, VNB, VPB, V
     (CLK => E) = (0.313);
     (D0 => E) = (0.319);
     (D0_N => E) = (0.318);
-    (D1 => E) = (0.319);
+    (D1 => E) = (0.320);
     (D1_N => E) = (0.320);
   endspecify
 endmodule

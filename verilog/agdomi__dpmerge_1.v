@@ -15,7 +15,7 @@ module agdomi__dpmerge_1 (CLK, VGND, VNB, VPB, VPWR, E, VP);
 
   specify
     (CLK => E) = (0.275, 0.015, 0.015);
-    (CLK => VP) = (0.392, 0.013, 0.013);
+    (CLK => VP) = (0.393, 0.013, 0.013);
   endspecify
 endmodule
 `endcelldefine

@@ -162,9 +162,10 @@ class Compiler:
                 return self._to_contact(b)
             return self._channel_spacing(i, j)
         if isinstance(a, Gate) and isinstance(b, Gate):
+            step = self.steps.get((i, j), 0)
             if a.n is not None and b.n is not None and _is_lvt(a.n) != _is_lvt(b.n):
-                return (nm(a.n.length) + nm(b.n.length)) // 2 + R.nm("magic lvtn.3b")
-            return (self._length(a) + self._length(b)) // 2 + R.nm("poly.2")
+                return max(step, (nm(a.n.length) + nm(b.n.length)) // 2 + R.nm("magic lvtn.3b"))
+            return max(step, (self._length(a) + self._length(b)) // 2 + R.nm("poly.2"))
         if a.net == b.net:
             return 0
         if isinstance(a, PolyContact) and isinstance(b, PolyContact):
@@ -179,7 +180,41 @@ class Compiler:
             return 0
         return a[1] + R.nm("li.3") + b[1]
 
+    def _span(self, row, run, device):
+        """Heights of a finger in its run, in nm."""
+        width = nm(device.width)
+        if row == "n":
+            bottom = LVT_BOTTOM if _is_lvt(device) else N_BOTTOM
+            return bottom, bottom + width
+        # Standard-Vt fingers sit on the nwell edge, below the hvtp strip along the row line.
+        if any(isinstance(self.slots[i], Gate) and DEVICES[self.slots[i].p.model][1] == "pfet_svt" for i in run):
+            p_bottom = nm(ROW.nwell_y) + R.nm("difftap.8")
+            return p_bottom, p_bottom + width
+        p_top = nm(ROW.height) - N_BOTTOM
+        return p_top - width, p_top
+
+    def _find_steps(self):
+        """Centre distance of two gates whose fingers differ across a diffusion: each finger's
+        diffusion runs poly.7 past its gate at its own span, and that step keeps poly.4 from
+        the other gate's poly."""
+        steps = {}
+        for row in ("n", "p"):
+            for run in self._runs(row):
+                gates = [position for position, index in enumerate(run) if isinstance(self.slots[index], Gate)]
+                for first, second in zip(gates, gates[1:]):
+                    i, j = run[first], run[second]
+                    a, b = getattr(self.slots[i], row), getattr(self.slots[j], row)
+                    if self._span(row, run, a) == self._span(row, run, b):
+                        continue
+                    if second == first + 1:
+                        raise StickError(f"{self.name}: the gates in slots {i} and {j} differ in width "
+                                         f"with no diffusion between them")
+                    need = (nm(a.length) + nm(b.length)) // 2 + R.nm("poly.7") + R.nm("poly.4")
+                    steps[(i, j)] = max(need, steps.get((i, j), 0))
+        return steps
+
     def place(self):
+        self.steps = self._find_steps()
         count = len(self.slots)
         x = [0] * count
         for j in range(1, count):
@@ -246,7 +281,7 @@ class Compiler:
 
         for row in ("n", "p"):
             for run in self._runs(row):
-                self._draw_run(row, run, x, n_bottom, p_top, add, strips, kinds)
+                self._draw_run(row, run, x, p_top, add, strips, kinds)
 
         n_tops = [y1 for (row, index), (_, _, y1) in strips.items()
                   if row == "n" and index not in self.crossing]
@@ -393,22 +428,11 @@ class Compiler:
         for box in boxes:
             add("lvtn", *box)
 
-    def _draw_run(self, row, run, x, n_bottom, p_top, add, strips, kinds):
+    def _draw_run(self, row, run, x, p_top, add, strips, kinds):
         slots = self.slots
 
-        standard_vt = row == "p" and any(
-            isinstance(slots[i], Gate) and DEVICES[slots[i].p.model][1] == "pfet_svt" for i in run)
         p_bottom = nm(ROW.nwell_y) + R.nm("difftap.8")
         svt_top = nm(ROW.height) - R.nm("hvtp.1") - R.nm("hvtp.4")
-
-        def span(width, device=None):
-            if row == "n":
-                bottom = LVT_BOTTOM if _is_lvt(device) else n_bottom
-                return bottom, bottom + width
-            # Standard-Vt fingers sit on the nwell edge, below the hvtp strip along the row line.
-            if standard_vt:
-                return p_bottom, p_bottom + width
-            return p_top - width, p_top
 
         spans = {}
         for position, index in enumerate(run):
@@ -433,7 +457,7 @@ class Compiler:
                 kind = DEVICES[device.model]
                 kinds.add(kind[1])
                 half = nm(device.length) // 2
-                y0, y1 = spans[index] = span(width, device)
+                y0, y1 = spans[index] = self._span(row, run, device)
                 add(kind[1], x[index] - half, y0, x[index] + half, y1)
                 if _is_lvt(device):
                     self.lvt_gates.append((x[index] - half, y0, x[index] + half, y1))
@@ -459,6 +483,14 @@ class Compiler:
                 gate = slots[run[-2]]
                 right = max(right, x[run[-2]] + nm(getattr(gate, row).length) // 2 + R.nm("poly.7"))
             add(diffusion, left, y0, right, y1)
+            # a finger wider than the span takes its own diffusion poly.7 past its gate
+            for side, neighbour in ((1, run[position - 1] if position else None),
+                                    (-1, run[position + 1] if position + 1 < len(run) else None)):
+                if neighbour is None or spans[neighbour] == (y0, y1):
+                    continue
+                edge = x[neighbour] + side * (nm(getattr(slots[neighbour], row).length) // 2)
+                left, right = sorted((edge, edge + side * R.nm("poly.7")))
+                add(diffusion, left, spans[neighbour][0], right, spans[neighbour][1])
             net = getattr(slot, row)
             rail = net == ("VGND" if row == "n" else "VPWR")
             end = position in (0, len(run) - 1)
@@ -506,7 +538,7 @@ class Compiler:
         if "pfet_svt" in kinds and "nfet_lvt" in kinds:
             raise StickError(f"{self.name}: low-Vt NMOS and standard-Vt PMOS in one cell are not supported")
         placed = [s for s in shapes if s[0] in clearance]
-        offset = max(clearance[s[0]] - s[1] for s in placed)
+        offset = base = max(clearance[s[0]] - s[1] for s in placed)
         need = max(s[3] + clearance[s[0]] for s in placed) + offset
         sites = math.ceil(need / site)
         if self.stick.sites is not None:
@@ -515,8 +547,16 @@ class Compiler:
                                  f"{sites} sites the stick needs")
             sites = int(self.stick.sites)
         width = sites * site
-        offset += (width - need) // 2
+        slack = width - need
+        offset += slack // 2
         offset -= offset % 5
+        shift = nm(self.stick.shift)
+        if shift % 5:
+            raise StickError(f"{self.name}: a shift of {self.stick.shift} um is off the 5 nm grid")
+        if not -(offset - base) <= shift <= base + slack - offset:
+            raise StickError(f"{self.name}: a shift of {self.stick.shift} um takes the drawing closer to "
+                             f"the cell's side than its spacing rules allow")
+        offset += shift
         for shape in shapes:
             shape[1] += offset
             shape[3] += offset

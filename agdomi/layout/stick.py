@@ -67,6 +67,8 @@ class Stick:
     wires: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     nets: tuple = ()
+    # um that the drawing sits right of the middle of the cell (left if negative)
+    shift: float = 0.0
 
 
 def fingers(gate, count, inner, outer):

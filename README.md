@@ -34,7 +34,7 @@ make
 make test
 ```
 
-`make` first creates both venvs from `requirements/`, then writes every view into `build/` (schematics from `netlists/`, layouts from `sticks/`, GDS and LEF from Magic, the extraction from `signoff extract` with the leaf's seven idle leaves of its fixture as one scaled subcircuit and the eight leaves' E pins as one more, Liberty and Verilog from the characteriser, and the routed tagcmp16). `make test` runs `signoff run signoff/agdomi.toml` whole and then the unit tests, one pytest worker per core. The tests that compare the benches with a second simulation read signoff's run of them at tt (build/signoff/agdomi); run alone, pytest simulates those benches itself. `.ci/run` installs the Debian packages that it needs (make), runs both commands and prints the wall time of each step and the pending list. The committed views in `spice/`, `mag/`, `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, and signoff's rebuilt check compares them with each new build. `make block` also writes `build/block/tagcmp16/dp_wires.sp`, the routed capacitance of E, VP, PCLK and MISS and of ref16's nets for the benches, and `tests/test_dp_smoke.py` simulates the assembled DP comparator from the extracted cells and that file. `make kit` writes `build/kit/kit_rc.spice`, the RC extraction of the kit cells that the benches and hd16 place, under names of our own (`signoff/kit_rc.toml`, `agdomi/bench/kit.py`). `make hd16` builds the baseline that the DP comparator must beat, the same compare synthesised for delay to sky130_fd_sc_hd and routed on its own, and writes its subcircuit with the routed wire (`build/block/hd16/hd16.sp`) and OpenSTA's slowest vectors at each corner (`build/block/hd16/worst_vectors.json`), as block/hd16/README.rst describes. The comparator benches of the specification (iv, isolation, precharge, keeper, noise, sharing, delay, energy) are ngspice decks in `benches/dp16/`, written by `agdomi/bench/decks.py` (`make benches`, committed by `make views`). signoff runs them at every corner on the extracted cells with the routed wire, and `agdomi/bench/post.py` reads their figures from the waveforms they write. The noise row's 30 mismatch samples run `noise_dp16`, the noise deck with dp16 alone. The faults that they must catch are patches in `tests/faults/`, planted by signoff's faults check. Three studies behind doc/design.rst are rerun by `make rc-compare` (each cell's datasheet point on the capacitance-only and the RC extraction), `make hsinv-study` (the inverter's PMOS choice, `benches/hsinv_vt.sp`) and `make keeper-sweep` (the leaf's keeper ratio at ff_100C_1v95, which writes `build/doc/keeper_sweep.rst`, committed as `doc/keeper_sweep.rst`). CI does not run the studies.
+`make` first creates both venvs from `requirements/`, then writes every view into `build/` (schematics from `netlists/`, layouts from `sticks/`, GDS and LEF from Magic, the extraction from `signoff extract` with the leaf's seven idle leaves of its fixture as one scaled subcircuit and the eight leaves' E pins as one more, Liberty and Verilog from the characteriser, and the routed tagcmp16). `make test` runs `signoff run signoff/agdomi.toml` whole and then the unit tests, one pytest worker per core. The tests that compare the benches with a second simulation read signoff's run of them at tt (build/signoff/agdomi); run alone, pytest simulates those benches itself. `.ci/run` installs the Debian packages that it needs (make), runs both commands and prints the wall time of each step and the pending list. The committed views in `spice/`, `mag/`, `lef/`, `lib/` and `verilog/` are copied from `build/` by `make views`, and signoff's rebuilt check compares them with each new build. `make block` also writes `build/block/tagcmp16/dp_wires.sp`, the routed capacitance of E, VP, PCLK and MISS and of ref16's nets for the benches, and `tests/test_dp_smoke.py` simulates the assembled DP comparator from the extracted cells and that file. `make kit` writes `build/kit/kit_rc.spice`, the RC extraction of the kit cells that the benches and hd16 place, under names of our own (`signoff/kit_rc.toml`, `agdomi/bench/kit.py`). `make hd16` builds the baseline that the DP comparator must beat, the same compare synthesised for delay to sky130_fd_sc_hd and routed on its own, and writes its subcircuit with the routed wire (`build/block/hd16/hd16.sp`) and OpenSTA's slowest vectors at each corner (`build/block/hd16/worst_vectors.json`), as block/hd16/README.rst describes. The comparator benches of the specification (iv, isolation, precharge, keeper, noise, sharing, delay, energy) are ngspice decks in `benches/dp16/`, written by `agdomi/bench/decks.py` (`make benches`, committed by `make views`). signoff runs them at every corner on the extracted cells with the routed wire, and `agdomi/bench/post.py` reads their figures from the waveforms they write. The noise row's 30 mismatch samples run `noise_dp16`, the noise deck with dp16 alone. The faults that they must catch are patches in `tests/faults/`, planted by signoff's faults check. `tests/test_poly7.py` runs the kit's rule poly.7, which the deck of signoff's drc check lacks, with `agdomi/layout/poly7.drc` in KLayout on every cell, two abutted rows of them and the routed tagcmp16 (doc/design.rst). Three studies behind doc/design.rst are rerun by `make rc-compare` (each cell's datasheet point on the capacitance-only and the RC extraction), `make hsinv-study` (the inverter's PMOS choice, `benches/hsinv_vt.sp`) and `make keeper-sweep` (the leaf's keeper ratio at ff_100C_1v95, which writes `build/doc/keeper_sweep.rst`, committed as `doc/keeper_sweep.rst`). CI does not run the studies.
 
 ## Layout
 
