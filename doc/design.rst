@@ -151,7 +151,7 @@ E's load in STA
 
 In a block, STA puts on E the merge's E pin (6.47 to 6.81 fF over the corners in its Liberty), the eight leaves' E pins (0.60 to 0.70 fF each), hsinv_4's A pin and the routed wire from the SPEF, and it looks the leaf's tables up at that sum. A bidirectional pin counts on its own net too, so the driving leaf's pin is in the sum. The fixture already holds the merge, the seven idle leaves and the leaf itself, so it takes the merge's pin and the eight leaves' pins back out of E, and a table looked up at STA's load simulates the merge, the eight leaves, hsinv_4's pin and the wire, which is the block's node. The index therefore starts at 12 fF, just above those pins (11.3 to 12.1 fF), and tagcmp16 looks it up near 21 fF at tt.
 
-A plain negative capacitor on E stopped signoff's logic run at tt with "Timestep too small". E's port node carries no capacitance of its own in the RC netlists, the pieces behind it sit behind 20 to 3600 Ohm, and signoff's logic run loads E with 1 or 2 fF, so the port node was left with a negative capacitance. The fixture therefore filters a copy of E at 5 ps (a VCVS, an RC and a second VCVS) and feeds back into E, inverted through a 0 V sense source and a CCCS of gain -1, the current that the copy drives into two loads. The first is a capacitor of 6.58 fF for the merge's pin, within 0.25 fF of its Liberty at every corner. The second is ``dpleaf4_1_pins8``, which ``make extract`` writes from the extracted leaf (``idle.py --pin E``): E's wire pieces of eight leaves, the diode fingers on them with their gates on VGND and their far side on a copy of VPWR, and the wire's capacitors to ground. Below about 30 GHz that is the pins' own negative capacitance, while the port node keeps only its real load at the fast modes. The leaves' part is a copy of their devices and not a capacitor, because a junction's charge follows its voltage. Near VDD the real E holds less than its charge over the whole swing, and with 5.2 fF more on the capacitor signoff's logic run left E at 0.88 to 1.29 V with the legs off at three corners. The copy takes out the same charge at each voltage and at each corner. ``tests/test_leaf_fixture.py`` reads both elements back from the configuration, and simulates the copy at every corner against eight times the leaf's E pin in Liberty, within 2%.
+A plain negative capacitor on E stopped signoff's logic run at tt with "Timestep too small". E's port node carries no capacitance of its own in the RC netlists, the pieces behind it sit behind 20 to 3600 Ohm, and signoff's logic run loads E with 1 or 2 fF, so the port node was left with a negative capacitance. The fixture therefore filters a copy of E at 5 ps (a VCVS, an RC and a second VCVS) and feeds back into E, inverted through a 0 V sense source and a CCCS of gain -1, the current that the copy drives into two loads. The first is a capacitor of 6.62 fF for the merge's pin, within 0.25 fF of its Liberty at every corner. The second is ``dpleaf4_1_pins8``, which ``make extract`` writes from the extracted leaf (``idle.py --pin E``): E's wire pieces of eight leaves, the diode fingers on them with their gates on VGND and their far side on a copy of VPWR, and the wire's capacitors to ground. Below about 30 GHz that is the pins' own negative capacitance, while the port node keeps only its real load at the fast modes. The leaves' part is a copy of their devices and not a capacitor, because a junction's charge follows its voltage. Near VDD the real E holds less than its charge over the whole swing, and with 5.2 fF more on the capacitor signoff's logic run left E at 0.88 to 1.29 V with the legs off at three corners. The copy takes out the same charge at each voltage and at each corner. ``tests/test_leaf_fixture.py`` reads both elements back from the configuration, and simulates the copy at every corner against eight times the leaf's E pin in Liberty, within 2%.
 
 OpenSTA times a net with several plain output drivers as a set of parallel gates, which all switch together, and divides the load-dependent part of each driver's delay and slew among them. Only one leaf pulls E in a compare, so the leaf's E, a plain output in the first release, came out at 194 ps on the path against 287 ps from its own table at tt. The record now marks E as a wired output (``wired = true`` in ``cells/agdomi__dpleaf4_1.toml``). It stays an output for the characteriser and signoff's logic, and it is an ``inout`` in the Liberty, Verilog and LEF views, so OpenSTA times each leaf on its own with the whole load of E. signoff's liberty, lef, logic and arcs checks pass on that model. The merge's E, a three-state pin, needs no such mark.
 

@@ -550,9 +550,6 @@ def test_hold_droop_of_vp_is_its_leakage(bench, corner, hold_state):
             f"VP is lowest {(lowest - rise) * 1e9:.1f} ns into the hold")
 
 
-@pytest.mark.xfail(strict=True, reason="ngspice's trapezoidal rule rings at the bench's 500 ps step after CLK's "
-                   "edge, and the droop reads one swing of it on E (0.0104% of VDD, 0.0008% at a 10 ps step); VP's "
-                   "figure carries the same ringing, so removing it moves hold_droop_pct by more than 1%")
 def test_hold_droop_of_e_is_the_keeper_balance(bench, corner, hold_state):
     expected = hold_state["e_drop"] / corner.vdd * 100
     printed = bench.figure("keeper", "hold_droop_e_pct")

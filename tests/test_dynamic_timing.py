@@ -709,17 +709,33 @@ def test_reference_holds_every_piece_of_e_high_and_its_keeper_gate_low(tmp_path)
     assert line.split()[1:] == ["v(e)=1.8", "v(xcell.E__a1)=1.8", "v(xcell.keep_fb)=0", "v(xcell.keep_fb__b2)=0"]
 
 
-def test_leaf_holds_every_piece_of_e_high(tmp_path):
+LEAF_FIXTURE = ["xmerge clk_copy VGND VNB VPB VPWR E VP agdomi__dpmerge_1"]
+MERGE_NETLIST = """.subckt agdomi__dpmerge_1 CLK VGND VNB VPB VPWR E VP
+X0 kw_mid kw_fb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+"""
+
+
+def test_leaf_holds_every_piece_of_e_high_and_the_merge_keeper_gate_low(tmp_path):
     path = tmp_path / "agdomi__dpleaf4_1.spice"
     path.write_text(REFERENCE_NETLIST.replace("agdomi__cdcmp4_1 A0 A1 A2 A3 CLK D0 D0_N D1 D1_N D2 D2_N D3 D3_N",
                                               "agdomi__dpleaf4_1 A0 A1 CLK D0 D0_N D1 D1_N VP"))
+    (tmp_path / "agdomi__dpmerge_1.spice").write_text(MERGE_NETLIST)
     cell = load_cell("agdomi__dpleaf4_1")
     plan = dynamic.plan_for(cell, path, grid_for(cell.name))
-    (line,) = plan.nodeset(path, 1.95)
-    assert line.split()[1:] == ["v(e)=1.95", "v(xcell.E__a1)=1.95"]
+    (line,) = plan.nodeset(path, 1.95, LEAF_FIXTURE)
+    assert line.split()[1:] == ["v(e)=1.95", "v(xcell.E__a1)=1.95", "v(xmerge.kw_fb)=0"]
+    with pytest.raises(dynamic.DynamicError, match="no xmerge"):
+        plan.nodeset(path, 1.95, [LEAF_FIXTURE[0].replace("xmerge", "xother")])
+    (tmp_path / "agdomi__dpmerge_1.spice").write_text(MERGE_NETLIST.replace("kw_fb", "kfb"))
+    with pytest.raises(dynamic.DynamicError, match="no net kw_fb"):
+        plan.nodeset(path, 1.95, LEAF_FIXTURE)
+    (tmp_path / "agdomi__dpmerge_1.spice").unlink()
+    with pytest.raises(dynamic.DynamicError, match="missing"):
+        plan.nodeset(path, 1.95, LEAF_FIXTURE)
     path.write_text(REFERENCE_NETLIST.replace("E", "Q"))
     with pytest.raises(dynamic.DynamicError, match="no net E"):
-        plan.nodeset(path, 1.95)
+        plan.nodeset(path, 1.95, LEAF_FIXTURE)
 
 
 def test_reference_without_its_keeper_gate_fails(tmp_path):

@@ -21,10 +21,10 @@ module agdomi__dpleaf4_1 (A0, A1, CLK, D0, D0_N, D1, D1_N, VP, VGND, VNB, VPB, V
   assign (strong0, weak1) E = E_low ? 1'b0 : 1'b1;
 
   specify
-    (CLK => E) = (0.313);
+    (CLK => E) = (0.312);
     (D0 => E) = (0.319);
     (D0_N => E) = (0.318);
-    (D1 => E) = (0.320);
+    (D1 => E) = (0.319);
     (D1_N => E) = (0.320);
   endspecify
 endmodule

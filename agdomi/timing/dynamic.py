@@ -450,8 +450,11 @@ class Leaf:
     # the copy of the leaves' E pins draws their diodes' leakage out of E (12.3 against
     # 3.5 nW at ff_100C_1v95), unless every piece of E is set high, as the precharge leaves it.
     HELD = {"E": 1}
+    # With E alone held, one leakage point at ff_n40C_1v95 found E at -0.16 V with the
+    # merge's Kw off (683 against 93 pW at the others), so Kw's gate is held low as well.
+    FIXTURE_HELD = {"xmerge": {"kw_fb": 0}}
 
-    def nodeset(self, netlist, vdd):
+    def nodeset(self, netlist, vdd, fixture=()):
         """.nodeset lines that keep the leakage points on the precharged side."""
         text = Path(netlist).read_text()
         values = []
@@ -462,6 +465,17 @@ class Leaf:
             for piece in pieces:
                 name = runs.node(piece) if piece in self.cell.ports else f"xcell.{piece}"
                 values.append(f"v({name})={vdd if high else 0:g}")
+        placed = elements(fixture, "x")
+        for instance, nets in self.FIXTURE_HELD.items():
+            if instance not in placed:
+                raise DynamicError(f"the fixture has no {instance} to hold for the leakage points")
+            other = Path(netlist).with_name(f"{placed[instance][1][-1]}.spice")
+            if not other.is_file():
+                raise DynamicError(f"{other}: missing, run signoff extract first")
+            for net, high in nets.items():
+                if not re.search(rf"\b{net}\b", other.read_text()):
+                    raise DynamicError(f"{other}: no net {net} to hold for the leakage points")
+                values.append(f"v({instance}.{net})={vdd if high else 0:g}")
         return [".nodeset " + " ".join(values)]
 
     def leakage_states(self):
@@ -602,7 +616,7 @@ class Merge:
         result += [self.disable_run(i) for i in range(len(self.grid.slews_ns))]
         return result
 
-    def nodeset(self, netlist, vdd):
+    def nodeset(self, netlist, vdd, fixture=()):
         """.nodeset lines for the leakage points; none unless a plan must hold a node."""
         return []
 
@@ -650,6 +664,7 @@ class Reference(Leaf):
     # (7 uW at ff_n40C_1v95, against 28 pW held high) unless every RC piece of E and of
     # the keeper's gate is set, as the precharge leaves them.
     HELD = {"E": 1, "keep_fb": 0}
+    FIXTURE_HELD = {}
     BITS = 4
     DIODE_GATE = None
 
@@ -787,7 +802,7 @@ def characterise(cell, corner, netlist_folder, folder, config=CONFIG, models=Non
     run_list = plan.runs()
     states = plan.leakage_states()
     probes = tuple(probe for pin in cell.outputs for probe in plan.probes.get(pin, ()))
-    held = plan.nodeset(netlists[0], corner.vdd)
+    held = plan.nodeset(netlists[0], corner.vdd, fixture)
     text = runs.deck(cell, corner, netlists, fixture, run_list, [levels for _, levels in states], models, probes,
                      held)
     log = ngspice.execute(text, folder, TIMEOUT_S)
