@@ -1,13 +1,10 @@
 """poly.7 (diffusion past a gate, 0.25 um) on a GDS, with KLayout and poly7.drc.
 
-    python -m agdomi.layout.poly7 X.gds [Y.gds ...]
-
-Prints each marker and exits 1 if any is found. A layout with no gate, a missing or
-unreadable GDS, a failed KLayout run or a report it cannot read is an error.
+A layout with no gate, a missing or unreadable GDS, a failed KLayout run or a report
+that cannot be read is an error.
 """
 import re
 import subprocess
-import sys
 import tempfile
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass
@@ -28,10 +25,6 @@ class Poly7Error(RuntimeError):
 class Marker:
     cell: str
     box: tuple  # x0, y0, x1, y1 in um
-
-    def __str__(self):
-        x0, y0, x1, y1 = self.box
-        return f"{RULE} in {self.cell} at ({x0:g}, {y0:g}) to ({x1:g}, {y1:g})"
 
 
 def read_report(report, gates_file):
@@ -94,26 +87,3 @@ def check(gds, klayout="klayout"):
         raise Poly7Error(f"{gds} has no gate to judge")
     return markers
 
-
-def main(argv=None):
-    paths = sys.argv[1:] if argv is None else argv
-    if not paths:
-        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
-        return 2
-    failed = 0
-    for path in paths:
-        try:
-            markers = check(path)
-        except Poly7Error as error:
-            print(f"{path}: error: {error}")
-            failed = 1
-            continue
-        for marker in markers:
-            print(f"{path}: {marker}")
-        print(f"{path}: {len(markers)} {RULE} markers")
-        failed |= bool(markers)
-    return failed
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -472,8 +472,9 @@ class Leaf:
             other = Path(netlist).with_name(f"{placed[instance][1][-1]}.spice")
             if not other.is_file():
                 raise DynamicError(f"{other}: missing, run signoff extract first")
+            other_text = other.read_text()
             for net, high in nets.items():
-                if not re.search(rf"\b{net}\b", other.read_text()):
+                if not re.search(rf"\b{net}\b", other_text):
                     raise DynamicError(f"{other}: no net {net} to hold for the leakage points")
                 values.append(f"v({instance}.{net})={vdd if high else 0:g}")
         return [".nodeset " + " ".join(values)]
